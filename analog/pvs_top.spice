@@ -1,0 +1,48 @@
+* Pohvim macro top level
+
+.subckt pvs_top rf_in_p rf_in_n rf_out_p rf_out_n vdd vss vddd iref
++ sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0
+
+* RF path
+xmatch rf_in_p rf_in_n mp mn pvs_match
+xqaf mp mn ip in qp qn vbp vss pvs_qaf
+xcore rf_out_p rf_out_n vdd vss ip in qp qn ei_p ei_n eq_p eq_n
++ bi_p bi_n si bq_p bq_n sq pvs_core
+xtail ei_p ei_n eq_p eq_n vbn vss pvs_tail
+
+* Gain and sign control, one set a branch
+xbase_i vdd vss vddd sign_i si bi_p bi_n vbn vbc pvs_base
+xbase_q vdd vss vddd sign_q sq bq_p bq_n vbn vbc pvs_base
+xdac_i si vdd vss vddd ci5 ci4 ci3 ci2 ci1 ci0 vbn vbc pvs_dac
+xdac_q sq vdd vss vddd cq5 cq4 cq3 cq2 cq1 cq0 vbn vbc pvs_dac
+
+* Bias
+xbias iref vdd vss vbn vbc vbp pvs_bias
+
+* Supply decoupling
+* The steal collectors dump RF current into vdd, so it is bypassed here.
+xdecap vdd vss cap_cmim w=40u l=40u m=4
+
+* Estimated wire loads
+* RF wiring between the match, filter and core, about 50 um of top metal each
+xw_mp mp vss cparasitic c=6f
+xw_mn mn vss cparasitic c=6f
+xw_ip ip vss cparasitic c=4f
+xw_in in vss cparasitic c=4f
+xw_qp qp vss cparasitic c=4f
+xw_qn qn vss cparasitic c=4f
+* Output and base-net routing across the macro
+xw_op rf_out_p vss cparasitic c=10f
+xw_on rf_out_n vss cparasitic c=10f
+xw_bip bi_p vss cparasitic c=5f
+xw_bin bi_n vss cparasitic c=5f
+xw_si si vss cparasitic c=5f
+xw_bqp bq_p vss cparasitic c=5f
+xw_bqn bq_n vss cparasitic c=5f
+xw_sq sq vss cparasitic c=5f
+* Emitter straps to the tail block
+xw_eip ei_p vss cparasitic c=3f
+xw_ein ei_n vss cparasitic c=3f
+xw_eqp eq_p vss cparasitic c=3f
+xw_eqn eq_n vss cparasitic c=3f
+.ends pvs_top

@@ -1,0 +1,31 @@
+Pohvim power bench: supply power in a settled state
+
+.include analog/pvs_top.spice
+.include benches/pvs_fixture.spice
+.include benches/pvs_drive.spice
+
+* Supplies
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+
+* Quiet 100 ohm source
+rsp rf_in_p 0 50
+rsn rf_in_n 0 50
+
+* Macro and load
+xtop rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 vddd iref
++ sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 pvs_top
+xfix rf_out_p rf_out_n vdd 0 iref pvs_fixture
+
+* Every code bit set, sign 0
+vsign sign 0 0
+vcode code 0 {vddd}
+xdrive sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 sign code pvs_drive
+
+.save i(vvdd) i(vvddd)
+.tran 20p 60n
+.meas tran idd avg i(vvdd) from=50n to=60n
+.meas tran iddd avg i(vvddd) from=50n to=60n
+.meas tran power_mw param='-1e3*(vdd*idd + vddd*iddd)'
+
+.end

@@ -1,0 +1,1 @@
+"""Pohvim phase shifter: gain law, measurements, production trim."""

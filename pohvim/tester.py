@@ -1,0 +1,167 @@
+"""Simulated RF tester: the macro in ngspice, one AC and noise run a state"""
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from pohvim.measure import MeasurementError, noise_figure_db, s11, s21
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = ("5", "4", "3", "2", "1", "0")
+NOISE_FREQ = 19e9
+DRIVE_OHMS = 500
+SOURCE_EMF = 1.0
+
+
+@dataclass
+class Result:
+    """What the tester measured on one state."""
+    s21: dict = field(default_factory=dict)
+    s11: dict = field(default_factory=dict)
+    nf_db: float | None = None
+
+
+def trim_header(header, temp_c=27.0, vdd=2.5, vddd=1.2):
+    """A corner's header moved to the trim's temperature and supplies."""
+    text, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp_c}", header)
+    if count != 1:
+        raise MeasurementError("the header has no single .temp line")
+    for name, value in (("vdd", vdd), ("vddd", vddd)):
+        text, count = re.subn(rf"(?m)^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={value}", text)
+        if count != 1:
+            raise MeasurementError(f"the header has no single .param {name} line")
+    return text
+
+
+def header_value(header, name):
+    if name == "temp":
+        match = re.search(r"(?m)^\.temp\s+(\S+)\s*$", header)
+    else:
+        match = re.search(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)\s*$", header)
+    if not match:
+        raise MeasurementError(f"the header does not set {name}")
+    return float(match[1])
+
+
+def standalone_header():
+    """Typical-corner header for runs outside the sign-off tool."""
+    models = ["cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
+              "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt"]
+    lines = [f".lib {name}" for name in models]
+    lines += [".option seed=1", ".temp 27", ".param vdd=2.5", ".param vddd=1.2",
+              f'.include "{ROOT}/analog/ind_q15.spice"']
+    return "\n".join(lines) + "\n"
+
+
+def standalone_netlist():
+    leaves = ["pvs_match", "pvs_qaf", "pvs_core", "pvs_tail", "pvs_base", "pvs_dac", "pvs_bias"]
+    return "\n".join(f'.include "{ROOT}/analog/{leaf}.spice"' for leaf in leaves) + "\n"
+
+
+class SpiceTester:
+    """Runs batches of states through ngspice and reads back S21, S11 and noise figure."""
+
+    def __init__(self, header, netlist_path, folder, name):
+        self.header = header
+        self.netlist_path = Path(netlist_path)
+        self.folder = Path(folder)
+        self.name = name
+        self.vddd = header_value(header, "vddd")
+        self.temp_c = header_value(header, "temp")
+        self.runs = 0
+
+    def _deck(self, states, freqs, noise):
+        lines = [f"Pohvim tester run {self.name}", self.header,
+                 f'.include "{self.netlist_path}"',
+                 f'.include "{ROOT}/analog/pvs_top.spice"',
+                 f'.include "{ROOT}/benches/pvs_fixture.spice"',
+                 "vvdd vdd 0 {vdd}", "vvddd vddd 0 {vddd}",
+                 "vsp src_p 0 dc 0 ac 0.5", "vsn src_n 0 dc 0 ac 0.5 180",
+                 "rsp src_p rf_in_p 50", "rsn src_n rf_in_n 50",
+                 "xtop rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 vddd iref sign_i ci5 ci4 ci3 ci2 ci1 ci0"
+                 " sign_q cq5 cq4 cq3 cq2 cq1 cq0 pvs_top",
+                 "xfix rf_out_p rf_out_n vdd 0 iref pvs_fixture"]
+        nets = ["sign_i"] + [f"ci{bit}" for bit in BITS] + ["sign_q"] + [f"cq{bit}" for bit in BITS]
+        for net in nets:
+            lines += [f"vd_{net} d_{net} 0 0", f"rd_{net} d_{net} {net} {DRIVE_OHMS}"]
+        lines += [".option method=gear reltol=1e-4", ".control", "set numdgt=12"]
+        count, start, stop = len(freqs), min(freqs), max(freqs)
+        for index, state in enumerate(states):
+            for net, level in zip(nets, self._levels(state)):
+                lines.append(f"alter vd_{net} dc={level}")
+            lines += [f"ac lin {count} {start} {stop}",
+                      "let vout = v(rf_out_p)-v(rf_out_n)", "let vin = v(rf_in_p)-v(rf_in_n)",
+                      "let outr = real(vout)", "let outi = imag(vout)",
+                      "let inr = real(vin)", "let ini = imag(vin)",
+                      f"echo meas {index} outr $&outr", f"echo meas {index} outi $&outi",
+                      f"echo meas {index} inr $&inr", f"echo meas {index} ini $&ini",
+                      "destroy all"]
+            if noise:
+                lines += [f"noise v(rf_out_p,rf_out_n) vsp lin 1 {NOISE_FREQ} {NOISE_FREQ} 1",
+                          "setplot noise1",
+                          f"echo meas {index} noise $&onoise_spectrum $&onoise_rsp $&onoise_rsn",
+                          "destroy all"]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def _levels(self, state):
+        sign_i, code_i, sign_q, code_q = state
+        for code in (code_i, code_q):
+            if not 0 <= code <= 63:
+                raise MeasurementError(f"code {code} is out of range")
+        bits = [sign_i] + [(code_i >> int(bit)) & 1 for bit in BITS] + [sign_q] + [(code_q >> int(bit)) & 1 for bit in BITS]
+        return [self.vddd if bit else 0.0 for bit in bits]
+
+    def measure(self, states, freqs, noise=False):
+        """Measure every state at every frequency (an evenly spaced list); return one Result a state."""
+        if not states:
+            return []
+        freqs = sorted(freqs)
+        if len(freqs) > 2 and any(abs((freqs[i + 1] - freqs[i]) - (freqs[1] - freqs[0])) > 1e3 for i in range(len(freqs) - 1)):
+            raise MeasurementError("frequencies must be evenly spaced")
+        self.runs += 1
+        stem = self.folder / f"{self.name}_{self.runs}"
+        stem.with_suffix(".sp").write_text(self._deck(states, freqs, noise))
+        done = subprocess.run(["ngspice", "-b", str(stem.with_suffix(".sp"))], cwd=self.folder,
+                              capture_output=True, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        stem.with_suffix(".log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise MeasurementError(f"ngspice failed on {stem.with_suffix('.sp')} (exit {done.returncode})")
+        return self._parse(done.stdout + done.stderr, len(states), freqs, noise, stem.with_suffix(".log"))
+
+    def _parse(self, text, count, freqs, noise, log):
+        for line in text.splitlines():
+            if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", line):
+                raise MeasurementError(f"ngspice reported '{line.strip()}' in {log}")
+        values = {}
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) >= 3 and words[0] == "meas":
+                try:
+                    values[(int(words[1]), words[2])] = [float(word) for word in words[3:]]
+                except ValueError:
+                    raise MeasurementError(f"garbled line '{line.strip()}' in {log}") from None
+        results = []
+        for index in range(count):
+            result = Result()
+            parts = {}
+            for key in ("outr", "outi", "inr", "ini"):
+                found = values.get((index, key))
+                if found is None or len(found) != len(freqs):
+                    raise MeasurementError(f"state {index}: {key} is missing or garbled in {log}")
+                parts[key] = found
+            for position, freq in enumerate(freqs):
+                result.s21[freq] = s21(complex(parts["outr"][position], parts["outi"][position]), SOURCE_EMF)
+                result.s11[freq] = s11(complex(parts["inr"][position], parts["ini"][position]), SOURCE_EMF)
+            if noise:
+                found = values.get((index, "noise"))
+                if found is None or len(found) != 3:
+                    raise MeasurementError(f"state {index}: noise is missing or garbled in {log}")
+                result.nf_db = noise_figure_db(found[0], found[1:], self.temp_c)
+            for value in (*result.s21.values(), *result.s11.values()):
+                if not math.isfinite(abs(value)):
+                    raise MeasurementError(f"state {index}: a non-finite result in {log}")
+            results.append(result)
+        return results

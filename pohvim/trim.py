@@ -1,0 +1,199 @@
+"""Production trim of the phase-state table"""
+import cmath
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from pohvim import codes
+from pohvim.measure import MeasurementError, phase_errors_deg, wrap_deg
+
+TRIM_FREQ = 19e9
+TRIM_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+REFINE_LIMIT_DEG = 1.0
+REFINE_SPAN = 2
+RADIUS_MARGIN = 0.98
+ANGLE_WINDOW_DEG = 0.5
+ALL_OFF_TOLERANCE = 1e-3
+
+
+class TrimError(RuntimeError):
+    """The trim stopped and wrote no table."""
+
+
+@dataclass
+class BranchVectors:
+    """S21 at 19 GHz of each branch and sign alone, over every code, with the other branch at code 0."""
+    i: np.ndarray
+    q: np.ndarray
+    all_off: complex
+
+    def grid(self, sign_i, sign_q):
+        """Predicted S21 of every code pair for one pair of signs, keeping both code-0 leaks."""
+        return self.i[sign_i][:, None] + self.q[sign_q][None, :] - self.all_off
+
+
+def natural_spline(knots, values, points):
+    """Natural cubic spline through (knots, values), evaluated at points."""
+    knots = np.asarray(knots, dtype=float)
+    values = np.asarray(values, dtype=float)
+    count = len(knots)
+    steps = np.diff(knots)
+    system = np.zeros((count, count))
+    right = np.zeros(count)
+    system[0, 0] = system[-1, -1] = 1.0
+    for row in range(1, count - 1):
+        system[row, row - 1] = steps[row - 1]
+        system[row, row] = 2.0 * (steps[row - 1] + steps[row])
+        system[row, row + 1] = steps[row]
+        right[row] = 6.0 * ((values[row + 1] - values[row]) / steps[row] - (values[row] - values[row - 1]) / steps[row - 1])
+    moments = np.linalg.solve(system, right)
+    points = np.asarray(points, dtype=float)
+    segment = np.clip(np.searchsorted(knots, points, side="right") - 1, 0, count - 2)
+    left, width = knots[segment], steps[segment]
+    a = (knots[segment + 1] - points) / width
+    b = (points - left) / width
+    return (a * values[segment] + b * values[segment + 1]
+            + ((a**3 - a) * moments[segment] + (b**3 - b) * moments[segment + 1]) * width**2 / 6.0)
+
+
+def interpolate(samples):
+    """Complex branch vector at every code from the trim codes."""
+    samples = np.asarray(samples, dtype=complex)
+    every = np.arange(codes.CODE_MAX + 1)
+    return natural_spline(TRIM_CODES, samples.real, every) + 1j * natural_spline(TRIM_CODES, samples.imag, every)
+
+
+def characterise(tester):
+    """Measure each branch and sign alone at the trim codes."""
+    plan = []
+    for branch in ("i", "q"):
+        for sign in (0, 1):
+            for code in TRIM_CODES:
+                plan.append((branch, sign, code, (sign, code, 0, 0) if branch == "i" else (0, 0, sign, code)))
+    print(f"trim: measuring {len(plan)} branch vectors at {TRIM_FREQ / 1e9:g} GHz", flush=True)
+    results = tester.measure([state for *_, state in plan], [TRIM_FREQ])
+    if len(results) != len(plan):
+        raise TrimError(f"tester returned {len(results)} results for {len(plan)} states")
+    samples = {(branch, sign): [] for branch in ("i", "q") for sign in (0, 1)}
+    for (branch, sign, _, _), result in zip(plan, results):
+        samples[(branch, sign)].append(result.s21[TRIM_FREQ])
+    off_i, off_q = samples[("i", 0)][0], samples[("q", 0)][0]
+    if abs(off_i - off_q) > ALL_OFF_TOLERANCE * max(abs(off_i), abs(off_q), 1e-6):
+        raise TrimError(f"the all-off state measured twice differs: {off_i:.5g} and {off_q:.5g}")
+    for key, values in samples.items():
+        if abs(values[-1]) < 4 * abs(values[0]):
+            raise TrimError(f"branch {key[0]} sign {key[1]}: code 63 ({abs(values[-1]):.3g}) is not above the code-0 leak")
+    return BranchVectors(i=np.array([interpolate(samples[("i", sign)]) for sign in (0, 1)]),
+                         q=np.array([interpolate(samples[("q", sign)]) for sign in (0, 1)]),
+                         all_off=(off_i + off_q) / 2)
+
+
+def target_angles(vectors):
+    """Angle of each state's target, state 0 along the I branch at full code."""
+    start = math.degrees(cmath.phase(vectors.i[0][codes.CODE_MAX]))
+    return [start + state * codes.STEP_DEG for state in range(codes.STATES)]
+
+
+def common_radius(vectors, angles):
+    """Largest magnitude that every state can reach, less a margin."""
+    reach = []
+    grids = [vectors.grid(sign_i, sign_q) for sign_i in (0, 1) for sign_q in (0, 1)]
+    points = np.concatenate([grid.ravel() for grid in grids])
+    point_angles = np.degrees(np.angle(points))
+    for angle in angles:
+        near = np.abs((point_angles - angle + 180.0) % 360.0 - 180.0) <= ANGLE_WINDOW_DEG
+        if not near.any():
+            raise TrimError(f"no code pair lies within {ANGLE_WINDOW_DEG} degrees of {wrap_deg(angle):.2f} degrees")
+        reach.append(np.abs(points[near]).max())
+    return RADIUS_MARGIN * min(reach)
+
+
+def search(vectors, target):
+    """Sign and code pair whose predicted vector is nearest the target."""
+    best = None
+    for sign_i in (0, 1):
+        for sign_q in (0, 1):
+            distance = np.abs(vectors.grid(sign_i, sign_q) - target)
+            code_i, code_q = np.unravel_index(np.argmin(distance), distance.shape)
+            if best is None or distance[code_i, code_q] < best[0]:
+                best = (distance[code_i, code_q], (sign_i, int(code_i), sign_q, int(code_q)))
+    return best[1]
+
+
+def verify(tester, table):
+    results = tester.measure(table, [TRIM_FREQ])
+    if len(results) != len(table):
+        raise TrimError(f"tester returned {len(results)} results for {len(table)} states")
+    return [result.s21[TRIM_FREQ] for result in results]
+
+
+def neighbours(entry):
+    sign_i, code_i, sign_q, code_q = entry
+    found = []
+    for step_i in range(-REFINE_SPAN, REFINE_SPAN + 1):
+        for step_q in range(-REFINE_SPAN, REFINE_SPAN + 1):
+            new_i, new_q = code_i + step_i, code_q + step_q
+            if (step_i or step_q) and 0 <= new_i <= codes.CODE_MAX and 0 <= new_q <= codes.CODE_MAX:
+                found.append((sign_i, new_i, sign_q, new_q))
+    return found
+
+
+def refine(tester, table, measured, angles):
+    """One bounded local search around every state whose error exceeds the limit."""
+    errors = phase_errors_deg(measured, angles)
+    raw = [wrap_deg(math.degrees(cmath.phase(value)) - angle) for value, angle in zip(measured, angles)]
+    offset = wrap_deg(raw[0] - errors[0])
+    radius = math.exp(np.mean(np.log(np.abs(measured))))
+    bad = [state for state, error in enumerate(errors) if abs(error) > REFINE_LIMIT_DEG]
+    print(f"trim: {len(bad)} states above {REFINE_LIMIT_DEG} degrees get a local search of +-{REFINE_SPAN} codes", flush=True)
+    if not bad:
+        return list(table)
+    plan = [(state, candidate) for state in bad for candidate in neighbours(table[state])]
+    results = tester.measure([candidate for _, candidate in plan], [TRIM_FREQ])
+    if len(results) != len(plan):
+        raise TrimError(f"tester returned {len(results)} results for {len(plan)} states")
+    refined = list(table)
+    for state in bad:
+        target = radius * cmath.exp(1j * math.radians(angles[state] + offset))
+        best = (abs(measured[state] / target - 1.0), table[state])
+        for (owner, candidate), result in zip(plan, results):
+            if owner == state and abs(result.s21[TRIM_FREQ] / target - 1.0) < best[0]:
+                best = (abs(result.s21[TRIM_FREQ] / target - 1.0), candidate)
+        refined[state] = best[1]
+    return refined
+
+
+def run(tester):
+    """Trim the table; return (table, angles, phasors measured at the trim conditions)."""
+    try:
+        vectors = characterise(tester)
+        angles = target_angles(vectors)
+        radius = common_radius(vectors, angles)
+        print(f"trim: common radius {20 * math.log10(radius):.2f} dB", flush=True)
+        table = [search(vectors, radius * cmath.exp(1j * math.radians(angle))) for angle in angles]
+        print("trim: verifying 64 states", flush=True)
+        measured = verify(tester, table)
+        table = refine(tester, table, measured, angles)
+        print("trim: verifying the refined table", flush=True)
+        measured = verify(tester, table)
+    except MeasurementError as error:
+        raise TrimError(f"measurement failed: {error}") from error
+    return table, angles, measured
+
+
+def write_table(path, table):
+    with open(path, "w") as handle:
+        for entry in table:
+            handle.write(f"{codes.pack(*entry):04x}\n")
+
+
+def read_table(path):
+    with open(path) as handle:
+        words = handle.read().split()
+    if len(words) != codes.STATES:
+        raise TrimError(f"{path} holds {len(words)} entries, not {codes.STATES}")
+    try:
+        return [codes.unpack(int(word, 16)) for word in words]
+    except ValueError as error:
+        raise TrimError(f"{path}: {error}") from None

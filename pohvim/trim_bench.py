@@ -1,0 +1,85 @@
+"""Trim bench: trim at 27 C and 2.5 V, verify all states at the corner"""
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from pohvim import codes, measure, trim
+from pohvim.tester import SpiceTester, standalone_header, standalone_netlist, trim_header
+
+BAND = [17.8e9 + step * 0.4e9 for step in range(7)]
+EDGES = (17.8e9, 19e9, 20.2e9)
+NAMES = {17.8e9: "17p8", 19e9: "19", 20.2e9: "20p2"}
+
+
+def nearest(freqs, wanted):
+    return min(freqs, key=lambda freq: abs(freq - wanted))
+
+
+def figures(results, untrimmed, angles):
+    """Every figure of the trim bench from the verification results."""
+    values = {}
+    gain_rms, gain_mean = [], []
+    for edge in EDGES:
+        key = nearest(BAND, edge)
+        phasors = [result.s21[key] for result in results]
+        values[f"phase_rms_{NAMES[edge]}_deg"] = measure.phase_rms_deg(phasors, angles)
+        gain_rms.append(measure.gain_rms_db(phasors))
+        gain_mean.append(measure.mean_gain_db(phasors))
+    values["gain_rms_db"] = max(gain_rms)
+    values["gain_mean_db"] = min(gain_mean)
+    values["s11_max_db"] = max(measure.db20(value) for result in results for value in result.s11.values())
+    state, values["nf_max_db"] = measure.worst([result.nf_db for result in results])
+    values["nf_worst_state"] = state
+    key = nearest(BAND, 19e9)
+    values["phase_rms_untrimmed_deg"] = measure.phase_rms_deg([result.s21[key] for result in untrimmed], angles)
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--table", help="write the trimmed table here as well")
+    parser.add_argument("--print-table", action="store_true", help="print the table, one entry a line")
+    options = parser.parse_args()
+
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pohvim_trim_"))
+    if header_path:
+        header = Path(header_path).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        header = standalone_header()
+        netlist = folder / "cells.spice"
+        netlist.write_text(standalone_netlist())
+    print(f"trim bench: working in {folder}", file=sys.stderr, flush=True)
+
+    try:
+        trim_tester = SpiceTester(trim_header(header), netlist, folder, "trim")
+        table, angles, measured = trim.run(trim_tester)
+        trim.write_table(folder / "table.hex", table)
+        if options.table:
+            trim.write_table(options.table, table)
+        print(f"trim: trimmed phase error at the trim conditions {measure.phase_rms_deg(measured, angles):.3f} deg RMS",
+              file=sys.stderr, flush=True)
+
+        corner = SpiceTester(header, netlist, folder, "verify")
+        print("trim bench: verifying 64 states at the corner over the band with noise", file=sys.stderr, flush=True)
+        results = corner.measure(table, BAND, noise=True)
+        print("trim bench: measuring the ideal-code table at the corner", file=sys.stderr, flush=True)
+        untrimmed = corner.measure(codes.ideal_table(), [19e9])
+        values = figures(results, untrimmed, angles)
+    except (trim.TrimError, measure.MeasurementError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
+
+    if options.print_table:
+        for state, entry in enumerate(table):
+            print(f"# state {state:2d}: {codes.pack(*entry):04x}  sign_i {entry[0]} code_i {entry[1]:2d}  sign_q {entry[2]} code_q {entry[3]:2d}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+"""Reading the simulated tester's ngspice output"""
+import pytest
+
+from pohvim.measure import MeasurementError
+from pohvim.tester import SpiceTester, trim_header
+
+HEADER = ".lib cornerHBT.lib hbt_typ\n.option seed=1\n.temp 85\n.param vdd=2.375\n.param vddd=1.08\n"
+
+LOG = """
+meas 0 outr 0.5 0.25
+meas 0 outi 0.0 -0.25
+meas 0 inr 0.5 0.75
+meas 0 ini 0.0 0.0
+meas 0 noise 2e-9 1e-9 1e-9
+"""
+
+
+def make_tester(tmp_path):
+    return SpiceTester(HEADER, tmp_path / "cells.spice", tmp_path, "test")
+
+
+def test_trim_header_moves_temperature_and_supplies():
+    text = trim_header(HEADER)
+    assert ".temp 27.0" in text and ".param vdd=2.5" in text and ".param vddd=1.2" in text
+    assert ".temp 85" not in text and "hbt_typ" in text
+    with pytest.raises(MeasurementError):
+        trim_header(".param vdd=2.5\n.param vddd=1.2\n")
+
+
+def test_parse_known_values(tmp_path):
+    results = make_tester(tmp_path)._parse(LOG, 1, [18e9, 19e9], True, "log")
+    result = results[0]
+    assert result.s21[18e9] == pytest.approx(1.0)
+    assert result.s21[19e9] == pytest.approx(0.5 - 0.5j)
+    assert abs(result.s11[18e9]) < 1e-12
+    assert result.s11[19e9] == pytest.approx(0.5)
+    # 4e-18 total against 2e-18 of source noise at 85 C
+    assert result.nf_db == pytest.approx(10 * __import__("math").log10(1 + 358.15 / 290), abs=1e-9)
+
+
+def test_parse_rejects_missing_and_garbled_output(tmp_path):
+    with pytest.raises(MeasurementError):
+        make_tester(tmp_path)._parse(LOG, 2, [18e9, 19e9], True, "log")
+    with pytest.raises(MeasurementError):
+        make_tester(tmp_path)._parse(LOG.replace("meas 0 outi 0.0 -0.25", "meas 0 outi 0.0"), 1, [18e9, 19e9], False, "log")
+    with pytest.raises(MeasurementError):
+        make_tester(tmp_path)._parse(LOG + "Error: singular matrix\n", 1, [18e9, 19e9], False, "log")
+    with pytest.raises(MeasurementError):
+        make_tester(tmp_path)._parse(LOG.replace("0.25\n", "x\n", 1), 1, [18e9, 19e9], False, "log")
+
+
+def test_codes_out_of_range_are_refused(tmp_path):
+    with pytest.raises(MeasurementError):
+        make_tester(tmp_path)._levels((0, 64, 0, 0))
+    assert make_tester(tmp_path)._levels((1, 1, 0, 32)) == [1.08] + [0.0] * 5 + [1.08] + [0.0] + [1.08] + [0.0] * 5

@@ -1,0 +1,123 @@
+"""Production trim on a synthetic macro with known vectors"""
+import cmath
+import io
+import math
+
+import pytest
+
+from pohvim import codes, measure, trim
+from pohvim.tester import Result
+
+
+class FakeMacro:
+    """Vector-sum macro with gain-law branches, I/Q imbalance and a code-0 leak."""
+
+    def __init__(self, q_gain=0.9, q_skew_deg=84.0, slope=5.0, fail_after=None, garble=False):
+        self.q_gain, self.q_skew, self.slope = q_gain, math.radians(q_skew_deg), slope
+        self.fail_after, self.garble = fail_after, garble
+        self.calls = 0
+        self.states = 0
+
+    def branch(self, code, sign, gain, angle):
+        share = 1.0 / (1.0 + math.exp(self.slope * (1.0 - code / 31.5)))
+        return (-1.0 if sign else 1.0) * gain * share * cmath.exp(1j * angle) * (1 + 0.05j * share)
+
+    def s21(self, state):
+        sign_i, code_i, sign_q, code_q = state
+        return 0.8 * (self.branch(code_i, sign_i, 1.0, 0.3) + self.branch(code_q, sign_q, self.q_gain, 0.3 + self.q_skew))
+
+    def measure(self, states, freqs, noise=False):
+        self.calls += 1
+        self.states += len(states)
+        if self.fail_after is not None and self.calls > self.fail_after:
+            raise measure.MeasurementError("ngspice failed")
+        results = []
+        for state in states:
+            value = complex("nan") if self.garble else self.s21(state)
+            results.append(Result(s21={freq: value for freq in freqs}))
+        return results
+
+
+def test_trim_meets_the_phase_target_on_an_imbalanced_macro():
+    macro = FakeMacro()
+    table, angles, measured = trim.run(macro)
+    assert len(table) == codes.STATES
+    assert measure.phase_rms_deg(measured, angles) < 1.0
+    assert measure.gain_rms_db(measured) < 0.3
+
+
+def test_trim_is_bounded_in_measurements():
+    macro = FakeMacro(q_gain=0.7, q_skew_deg=80.0)
+    trim.run(macro)
+    # characterise, verify, one refinement, verify again
+    assert macro.calls <= 4
+    assert macro.states <= 36 + 64 + 64 * 24 + 64
+
+
+def test_untrimmed_codes_are_worse_than_trimmed():
+    macro = FakeMacro(q_gain=0.8, q_skew_deg=82.0)
+    table, angles, measured = trim.run(macro)
+    ideal = [macro.s21(entry) for entry in codes.ideal_table()]
+    assert measure.phase_rms_deg(ideal, angles) > 2 * measure.phase_rms_deg(measured, angles)
+
+
+def test_a_failed_measurement_stops_the_trim():
+    with pytest.raises(trim.TrimError):
+        trim.run(FakeMacro(fail_after=1))
+
+
+def test_a_garbled_measurement_stops_the_trim():
+    with pytest.raises(trim.TrimError):
+        trim.run(FakeMacro(garble=True))
+
+
+def test_a_dead_branch_stops_the_trim():
+    with pytest.raises(trim.TrimError):
+        trim.run(FakeMacro(q_gain=0.0))
+
+
+def test_spline_reproduces_a_line():
+    knots = trim.TRIM_CODES
+    points = [3.0, 17.5, 61.0]
+    line = [2.0 * knot + 1.0 for knot in knots]
+    assert trim.natural_spline(knots, line, points) == pytest.approx([7.0, 36.0, 123.0])
+
+
+def test_table_file_round_trip(tmp_path):
+    table = codes.ideal_table()
+    path = tmp_path / "table.hex"
+    trim.write_table(path, table)
+    assert trim.read_table(path) == table
+    short = tmp_path / "short.hex"
+    short.write_text("1f80\n")
+    with pytest.raises(trim.TrimError):
+        trim.read_table(short)
+    garbled = tmp_path / "garbled.hex"
+    garbled.write_text("zz\n" * 64)
+    with pytest.raises(trim.TrimError):
+        trim.read_table(garbled)
+
+
+def test_ideal_codes_follow_the_gain_law():
+    assert codes.ideal_entry(0) == (0, 63, 0, 0)
+    assert codes.ideal_entry(16) == (0, 0, 0, 63)
+    assert codes.ideal_entry(32) == (1, 63, 0, 0)
+    assert codes.ideal_entry(48) == (0, 0, 1, 63)
+    sign_i, code_i, sign_q, code_q = codes.ideal_entry(8)
+    assert (sign_i, sign_q) == (0, 0) and code_i == code_q
+    assert codes.quad_share(code_i) == pytest.approx(math.cos(math.radians(45)), abs=0.02)
+
+
+def test_pack_and_unpack():
+    assert codes.pack(1, 0x3F, 0, 0) == 0x3F80
+    assert codes.pack(0, 0, 1, 1) == 0x0041
+    assert codes.unpack(codes.pack(1, 42, 0, 19)) == (1, 42, 0, 19)
+    with pytest.raises(ValueError):
+        codes.unpack(1 << 14)
+
+
+def test_reset_include_is_current():
+    stream = io.StringIO()
+    codes.write_reset_include(stream)
+    with open("rtl/pvs_reset_table.svh") as handle:
+        assert handle.read() == stream.getvalue()

@@ -7,10 +7,23 @@ export PDK := ihp-sg13g2
 SPICEINIT := build/spice/.spiceinit
 NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b
 CHAR_DECKS := benches/char_hbt.sp benches/char_mos.sp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
 
-.PHONY: all tables trim test clean
+.PHONY: all build rtl tables trim test pytest signoff clean
 
-all: tables
+all: build
+
+build: rtl $(SPICEINIT)
+
+rtl: build/rtl/pvs_decoder.vvp
+
+build/rtl/pvs_decoder.vvp: rtl/pvs_decoder.sv rtl/pvs_reset_table.svh
+	mkdir -p build/rtl
+	iverilog -g2012 -I rtl -o $@ rtl/pvs_decoder.sv
+
+rtl/pvs_reset_table.svh: pohvim/codes.py
+	$(PYTHON) -m pohvim.codes > $@
 
 $(SPICEINIT):
 	mkdir -p build/spice
@@ -24,6 +37,25 @@ tables: $(SPICEINIT)
 	  $(NGSPICE) $$deck > build/tables/$$(basename $$deck .sp).log 2>&1 || exit 1; \
 	  $(PYTHON) tools/tables.py $$deck build/tables/$$(basename $$deck .sp).log tables || exit 1; \
 	done
+
+trim: build
+	mkdir -p build/trim
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) -m pohvim.trim_bench --print-table --table build/trim/table.hex
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	status=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run -j $(JOBS) $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: build pytest signoff
 
 clean:
 	rm -rf build

@@ -2,44 +2,44 @@
 
 .subckt pvs_core out_p out_n vdd vss ip in qp qn ei_p ei_n eq_p eq_n bi_p bi_n si bq_p bq_n sq
 
-* I input pair, constant current in every state
-* Nx = 8 puts 0.22 mA per Nx (gm/IC 35, ft 160 GHz) and keeps rb low for noise
+* Amplify I, pair current fixed in every state
+* Nx = 8 runs 0.22 mA per Nx (gm/IC 35, ft 160 GHz) and keeps rb low for noise
 xqip xi_p ip ei_p vss npn13G2 Nx=8
 xqin xi_n in ei_n vss npn13G2 Nx=8
 
-* I sign quad
-* Nx = 4 gives 0.44 mA per Nx at full share (ft 230 GHz) with the least load on X
+* Steer I to the outputs by sign
+* Nx = 4 runs 0.44 mA per Nx at full share (gm/IC 32, ft 230 GHz) and adds the least collector load
 xqi1 out_p bi_p xi_p vss npn13G2 Nx=4
 xqi2 out_n bi_n xi_p vss npn13G2 Nx=4
 xqi3 out_n bi_p xi_n vss npn13G2 Nx=4
 xqi4 out_p bi_n xi_n vss npn13G2 Nx=4
 
-* I steal devices
-* Same Nx as the quad so the split follows the base difference exactly
+* Dump the unused I share into vdd
+* Nx = 4 like the quad, so the split follows the base difference alone
 xqis1 vdd si xi_p vss npn13G2 Nx=4
 xqis2 vdd si xi_n vss npn13G2 Nx=4
 
-* Q input pair, constant current in every state
+* Amplify Q, pair current fixed in every state
 xqqp xq_p qp eq_p vss npn13G2 Nx=8
 xqqn xq_n qn eq_n vss npn13G2 Nx=8
 
-* Q sign quad
+* Steer Q to the outputs by sign
 xqq1 out_p bq_p xq_p vss npn13G2 Nx=4
 xqq2 out_n bq_n xq_p vss npn13G2 Nx=4
 xqq3 out_n bq_p xq_n vss npn13G2 Nx=4
 xqq4 out_p bq_n xq_n vss npn13G2 Nx=4
 
-* Q steal devices
+* Dump the unused Q share into vdd
 xqqs1 vdd sq xq_p vss npn13G2 Nx=4
 xqqs2 vdd sq xq_n vss npn13G2 Nx=4
 
-* Wire estimate on X nodes
+* Load X nodes with wire estimate
 xwire_xi_p xi_p vss cparasitic c=8f
 xwire_xi_n xi_n vss cparasitic c=8f
 xwire_xq_p xq_p vss cparasitic c=8f
 xwire_xq_n xq_n vss cparasitic c=8f
 
-* Wire estimate on the shared outputs
+* Load shared outputs with wire estimate
 xwire_out_p out_p vss cparasitic c=15f
 xwire_out_n out_n vss cparasitic c=15f
 

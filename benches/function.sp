@@ -24,13 +24,13 @@ vrst rst_n 0 pwl(0 {vddd} 1n {vddd} 1.05n 0 2n 0 2.05n {vddd})
 vapply apply 0 {vddd}
 vlow low 0 0
 
-* States 1 13 19 29 37 43 53 59, one a clock from 6 ns
-vst5 st5 0 pwl(0 0 46n 0 46.05n {vddd})
-vst4 st4 0 pwl(0 0 26n 0 26.05n {vddd} 46n {vddd} 46.05n 0 66n 0 66.05n {vddd})
-vst3 st3 0 pwl(0 0 16n 0 16.05n {vddd} 26n {vddd} 26.05n 0 36n 0 36.05n {vddd} 46n {vddd} 46.05n 0 56n 0 56.05n {vddd} 66n {vddd} 66.05n 0 76n 0 76.05n {vddd})
-vst2 st2 0 pwl(0 0 16n 0 16.05n {vddd} 26n {vddd} 26.05n 0 36n 0 36.05n {vddd} 56n {vddd} 56.05n 0 66n 0 66.05n {vddd} 76n {vddd} 76.05n 0)
-vst1 st1 0 pwl(0 0 26n 0 26.05n {vddd} 36n {vddd} 36.05n 0 56n 0 56.05n {vddd} 66n {vddd} 66.05n 0 76n 0 76.05n {vddd})
-vst0 st0 0 pwl(0 0 6n 0 6.05n {vddd})
+* States 1 13 19 29 37 43 53 59, one a clock, the first taken at the 5 ns edge
+vst5 st5 0 pwl(0 0 36n 0 36.05n {vddd})
+vst4 st4 0 pwl(0 0 16n 0 16.05n {vddd} 36n {vddd} 36.05n 0 56n 0 56.05n {vddd})
+vst3 st3 0 pwl(0 0 6n 0 6.05n {vddd} 16n {vddd} 16.05n 0 26n 0 26.05n {vddd} 36n {vddd} 36.05n 0 46n 0 46.05n {vddd} 56n {vddd} 56.05n 0 66n 0 66.05n {vddd})
+vst2 st2 0 pwl(0 0 6n 0 6.05n {vddd} 16n {vddd} 16.05n 0 26n 0 26.05n {vddd} 46n {vddd} 46.05n 0 56n 0 56.05n {vddd} 66n {vddd} 66.05n 0)
+vst1 st1 0 pwl(0 0 16n 0 16.05n {vddd} 26n {vddd} 26.05n 0 46n 0 46.05n {vddd} 56n {vddd} 56.05n 0 66n 0 66.05n {vddd})
+vst0 st0 0 pwl(0 {vddd})
 
 * Decoder in Icarus, inputs in port order
 adin [clk rst_n low low low low low low low low low low low low low low low low low low low low low
@@ -67,11 +67,14 @@ rocq0 o_cq0 cq0 500
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pvs_decoder.vvp"] delay=10p
 .model to_vddd dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 
-.option method=gear reltol=1e-4
 .save v(rf_out_p) v(rf_out_n)
 
+* Run trapezoidal at the default tolerance with a 4 ps ceiling (13 points a period).
+* Gear at reltol 1e-4 took four times as long over the 95 ns.
+.option method=trap reltol=1e-3
+
 .control
-tran 2p 105.1n 0 2.5p
+tran 2p 95.1n 0 4p
 linearize
 wrdata function_out.txt v(rf_out_p)-v(rf_out_n)
 .endc

@@ -174,9 +174,10 @@ def run(tester):
         table = [search(vectors, radius * cmath.exp(1j * math.radians(angle))) for angle in angles]
         print("trim: verifying 64 states", flush=True)
         measured = verify(tester, table)
-        table = refine(tester, table, measured, angles)
-        print("trim: verifying the refined table", flush=True)
-        measured = verify(tester, table)
+        refined = refine(tester, table, measured, angles)
+        if refined != table:
+            print("trim: verifying the refined table", flush=True)
+            table, measured = refined, verify(tester, refined)
     except MeasurementError as error:
         raise TrimError(f"measurement failed: {error}") from error
     return table, angles, measured

@@ -5,6 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 SPICEINIT := build/spice/.spiceinit
+PYDEPS := build/python.stamp
 NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b
 CHAR_DECKS := benches/char_hbt.sp benches/char_mos.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -14,7 +15,7 @@ JOBS ?= $(shell nproc)
 
 all: build
 
-build: rtl $(SPICEINIT)
+build: rtl $(SPICEINIT) $(PYDEPS)
 
 rtl: build/rtl/pvs_decoder.vvp
 
@@ -24,6 +25,11 @@ build/rtl/pvs_decoder.vvp: rtl/pvs_decoder.sv rtl/pvs_reset_table.svh
 
 rtl/pvs_reset_table.svh: pohvim/codes.py
 	$(PYTHON) -m pohvim.codes > $@
+
+$(PYDEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 $(SPICEINIT):
 	mkdir -p build/spice
@@ -42,7 +48,7 @@ trim: build
 	mkdir -p build/trim
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) -m pohvim.trim_bench --print-table --table build/trim/table.hex
 
-pytest:
+pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -27,12 +27,16 @@ Gain law softer than the exponential law
 ----------------------------------------
 
 The reset table first used the slope R_B·I_on/VT = 5.8 of an ideal exponential split. The measured
-branch magnitudes over code follow a logistic of slope 3.55, because the emitter and base resistance
-of the steal and quad devices soften the split. With the 5.8 slope the ideal-code table gave
+branch magnitudes over code follow a logistic of slope 3.55. The likely cause is the emitter and base
+resistance of the steal and quad devices, which no run has yet separated. With the 5.8 slope the ideal-code table gave
 5.19 degrees RMS untrimmed at typical, and the function bench state errors were dominated by it.
 The reset table now uses slope 3.7, the value that gives the lowest untrimmed error on the
 typical-corner branch vectors (1.01 degrees RMS over the 64 states at 19 GHz, computed from the
-trim's nine-code branch vectors, schematic).
+trim's nine-code branch vectors, schematic). The full sign-off run then measured 0.92 degrees
+RMS untrimmed at typical and at most 2.97 degrees at the other corners, and the function bench's
+largest state error at typical fell from 13.4 to 2.64 degrees with both this fix and the
+filter's (``signoff run
+signoff/pohvim.toml``, schematic).
 
 Function bench too slow with the sign-off integration settings
 --------------------------------------------------------------
@@ -40,4 +44,5 @@ Function bench too slow with the sign-off integration settings
 With gear integration at reltol 1e-4 the function transient (95 ns at 19 GHz with the decoder in
 co-simulation) did not finish within its 15 minutes at typical. The function deck sets its own
 options (trapezoidal integration, reltol 1e-3, 4 ps largest step), which still resolves 13 points
-a cycle at 19 GHz and finishes in about six minutes on one core.
+a cycle at 19 GHz and finishes in about seven minutes on one core (6 min 50 s at typical with
+``signoff sim signoff/pohvim.toml function --corner typ``).

@@ -30,8 +30,11 @@ def figures(data):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = measure.read_columns(folder / "dc_out.txt", len(open(folder / "dc_out.txt").readline().split()))
-    print(f"read {len(data)} samples from {folder / 'dc_out.txt'}", file=sys.stderr)
+    path = folder / "dc_out.txt"
+    with open(path) as handle:
+        count = len(handle.readline().split())
+    data = measure.read_columns(path, count)
+    print(f"read {len(data)} samples from {path}", file=sys.stderr)
     for name, value in figures(data).items():
         print(f"{name} = {value:.4f}")
 

@@ -142,8 +142,7 @@ def neighbours(entry):
 def refine(tester, table, measured, angles):
     """One bounded local search around every state whose error exceeds the limit."""
     errors = phase_errors_deg(measured, angles)
-    raw = [wrap_deg(math.degrees(cmath.phase(value)) - angle) for value, angle in zip(measured, angles)]
-    offset = wrap_deg(raw[0] - errors[0])
+    offset = wrap_deg(math.degrees(cmath.phase(measured[0])) - angles[0] - errors[0])
     radius = math.exp(np.mean(np.log(np.abs(measured))))
     bad = [state for state, error in enumerate(errors) if abs(error) > REFINE_LIMIT_DEG]
     print(f"trim: {len(bad)} states above {REFINE_LIMIT_DEG} degrees get a local search of +-{REFINE_SPAN} codes", flush=True)

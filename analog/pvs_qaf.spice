@@ -3,7 +3,7 @@
 .subckt pvs_qaf in_p in_n i_p i_n q_p q_n vbp vss
 * Lag I through L = 0.84 nH (R/w0), retuned in the macro to 0.92 nH
 * The pair base in place (38 fF, its Miller load and the wiring) left Q 10 degrees early and
-* 0.9 dB low with the stand-alone values, so L and C were set for 90.2 degrees and 0.0 dB there.
+* 0.9 dB low with the stand-alone values, so L and C were set for 90.2 degrees and 0.1 dB there.
 xlp in_p i_p ind_q15 l=0.92n
 xln in_n i_n ind_q15 l=0.92n
 

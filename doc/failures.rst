@@ -16,7 +16,7 @@ Quadrature filter out of balance once loaded by the pairs
 ---------------------------------------------------------
 
 The filter was first tuned alone on an ideal load of the pair input capacitance. In the whole macro
-the Q branch lagged the I branch by 101 degrees and stood 0.9 dB low, because the real pair bases,
+the Q branch led the I branch by 101 degrees instead of 90 and stood 0.9 dB low, because the real pair bases,
 the bias return and the wire loads shift both arms. The first function run at typical gave a largest
 state error of 13.4 degrees against the 5.625 degrees of the specification's main-function row at
 typical. The filter was retuned in place on the macro's own branch vectors to L = 0.92 nH and a

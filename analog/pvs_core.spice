@@ -1,6 +1,6 @@
 * Vector-sum core
 
-.subckt pvs_core out_p out_n vdd vss ip in qp qn ei_p ei_n eq_p eq_n bi_p bi_n si bq_p bq_n sq
+.subckt pvs_core out_p out_n vdd vss vbyp ip in qp qn ei_p ei_n eq_p eq_n bi_p bi_n si bq_p bq_n sq
 
 * Amplify I, pair current fixed in every state
 * Nx = 8 runs 0.22 mA per Nx (gm/IC 35, ft 160 GHz) and keeps rb low for noise
@@ -33,14 +33,21 @@ xqq4 out_p bq_n xq_n vss npn13G2 Nx=4
 xqqs1 vdd sq xq_p vss npn13G2 Nx=4
 xqqs2 vdd sq xq_n vss npn13G2 Nx=4
 
-* Load X nodes with wire estimate
-xwire_xi_p xi_p vss cparasitic c=8f
-xwire_xi_n xi_n vss cparasitic c=8f
-xwire_xq_p xq_p vss cparasitic c=8f
-xwire_xq_n xq_n vss cparasitic c=8f
+* Bypass each base net at its bases
+* The quad and steal devices are common-base stages whose bases look negative near 25 GHz, so
+* the loop from each base through its bypass to the emitters must stay inside the core.
+* 0.3 pF (14.1 um square) is 28 ohm at 19 GHz. The bottom plates share the vbyp rail, which
+* meets vdd at the core's edge beside the local decoupling.
+xcbip bi_p vbyp cap_cmim w=14.1u l=14.1u
+xcbin bi_n vbyp cap_cmim w=14.1u l=14.1u
+xcsi si vbyp cap_cmim w=14.1u l=14.1u
+xcbqp bq_p vbyp cap_cmim w=14.1u l=14.1u
+xcbqn bq_n vbyp cap_cmim w=14.1u l=14.1u
+xcsq sq vbyp cap_cmim w=14.1u l=14.1u
 
-* Load shared outputs with wire estimate
-xwire_out_p out_p vss cparasitic c=15f
-xwire_out_n out_n vss cparasitic c=15f
+* Decouple the core's own supply
+* Two 25 um squares, about 1.9 pF, close the bypass loops without the macro's straps
+xcdec1 vdd vss cap_cmim w=25u l=25u
+xcdec2 vdd vss cap_cmim w=25u l=25u
 
 .ends pvs_core

@@ -6,15 +6,15 @@
 * RF path
 xmatch rf_in_p rf_in_n mp mn pvs_match
 xqaf mp mn ip in qp qn vbp vss pvs_qaf
-xcore rf_out_p rf_out_n vdd vss ip in qp qn ei_p ei_n eq_p eq_n
+xcore rf_out_p rf_out_n vdd_core vss_core vbyp ip in qp qn ei_p ei_n eq_p eq_n
 + bi_p bi_n si bq_p bq_n sq pvs_core
 xtail ei_p ei_n eq_p eq_n vbn vss pvs_tail
 
 * Gain and sign control, one set a branch
-xbase_i vdd vss vddd sign_i si bi_p bi_n vbn vbc pvs_base
-xbase_q vdd vss vddd sign_q sq bq_p bq_n vbn vbc pvs_base
-xdac_i si vdd vss vddd ci5 ci4 ci3 ci2 ci1 ci0 vbn vbc pvs_dac
-xdac_q sq vdd vss vddd cq5 cq4 cq3 cq2 cq1 cq0 vbn vbc pvs_dac
+xbase_i vdd vss vddd sign_i si_f bi_p_f bi_n_f vbn vbc pvs_base
+xbase_q vdd vss vddd sign_q sq_f bq_p_f bq_n_f vbn vbc pvs_base
+xdac_i si_f vdd vss vddd ci5 ci4 ci3 ci2 ci1 ci0 vbn vbc pvs_dac
+xdac_q sq_f vdd vss vddd cq5 cq4 cq3 cq2 cq1 cq0 vbn vbc pvs_dac
 
 * Bias
 xbias iref vdd vss vbn vbc vbp pvs_bias
@@ -31,15 +31,33 @@ xw_ip ip vss cparasitic c=4f
 xw_in in vss cparasitic c=4f
 xw_qp qp vss cparasitic c=4f
 xw_qn qn vss cparasitic c=4f
-* Output and base-net routing across the macro
+* Output routing
 xw_op rf_out_p vss cparasitic c=10f
 xw_on rf_out_n vss cparasitic c=10f
+
+* Base-net routing from the base networks to the core
+* About 300 um of 1 um lower metal each at 1 nH/mm, with its capacitance at the core end.
+* Extraction gives no inductance, so the estimate stands here for the stability bench.
+lw_bip bi_p_f bi_p 0.3n
+lw_bin bi_n_f bi_n 0.3n
+lw_si si_f si 0.3n
+lw_bqp bq_p_f bq_p 0.3n
+lw_bqn bq_n_f bq_n 0.3n
+lw_sq sq_f sq 0.3n
 xw_bip bi_p vss cparasitic c=5f
 xw_bin bi_n vss cparasitic c=5f
 xw_si si vss cparasitic c=5f
 xw_bqp bq_p vss cparasitic c=5f
 xw_bqn bq_n vss cparasitic c=5f
 xw_sq sq vss cparasitic c=5f
+
+* Core supply straps and bypass return
+* The core's vdd and vss straps reach the macro's decoupling over about 100 um of wide top
+* metal. The bypass rail meets the core's vdd at the core's edge over about 50 um, which
+* stands for the path from each base through its bypass to the core's decoupling.
+lw_vdd vdd_core vdd 0.1n
+lw_vss vss_core vss 0.1n
+lw_byp vbyp vdd_core 0.05n
 * Emitter straps to the tail block
 xw_eip ei_p vss cparasitic c=3f
 xw_ein ei_n vss cparasitic c=3f

@@ -24,13 +24,13 @@ vrst rst_n 0 pwl(0 {vddd} 1n {vddd} 1.05n 0 2n 0 2.05n {vddd})
 vapply apply 0 {vddd}
 vlow low 0 0
 
-* States 1 13 19 29 37 43 53 59, one a clock, the first taken at the 5 ns edge
+* States 2 6 21 28 37 46 57 61, one a clock, the first taken at the 5 ns edge
 vst5 st5 0 pwl(0 0 36n 0 36.05n {vddd})
 vst4 st4 0 pwl(0 0 16n 0 16.05n {vddd} 36n {vddd} 36.05n 0 56n 0 56.05n {vddd})
-vst3 st3 0 pwl(0 0 6n 0 6.05n {vddd} 16n {vddd} 16.05n 0 26n 0 26.05n {vddd} 36n {vddd} 36.05n 0 46n 0 46.05n {vddd} 56n {vddd} 56.05n 0 66n 0 66.05n {vddd})
-vst2 st2 0 pwl(0 0 6n 0 6.05n {vddd} 16n {vddd} 16.05n 0 26n 0 26.05n {vddd} 46n {vddd} 46.05n 0 56n 0 56.05n {vddd} 66n {vddd} 66.05n 0)
-vst1 st1 0 pwl(0 0 16n 0 16.05n {vddd} 26n {vddd} 26.05n 0 46n 0 46.05n {vddd} 56n {vddd} 56.05n 0 66n 0 66.05n {vddd})
-vst0 st0 0 pwl(0 {vddd})
+vst3 st3 0 pwl(0 0 26n 0 26.05n {vddd} 36n {vddd} 36.05n 0 46n 0 46.05n {vddd})
+vst2 st2 0 pwl(0 0 6n 0 6.05n {vddd} 56n {vddd} 56.05n 0 66n 0 66.05n {vddd})
+vst1 st1 0 pwl(0 {vddd} 16n {vddd} 16.05n 0 46n 0 46.05n {vddd} 56n {vddd} 56.05n 0)
+vst0 st0 0 pwl(0 0 16n 0 16.05n {vddd} 26n {vddd} 26.05n 0 36n 0 36.05n {vddd} 46n {vddd} 46.05n 0 56n 0 56.05n {vddd})
 
 * Decoder in Icarus, inputs in port order
 adin [clk rst_n low low low low low low low low low low low low low low low low low low low low low

@@ -8,10 +8,10 @@ CODE_MAX = 2**BITS - 1
 STEP_DEG = 360.0 / STATES
 
 # The ideal-exponential slope R_B*I_on/VT is 5.8, but the macro's law is
-# softer, most likely from the steal and quad devices' resistances. Use 3.7, the
-# slope that gives the lowest untrimmed phase error in the typical-corner
-# schematic trim run (a least-squares fit to the magnitudes gives 3.55).
-SLOPE = 3.7
+# softer, most likely from the steal and quad devices' resistances. Use 3.9, the
+# slope that gives the lowest untrimmed phase error on the typical-corner
+# schematic's nine-code branch vectors (make trim).
+SLOPE = 3.9
 HALF_CODE = CODE_MAX / 2
 
 

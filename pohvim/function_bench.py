@@ -8,7 +8,7 @@ from pohvim.codes import STEP_DEG
 
 FREQ = 19e9
 SOURCE_EMF = 0.02
-STATES = (1, 13, 19, 29, 37, 43, 53, 59)
+STATES = (2, 6, 21, 28, 37, 46, 57, 61)
 FIRST_OUTPUT_EDGE = 15e-9
 PERIOD = 10e-9
 WINDOW = 3e-9

@@ -1,4 +1,4 @@
-"""RF measurements: S-parameters, noise figure, phase and gain errors"""
+"""RF measurements"""
 import cmath
 import math
 
@@ -55,8 +55,8 @@ def db20(value):
 def noise_figure_db(total_density, source_densities, temp_c):
     """Noise figure referred to 290 K from .noise output densities (V/sqrt(Hz)).
 
-    total_density is the whole output noise; source_densities the output
-    noise of each source resistor, all at the simulation temperature.
+    The total density is the whole output noise, and the source densities are the output noise of
+    each source resistor, all at the simulation temperature.
     """
     total = float(total_density) ** 2
     source = sum(float(density) ** 2 for density in source_densities)

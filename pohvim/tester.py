@@ -1,4 +1,4 @@
-"""Simulated RF tester: the macro in ngspice, one AC and noise run a state"""
+"""Simulated RF tester"""
 import math
 import os
 import re
@@ -73,6 +73,7 @@ class SpiceTester:
         self.runs = 0
 
     def _deck(self, states, freqs, noise):
+        # Place the macro between the source and the fixture
         lines = [f"Pohvim tester run {self.name}", self.header,
                  f'.include "{self.netlist_path}"',
                  f'.include "{ROOT}/analog/pvs_top.spice"',
@@ -83,20 +84,26 @@ class SpiceTester:
                  "xtop rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 vddd iref sign_i ci5 ci4 ci3 ci2 ci1 ci0"
                  " sign_q cq5 cq4 cq3 cq2 cq1 cq0 pvs_top",
                  "xfix rf_out_p rf_out_n vdd 0 iref pvs_fixture"]
+
+        # Drive each decoder output net
         nets = ["sign_i"] + [f"ci{bit}" for bit in BITS] + ["sign_q"] + [f"cq{bit}" for bit in BITS]
         for net in nets:
             lines += [f"vd_{net} d_{net} 0 0", f"rd_{net} d_{net} {net} {DRIVE_OHMS}"]
+
+        # Open the control block
         lines += [".option method=gear reltol=1e-4", ".control", "set numdgt=12"]
         count, start, stop = len(freqs), min(freqs), max(freqs)
+
+        # Set each state and echo its AC and noise results
         for index, state in enumerate(states):
             for net, level in zip(nets, self._levels(state)):
                 lines.append(f"alter vd_{net} dc={level}")
             lines += [f"ac lin {count} {start} {stop}",
                       "let vout = v(rf_out_p)-v(rf_out_n)", "let vin = v(rf_in_p)-v(rf_in_n)",
-                      "let outr = real(vout)", "let outi = imag(vout)",
-                      "let inr = real(vin)", "let ini = imag(vin)",
-                      f"echo meas {index} outr $&outr", f"echo meas {index} outi $&outi",
-                      f"echo meas {index} inr $&inr", f"echo meas {index} ini $&ini",
+                      "let output_real = real(vout)", "let output_imag = imag(vout)",
+                      "let input_real = real(vin)", "let input_imag = imag(vin)",
+                      f"echo meas {index} output_real $&output_real", f"echo meas {index} output_imag $&output_imag",
+                      f"echo meas {index} input_real $&input_real", f"echo meas {index} input_imag $&input_imag",
                       "destroy all"]
             if noise:
                 lines += [f"noise v(rf_out_p,rf_out_n) vsp lin 1 {NOISE_FREQ} {NOISE_FREQ} 1",
@@ -147,14 +154,14 @@ class SpiceTester:
         for index in range(count):
             result = Result()
             parts = {}
-            for key in ("outr", "outi", "inr", "ini"):
+            for key in ("output_real", "output_imag", "input_real", "input_imag"):
                 found = values.get((index, key))
                 if found is None or len(found) != len(freqs):
                     raise MeasurementError(f"state {index}: {key} is missing or garbled in {log}")
                 parts[key] = found
             for position, freq in enumerate(freqs):
-                result.s21[freq] = s21(complex(parts["outr"][position], parts["outi"][position]), SOURCE_EMF)
-                result.s11[freq] = s11(complex(parts["inr"][position], parts["ini"][position]), SOURCE_EMF)
+                result.s21[freq] = s21(complex(parts["output_real"][position], parts["output_imag"][position]), SOURCE_EMF)
+                result.s11[freq] = s11(complex(parts["input_real"][position], parts["input_imag"][position]), SOURCE_EMF)
             if noise:
                 found = values.get((index, "noise"))
                 if found is None or len(found) != 3:

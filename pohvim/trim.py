@@ -16,6 +16,11 @@ RADIUS_MARGIN = 0.98
 ANGLE_WINDOW_DEG = 0.5
 ALL_OFF_TOLERANCE = 1e-3
 
+# Stop the trim when a branch's code-63 reading is less than four times its code-0 reading. A dead
+# branch reads only the leaks at every code, and four still passes a leak of up to a quarter of full
+# scale.
+LIVE_BRANCH_RATIO = 4
+
 
 class TrimError(RuntimeError):
     """The trim stopped and wrote no table."""
@@ -66,24 +71,33 @@ def interpolate(samples):
 
 def characterise(tester):
     """Measure each branch and sign alone at the trim codes."""
+    # Plan one state a branch, sign and code
     plan = []
     for branch in ("i", "q"):
         for sign in (0, 1):
             for code in TRIM_CODES:
                 plan.append((branch, sign, code, (sign, code, 0, 0) if branch == "i" else (0, 0, sign, code)))
+
+    # Measure the whole plan in one run
     print(f"trim: measuring {len(plan)} branch vectors at {TRIM_FREQ / 1e9:g} GHz", flush=True)
     results = tester.measure([state for *_, state in plan], [TRIM_FREQ])
     if len(results) != len(plan):
         raise TrimError(f"tester returned {len(results)} results for {len(plan)} states")
+
+    # Sort the readings by branch and sign
     samples = {(branch, sign): [] for branch in ("i", "q") for sign in (0, 1)}
     for (branch, sign, _, _), result in zip(plan, results):
         samples[(branch, sign)].append(result.s21[TRIM_FREQ])
+
+    # Check the all-off state and each branch's swing
     off_i, off_q = samples[("i", 0)][0], samples[("q", 0)][0]
     if abs(off_i - off_q) > ALL_OFF_TOLERANCE * max(abs(off_i), abs(off_q), 1e-6):
         raise TrimError(f"the all-off state measured twice differs: {off_i:.5g} and {off_q:.5g}")
     for key, values in samples.items():
-        if abs(values[-1]) < 4 * abs(values[0]):
+        if abs(values[-1]) < LIVE_BRANCH_RATIO * abs(values[0]):
             raise TrimError(f"branch {key[0]} sign {key[1]}: code 63 ({abs(values[-1]):.3g}) is not above the code-0 leak")
+
+    # Interpolate every branch over all codes
     return BranchVectors(i=np.array([interpolate(samples[("i", sign)]) for sign in (0, 1)]),
                          q=np.array([interpolate(samples[("q", sign)]) for sign in (0, 1)]),
                          all_off=(off_i + off_q) / 2)
@@ -141,17 +155,24 @@ def neighbours(entry):
 
 def refine(tester, table, measured, angles):
     """One bounded local search around every state whose error exceeds the limit."""
+    # Take the common offset and radius
     errors = phase_errors_deg(measured, angles)
     offset = wrap_deg(math.degrees(cmath.phase(measured[0])) - angles[0] - errors[0])
     radius = math.exp(np.mean(np.log(np.abs(measured))))
+
+    # Find the states above the limit
     bad = [state for state, error in enumerate(errors) if abs(error) > REFINE_LIMIT_DEG]
     print(f"trim: {len(bad)} states above {REFINE_LIMIT_DEG} degrees get a local search of +-{REFINE_SPAN} codes", flush=True)
     if not bad:
         return list(table)
+
+    # Measure every neighbour of those states in one run
     plan = [(state, candidate) for state in bad for candidate in neighbours(table[state])]
     results = tester.measure([candidate for _, candidate in plan], [TRIM_FREQ])
     if len(results) != len(plan):
         raise TrimError(f"tester returned {len(results)} results for {len(plan)} states")
+
+    # Keep the candidate nearest each target
     refined = list(table)
     for state in bad:
         target = radius * cmath.exp(1j * math.radians(angles[state] + offset))
@@ -164,7 +185,7 @@ def refine(tester, table, measured, angles):
 
 
 def run(tester):
-    """Trim the table; return (table, angles, phasors measured at the trim conditions)."""
+    """Trim the table and return it with the target angles and the phasors measured at the trim conditions."""
     try:
         vectors = characterise(tester)
         angles = target_angles(vectors)

@@ -1,4 +1,4 @@
-"""Trim bench: trim at 27 C and 2.5 V, verify all states at the corner"""
+"""Trim bench"""
 import argparse
 import os
 import sys
@@ -38,7 +38,7 @@ def figures(results, untrimmed, angles):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Trim the macro at 27 C and 2.5 V and verify every state at the corner.")
     parser.add_argument("--table", help="write the trimmed table here as well")
     parser.add_argument("--print-table", action="store_true", help="print the table, one entry a line")
     options = parser.parse_args()

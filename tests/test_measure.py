@@ -9,17 +9,17 @@ from pohvim import measure
 
 
 def test_s21_of_a_matched_unity_path():
-    # A matched through line drops half the EMF at the load: S21 = 1
+    # Check a matched through line (S21 of 1)
     assert measure.s21(0.5, 1.0) == pytest.approx(1.0)
     assert measure.s21(-0.25j, 1.0) == pytest.approx(-0.5j)
 
 
 def test_s11_of_known_loads():
-    # 100 ohm load on a 100 ohm source: V_in = EMF/2, S11 = 0
+    # Check a 100 ohm load (half the EMF, S11 of 0)
     assert abs(measure.s11(0.5, 1.0)) < 1e-12
-    # 300 ohm load: V_in = 0.75 EMF, S11 = 0.5
+    # Check a 300 ohm load (0.75 of the EMF, S11 of 0.5)
     assert measure.s11(0.75, 1.0) == pytest.approx(0.5)
-    # 33.3 ohm load: S11 = -0.5, the sign must survive
+    # Check that a 33.3 ohm load keeps the sign of its S11 (-0.5)
     assert measure.s11(0.25, 1.0) == pytest.approx(-0.5)
 
 
@@ -31,10 +31,12 @@ def test_db20():
 
 
 def test_noise_figure_of_a_3_db_attenuator_style_case():
-    # Device noise equal to the source's at 290 K doubles the noise: 3.01 dB
+    # Device noise equal to the source's at 290 K doubles the output noise, which is 3.01 dB.
     source = [math.sqrt(0.5e-18), math.sqrt(0.5e-18)]
     total = math.sqrt(2e-18)
-    assert measure.noise_figure_db(total, source, 290 - 273.15) == pytest.approx(3.0103, abs=1e-4)
+    found = measure.noise_figure_db(total, source, 290 - 273.15)
+    print(f"noise figure at 290 K: {found:.4f} dB")
+    assert found == pytest.approx(3.0103, abs=1e-4)
 
 
 def test_noise_figure_is_referred_to_290_kelvin():
@@ -42,6 +44,7 @@ def test_noise_figure_is_referred_to_290_kelvin():
     source = [1e-9]
     total = math.sqrt(2) * 1e-9
     hot = measure.noise_figure_db(total, source, 580 - 273.15)
+    print(f"noise figure at 580 K: {hot:.4f} dB")
     assert hot == pytest.approx(10 * math.log10(3), abs=1e-6)
 
 
@@ -105,6 +108,7 @@ def test_tone_phasor_of_a_known_tone():
     times = np.arange(0, 3e-9, 1e-12)
     values = 0.3 * np.cos(2 * math.pi * freq * times + math.radians(40.0)) + 0.1
     phasor = measure.tone_phasor(times, values, freq, 0.5e-9, 2.5e-9)
+    print(f"tone phasor: {abs(phasor):.5f} at {math.degrees(cmath.phase(phasor)):.3f} deg")
     assert abs(phasor) == pytest.approx(0.3, rel=1e-4)
     assert math.degrees(cmath.phase(phasor)) == pytest.approx(40.0, abs=0.01)
 

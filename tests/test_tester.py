@@ -1,4 +1,6 @@
 """Reading the simulated tester's ngspice output"""
+import math
+
 import pytest
 
 from pohvim.measure import MeasurementError
@@ -7,10 +9,10 @@ from pohvim.tester import SpiceTester, trim_header
 HEADER = ".lib cornerHBT.lib hbt_typ\n.option seed=1\n.temp 85\n.param vdd=2.375\n.param vddd=1.08\n"
 
 LOG = """
-meas 0 outr 0.5 0.25
-meas 0 outi 0.0 -0.25
-meas 0 inr 0.5 0.75
-meas 0 ini 0.0 0.0
+meas 0 output_real 0.5 0.25
+meas 0 output_imag 0.0 -0.25
+meas 0 input_real 0.5 0.75
+meas 0 input_imag 0.0 0.0
 meas 0 noise 2e-9 1e-9 1e-9
 """
 
@@ -30,19 +32,20 @@ def test_trim_header_moves_temperature_and_supplies():
 def test_parse_known_values(tmp_path):
     results = make_tester(tmp_path)._parse(LOG, 1, [18e9, 19e9], True, "log")
     result = results[0]
+    print(f"parsed: S21 {result.s21}, S11 {result.s11}, NF {result.nf_db:.4f} dB")
     assert result.s21[18e9] == pytest.approx(1.0)
     assert result.s21[19e9] == pytest.approx(0.5 - 0.5j)
     assert abs(result.s11[18e9]) < 1e-12
     assert result.s11[19e9] == pytest.approx(0.5)
     # 4e-18 total against 2e-18 of source noise at 85 C
-    assert result.nf_db == pytest.approx(10 * __import__("math").log10(1 + 358.15 / 290), abs=1e-9)
+    assert result.nf_db == pytest.approx(10 * math.log10(1 + 358.15 / 290), abs=1e-9)
 
 
 def test_parse_rejects_missing_and_garbled_output(tmp_path):
     with pytest.raises(MeasurementError):
         make_tester(tmp_path)._parse(LOG, 2, [18e9, 19e9], True, "log")
     with pytest.raises(MeasurementError):
-        make_tester(tmp_path)._parse(LOG.replace("meas 0 outi 0.0 -0.25", "meas 0 outi 0.0"), 1, [18e9, 19e9], False, "log")
+        make_tester(tmp_path)._parse(LOG.replace("meas 0 output_imag 0.0 -0.25", "meas 0 output_imag 0.0"), 1, [18e9, 19e9], False, "log")
     with pytest.raises(MeasurementError):
         make_tester(tmp_path)._parse(LOG + "Error: singular matrix\n", 1, [18e9, 19e9], False, "log")
     with pytest.raises(MeasurementError):

@@ -3,6 +3,7 @@ import cmath
 import io
 import math
 
+import numpy as np
 import pytest
 
 from pohvim import codes, measure, trim
@@ -12,19 +13,27 @@ from pohvim.tester import Result
 class FakeMacro:
     """Vector-sum macro with gain-law branches, I/Q imbalance and a code-0 leak."""
 
-    def __init__(self, q_gain=0.9, q_skew_deg=84.0, slope=5.0, fail_after=None, garble=False):
+    # Give each branch a code-0 leak of a few percent of its full scale, at its own phase and
+    # whatever its sign. It is large enough that a grid which loses a leak term fails both the
+    # phase test and the grid test.
+    def __init__(self, q_gain=0.9, q_skew_deg=84.0, slope=5.0, leak_i=(0.06, 120.0), leak_q=(0.07, -65.0),
+                 fail_after=None, garble=False):
         self.q_gain, self.q_skew, self.slope = q_gain, math.radians(q_skew_deg), slope
+        self.leak_i, self.leak_q = leak_i, leak_q
         self.fail_after, self.garble = fail_after, garble
         self.calls = 0
         self.states = 0
 
-    def branch(self, code, sign, gain, angle):
+    def branch(self, code, sign, gain, angle, leak):
         share = 1.0 / (1.0 + math.exp(self.slope * (1.0 - code / 31.5)))
-        return (-1.0 if sign else 1.0) * gain * share * cmath.exp(1j * angle) * (1 + 0.05j * share)
+        size, leak_deg = leak
+        return ((-1.0 if sign else 1.0) * gain * share * cmath.exp(1j * angle) * (1 + 0.05j * share)
+                + gain * size * cmath.exp(1j * (angle + math.radians(leak_deg))))
 
     def s21(self, state):
         sign_i, code_i, sign_q, code_q = state
-        return 0.8 * (self.branch(code_i, sign_i, 1.0, 0.3) + self.branch(code_q, sign_q, self.q_gain, 0.3 + self.q_skew))
+        return 0.8 * (self.branch(code_i, sign_i, 1.0, 0.3, self.leak_i)
+                      + self.branch(code_q, sign_q, self.q_gain, 0.3 + self.q_skew, self.leak_q))
 
     def measure(self, states, freqs, noise=False):
         self.calls += 1
@@ -41,9 +50,23 @@ class FakeMacro:
 def test_trim_meets_the_phase_target_on_an_imbalanced_macro():
     macro = FakeMacro()
     table, angles, measured = trim.run(macro)
+    phase_rms, gain_rms = measure.phase_rms_deg(measured, angles), measure.gain_rms_db(measured)
+    print(f"trimmed: {phase_rms:.3f} deg RMS, {gain_rms:.3f} dB RMS")
     assert len(table) == codes.STATES
-    assert measure.phase_rms_deg(measured, angles) < 1.0
-    assert measure.gain_rms_db(measured) < 0.3
+    assert phase_rms < 1.0
+    assert gain_rms < 0.3
+
+
+def test_branch_grid_keeps_each_code_0_leak_once():
+    macro = FakeMacro()
+    vectors = trim.characterise(macro)
+    full = abs(macro.s21((0, codes.CODE_MAX, 0, 0)))
+    worst = max(np.abs(vectors.grid(sign_i, sign_q) - [[macro.s21((sign_i, code_i, sign_q, code_q))
+                                                         for code_q in range(codes.CODE_MAX + 1)]
+                                                        for code_i in range(codes.CODE_MAX + 1)]).max()
+                for sign_i in (0, 1) for sign_q in (0, 1))
+    print(f"grid: worst error {worst:.4f} against a full scale of {full:.4f}")
+    assert worst < 0.01 * full
 
 
 def test_trim_is_bounded_in_measurements():

@@ -11,11 +11,13 @@ CHAR_DECKS := benches/char_hbt.sp benches/char_mos.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all build rtl tables trim test pytest signoff clean
+include layout/Makefile.inc
+
+.PHONY: all build rtl tables trim test pytest signoff clean gain-law crossings
 
 all: build
 
-build: rtl $(SPICEINIT) $(PYDEPS)
+build: rtl $(SPICEINIT) $(PYDEPS) layout
 
 rtl: build/rtl/pvs_decoder.vvp
 
@@ -47,6 +49,12 @@ tables: $(SPICEINIT)
 trim: build
 	mkdir -p build/trim
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) -m pohvim.trim_bench --print-table --table build/trim/table.hex
+
+gain-law: build
+	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/gain_law.py --process ss
+
+crossings: build
+	$(PYTHON) tools/crossings.py
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,9 @@ xqclamp vbc vbc vbn vss npn13G2 Nx=1
 xmcin vbn vbc zin vss sg13_hv_nmos w=4.8u l=1u ng=1 m=5 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 xmsin zin vbn vss vss sg13_hv_nmos w=4.8u l=1u ng=1 m=5 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 
-* Bias decoupling, about 1 pF each
+* Bias decoupling
+* About 1 pF each (25 um square) holds the shared gates against the code and sign steps that
+* couple in through the sinks' and cascodes' Cgd
 xcbn vbn vss cap_cmim w=25u l=25u
 xcbc vbc vss cap_cmim w=25u l=25u
 

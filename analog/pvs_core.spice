@@ -37,7 +37,7 @@ xqqs2 vdd sq xq_n vss npn13G2 Nx=4
 * The quad and steal devices are common-base stages whose bases look negative near 25 GHz, so
 * the loop from each base through its bypass to the emitters must stay inside the core.
 * 0.3 pF (14.1 um square) is 28 ohm at 19 GHz. The bottom plates share the vbyp rail, which
-* meets vdd at the core's edge beside the local decoupling.
+* meets vdd at the core's edge through a damping resistor in the macro.
 xcbip bi_p vbyp cap_cmim w=14.1u l=14.1u
 xcbin bi_n vbyp cap_cmim w=14.1u l=14.1u
 xcsi si vbyp cap_cmim w=14.1u l=14.1u

@@ -14,10 +14,11 @@ xs0e s0d vbn s0e vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.
 xs0f s0e vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u m=24
 
 * bit 0 switches and cascodes
-* The lv switches sit in deep triode, so the sink drain follows the cascode and not vddd. The hv
-* cascodes at twice the unit density hold the switch sources at 0.44 to 0.55 V.
-xw0o co0 p0 d0 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=4
-xw0d cd0 n0 d0 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=4
+* The lv switches sit in deep triode, so the sink drain follows the cascode and not vddd. They are
+* kept small (3.8 uA/um), because their gate and drain charge on the cascode sources sets how fast
+* a code settles. The hv cascodes at twice the unit density hold the switch sources near 0.5 V.
+xw0o co0 p0 d0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xw0d cd0 n0 d0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
 xk0o out vbc co0 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=4
 xk0d vdd vbc cd0 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=4
 
@@ -37,8 +38,8 @@ xs1e s1d vbn s1e vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.
 xs1f s1e vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u m=48
 
 * bit 1 switches and cascodes
-xw1o co1 p1 d1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=8
-xw1d cd1 n1 d1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=8
+xw1o co1 p1 d1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
+xw1d cd1 n1 d1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
 xk1o out vbc co1 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=8
 xk1d vdd vbc cd1 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=8
 
@@ -57,8 +58,8 @@ xs2e s2d vbn s2e vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.
 xs2f s2e vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u m=96
 
 * bit 2 switches and cascodes
-xw2o co2 p2 d2 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=16
-xw2d cd2 n2 d2 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=16
+xw2o co2 p2 d2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
+xw2d cd2 n2 d2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
 xk2o out vbc co2 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=16
 xk2d vdd vbc cd2 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=16
 
@@ -77,8 +78,8 @@ xs3e s3d vbn s3e vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.
 xs3f s3e vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u m=192
 
 * bit 3 switches and cascodes
-xw3o co3 p3 d3 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=32
-xw3d cd3 n3 d3 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=32
+xw3o co3 p3 d3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32
+xw3d cd3 n3 d3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32
 xk3o out vbc co3 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=32
 xk3d vdd vbc cd3 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=32
 
@@ -97,8 +98,8 @@ xs4e s4d vbn s4e vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.
 xs4f s4e vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u m=384
 
 * bit 4 switches and cascodes
-xw4o co4 p4 d4 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=64
-xw4d cd4 n4 d4 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=64
+xw4o co4 p4 d4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64
+xw4d cd4 n4 d4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64
 xk4o out vbc co4 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=64
 xk4d vdd vbc cd4 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=64
 
@@ -117,8 +118,8 @@ xs5e s5d vbn s5e vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.
 xs5f s5e vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u m=768
 
 * bit 5 switches and cascodes
-xw5o co5 p5 d5 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=128
-xw5d cd5 n5 d5 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1p as=1p pd=6.7u ps=6.7u m=128
+xw5o co5 p5 d5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=128
+xw5d cd5 n5 d5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=128
 xk5o out vbc co5 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=128
 xk5d vdd vbc cd5 vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u m=128
 

@@ -20,7 +20,8 @@ xdac_q sq_f vdd vss vddd cq5 cq4 cq3 cq2 cq1 cq0 vbn vbc pvs_dac
 xbias iref vdd vss vbn vbc vbp pvs_bias
 
 * Supply decoupling
-* The steal collectors dump RF current into vdd, so it is bypassed here.
+* The steal collectors dump RF current into vdd, so it is bypassed here. Four 40 um squares
+* (9.6 pF) hold vdd under 1 ohm at 19 GHz and damp the core's straps.
 xdecap vdd vss cap_cmim w=40u l=40u m=4
 
 * Estimated wire loads
@@ -57,7 +58,14 @@ xw_sq sq vss cparasitic c=5f
 * stands for the path from each base through its bypass to the core's decoupling.
 lw_vdd vdd_core vdd 0.1n
 lw_vss vss_core vss 0.1n
-lw_byp vbyp vdd_core 0.05n
+lw_byp byp_damp vdd_core 0.05n
+
+* Damp the bypass return
+* 10 ohm of rppd (20 um x 0.5 um) where the rail meets vdd. Without it the return's inductance
+* and the six bypass caps form a loop that the quad and steal devices, as emitter followers into
+* the X nodes, drive into a 67 GHz oscillation on the extracted core at code 0. Each net's own
+* RF current is differential and cancels on the rail, so the resistor carries common mode only.
+xrbyp vbyp byp_damp vss rppd w=20u l=0.5u
 * Emitter straps to the tail block
 xw_eip ei_p vss cparasitic c=3f
 xw_ein ei_n vss cparasitic c=3f

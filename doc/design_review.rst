@@ -1,10 +1,14 @@
 Design review findings
 ======================
 
-The plan was reviewed against the specification before any circuit was drawn. Each finding below
-names its failing case, its severity, the fix that the design carries, and the run that covers it
-as the project stands now. Findings whose cover belongs to a part that is not built yet say which
-part will cover them. Those parts are listed in ``signoff/pending``.
+The plan was reviewed against the specification before any circuit was drawn (findings 1 to 14).
+Those figures are paper estimates, worked by hand from the kit's model cards, and no simulation
+was run for them. The first whole circuit was then reviewed from its netlists, waveforms,
+operating points and .noise contributions (findings 15 to 21), and the plan's changes after it
+were read once more with a few small ngspice decks (findings 22 to 26). Each finding below names
+its failing case, its severity, the fix that the design carries, and the run that covers it as the
+project stands now. Findings whose cover belongs to a part that is not built yet say so. Those
+parts are listed in ``signoff/pending``. The Python model is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +24,8 @@ part will cover them. Those parts are listed in ``signoff/pending``.
      - Serious
      - R_QAF 100 ohm, pairs Nx = 8, quad and steal Nx = 4, R_E 5 ohm, 1.75 mA a pair device,
        NF referred to 290 K.
-     - ``nf`` row of the trim bench at all five corners, and one trim run at fast_hot over all
-       64 states (``doc/failures.rst``).
+     - ``nf`` row of the trim bench at all five corners. Each trim run measures the NF of all 64
+       states, and the README's corner table gives the worst state at fast_hot.
    * - 2
      - The octant states used codes 0, 36 and 63 only, so a DAC bit stuck at 0 in both DACs
        moved the octant error by 0.18 degrees.
@@ -36,8 +40,9 @@ part will cover them. Those parts are listed in ``signoff/pending``.
      - Serious
      - The trim bench drives the decoder's output nets from vddd-level sources through 500 ohm
        into the real vddd inverters and runs .op, .ac and .noise per state.
-     - Trim bench rows. The decoder path is covered by the function bench now and by the logic
-       bench once it is built.
+     - Trim bench rows. The function bench runs the decoder's state-to-output path on the reset
+       table only. It does not exercise the write port or rd_data, which wait for the logic
+       bench.
    * - 4
      - States held 8 ns against a 100 MHz clock skipped states, and the window read the
        previous state.
@@ -103,3 +108,82 @@ part will cover them. Those parts are listed in ``signoff/pending``.
      - Moderate
      - Unit sources cascoded below the switches.
      - Phase rows at the slow and fast corners, whose vddd differs from the trim's 1.2 V.
+   * - 15
+     - The quad and steal bases look negative near 25 GHz (about -0.4 ohm). With 0.3 nH between
+       the base-net bypass and the bases, a 2 mA, 20 ps kick into the steal net at code 0 started
+       a 0.69 V common-mode oscillation that the differential output did not show.
+     - Serious
+     - The six bypass caps sit at the bases inside the drawn core, with 1.9 pF of vdd-vss
+       decoupling beside them. pvs_top carries the estimated base-net, bypass-return and supply
+       strap inductance.
+     - ``stability`` row of the kick bench at every corner, and the planted fault
+       ``tests/faults/bypass_in_base.patch`` (the first arrangement) aimed at it.
+   * - 16
+     - The base currents through the 2.5 kohm base resistors closed a loop of gain 0.24 at
+       typical and 0.7 at slow_hot, so the gain law's slope followed beta and a held table
+       drifted by about 1.9 deg RMS at 85 C.
+     - Serious
+     - Base resistors of 625 ohm with four times I_on, I_sign and the DAC LSB.
+     - Phase rows of the trim bench at every corner, and ``make gain-law`` before and after
+       (``doc/failures.rst``).
+   * - 17
+     - With the reset-table slope at 3.7, bit 4 of the I DAC was 1 in all eight function states,
+       so a stuck-at-1 there went unseen.
+     - Serious
+     - States chosen again for the fitted slope (2, 6, 21, 28, 37, 46, 57, 61).
+     - ``tests/test_function_states.py``, and the function rows.
+   * - 18
+     - States settled into the function bench's measurement window, and the phase drifted up to
+       0.63 deg inside it.
+     - Moderate
+     - The base nets' R·C falls by four with the lower R_B. The remaining tail came from the
+       DAC's floating cascode sources, and the DAC switches were made six times smaller.
+     - ``settle_1deg_ns`` and ``settle_0p1deg_ns`` of the function bench, stated in the README.
+   * - 19
+     - The sign-steering sink sat 12 mV into triode at slow_hot and 2.375 V.
+     - Moderate
+     - Steering devices at a third of their density, so their VGS leaves the sink more headroom.
+     - ``source_margin_v`` of the dc bench, the smallest VDS less Vdsat over every current source
+       and cascode, at both supplies and temperatures.
+   * - 20
+     - The pair's input capacitance is part of the filter, so the I resistors carry more of the
+       output noise than the Q ones and the full-scale Q-I angle moves with temperature.
+     - Moderate
+     - See ``doc/failures.rst`` (filter balance).
+     - ``nf`` and phase rows of the trim bench, and ``make gain-law`` (full-scale Q-I angle).
+   * - 21
+     - Dropping the code-0 leak term from the trim's prediction left every test passing.
+     - Moderate
+     - The fake macro's leak is now large enough that a dropped term fails the test.
+     - ``tests/test_trim.py``.
+   * - 22
+     - Gear integration damps an undamped 25 GHz ring to a few per cent in 6 ns and hides an
+       oscillation.
+     - Serious
+     - The kick deck integrates trapezoidally with a 2 ps largest step.
+     - ``benches/kick.sp`` and the lossless-tank tests in ``tests/test_kick.py``.
+   * - 23
+     - A ratio to the first swing passes a weakly excited mode that grows slowly.
+     - Serious
+     - The figure compares the ringing at 8 to 10 ns with that at 4 to 6 ns after the kick, with
+       the slow part removed by a 200 ps moving average.
+     - ``tests/test_kick.py`` (growing, lossless, damped and slow-tail cases).
+   * - 24
+     - With the bypass inside the core, the bench saw no inductance that could matter, so the row
+       would be met by construction.
+     - Serious
+     - pvs_top carries 0.3 nH on each base-net wire, 0.1 nH on the core's vdd and vss straps and
+       0.05 nH on the bypass return, and the first arrangement is kept as a planted fault.
+     - ``stability`` row and its fault.
+   * - 25
+     - Twenty kicks of 6 ns each would take 7 to 10 minutes a corner.
+     - Serious
+     - All ten nodes are kicked at once, with opposite signs on the two quad nets and the two X
+       nodes of a branch, one run a code.
+     - Kick bench run time, given in the README.
+   * - 26
+     - One VCE value an HBT judges one bound only, because the pairs reach their highest VCE at
+       code 0 and the quads theirs at code 63.
+     - Moderate
+     - The core bench prints the VCE of all sixteen HBTs in each of the four settled states.
+     - ``core_vce`` row of ``signoff/pvs_core.toml`` on the extracted core at every corner.

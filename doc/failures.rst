@@ -46,3 +46,99 @@ co-simulation) did not finish within its 15 minutes at typical. The function dec
 options (trapezoidal integration, reltol 1e-3, 4 ps largest step), which still resolves 13 points
 a cycle at 19 GHz and finishes in about seven minutes on one core (6 min 50 s at typical with
 ``signoff sim signoff/pohvim.toml function --corner typ``).
+
+Gain law followed the base currents
+-----------------------------------
+
+The quad and steal base currents flowed through the 2.5 kohm base resistors, a loop of gain
+R_B·I_pair/(beta·VT) of about 0.24 at typical and 0.7 at slow_hot. The logistic slope of the gain
+law then moved with beta over temperature, and a table trimmed at 27 C and held drifted with it.
+The base resistors are now 625 ohm, and I_on, I_sign and the DAC LSB are four times larger, so
+every base-net voltage, the sign swing and the DAC compliance stay as they were. The loop falls by
+four, at a cost of 5.6 mW. The slow-process figures below come from ``make gain-law`` (nine-code
+branch vectors at 2.5 V, schematic), run once on the first circuit and once on this one. The
+held-table figure is the phase RMS at 19 GHz of a table trimmed on the 27 C vectors and scored
+on the vectors at each temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slow process
+     - Slope, 2.5 kohm
+     - Held table, 2.5 kohm
+     - Slope, 625 ohm
+     - Held table, 625 ohm
+   * - -40 C
+     - 3.66
+     - 1.67 deg
+     - 4.07
+     - 0.93 deg
+   * - 27 C
+     - 3.30
+     - 0.34 deg
+     - 3.98
+     - 0.44 deg
+   * - 85 C
+     - 2.97
+     - 1.36 deg
+     - 3.86
+     - 0.79 deg
+
+The slope spread over temperature fell from 0.69 to 0.21. With the whole trim bench at slow_hot
+(``signoff sim signoff/pohvim.toml trim --corner slow_hot``, schematic) the phase RMS at 19 GHz
+after trim fell from 1.42 to 0.78 deg. The fitted reset-table slope at typical rose from 3.7 to
+3.9, which shows that most of the softness of the law comes from elsewhere, most likely the quad
+and steal devices' emitter and base resistance.
+
+Sign-steering sink out of saturation
+------------------------------------
+
+The I_sign sink sat 12 mV into triode at slow_hot (2.375 V, vddd 1.08 V, 85 C) and carried
+149 uA in place of about 164 uA, because the steering device above it, driven from vddd, left it
+only 0.22 V. The steering devices now run at 1.1 uA/um instead of 3.3 uA/um, which lowers their
+VGS, and the dc bench prints the smallest VDS less Vdsat over every current source and cascode of
+the macro. The sign sink now keeps 62 mV at slow_hot, 85 C and 2.375 V, and it is the worst
+source there (``signoff sim signoff/pohvim.toml dc --corner slow_hot``, schematic).
+
+Function states lost their bit coverage
+---------------------------------------
+
+When the reset table's slope moved from 5.8 to 3.7, the I codes of the eight function states
+became 63, 24, 58, 49 and 31, so bit 4 of the I DAC was 1 in every state and a stuck-at-1 there
+went unseen. The states are now 2, 6, 21, 28, 37, 46, 57 and 61, chosen for the fitted slope of
+3.9, and ``tests/test_function_states.py`` fails when any bit of either DAC keeps one level over
+the eight states or a branch's sign is not seen both ways.
+
+Trim leak test did not bite
+---------------------------
+
+Dropping the code-0 leak term from the trim's prediction left every test passing, because the
+fake macro's leak moved the phase by about 0.4 deg against a 1 deg bound. The fake macro now has
+a code-0 leak of 6 % of full scale at 120 deg on I and 7 % at -65 deg on Q. With the term dropped
+the phase RMS rises from 0.68 to 2.17 deg and the gain RMS from 0.08 to 0.43 dB, so the test
+fails, and a new test compares the predicted grid with the fake macro's vectors directly.
+
+Filter balance follows the pair
+-------------------------------
+
+The Q capacitor of the quadrature filter is 269 fF against 1/(w0·R) = 84 fF, because the pair's
+input capacitance was tuned into the filter in place. At the same-sign diagonal the I resistors
+carry 13.8 % of the output noise each and the Q ones 6.2 %. With the loop cut above, the
+full-scale Q-I angle at the slow process still moves from 92.31 deg at 27 C to 90.52 deg at -40 C
+and 93.71 deg at 85 C (``make gain-law``, schematic), and this is now the largest part of the
+held-table drift.
+
+The filter was not redesigned, because the equations show that it does not pay. With the pair's
+input admittance jωCp + Gp on both arms, the I arm is 1/(1 - ω²LCp + jωL/R) and the Q arm is
+jωRC/(1 + jωR(C + Cp)). The angle is first-order insensitive to Cp only at ωR(C + Cp) = 1 and
+ωL/R = 1 - ω²LCp, where the I arm's resonant gain and the Q arm's capacitive divider leave the
+two arms unequal by 1/(1 - ω²LCp) and (1 - ωRCp) at once, so equal noise shares cannot be had at
+that point. The drift over temperature does not come from Cp, which the PTAT bias holds nearly
+constant, but from Gp. The pair's input resistance follows beta (805 to 281 over -40 to 85 C at
+the slow process), so the effective filter resistance moves by about 2 %. Any RL and RC pair turns
+a change of R into an angle change of the same sign in both arms, -dΔ/dlnR = a/(1 + a²) + v/(1 + v²)
+with a = ωR(C + Cp) and v = ωL/R. The present tuning sits far from a = v = 1 (a above 3), where
+this sensitivity is about 0.56 rad against 1.0 at the Cp-insensitive point, so moving to that point
+would about double the drift. The drift can only be cut by a pair input resistance further above
+R (more emitter degeneration, which costs noise figure) or a lower R (which the noise budget
+forbids). The phase rows meet the specification with the present filter at every corner.

@@ -1,0 +1,85 @@
+"""Crossing runs of the specification's ranges"""
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/pohvim.toml"
+NAME = "pohvim_crossings"
+OUTPUT = ROOT / "doc" / "crossings.rst"
+BENCHES = ("dc", "kick", "trim")
+
+# Corner, --at settings, and what the crossing stands for
+CROSSINGS = (
+    ("slow_cold", "vdd=2.625", "slow process, -40 C, 2.625 V"),
+    ("fast_hot", "vdd=2.375", "fast process, 85 C, 2.375 V"),
+    ("ss_mos_fast_passives", "temp=-40", "ss MOS with bcs passives and HBTs, -40 C, 2.5 V"),
+    ("ss_mos_fast_passives", "temp=85", "ss MOS with bcs passives and HBTs, 85 C, 2.5 V"),
+    ("ff_mos_slow_passives", "temp=-40", "ff MOS with wcs passives and HBTs, -40 C, 2.5 V"),
+    ("ff_mos_slow_passives", "temp=85", "ff MOS with wcs passives and HBTs, 85 C, 2.5 V"),
+    ("sf", "", "sf MOS, typical passives and HBTs, 27 C, 2.5 V"),
+    ("fs", "", "fs MOS, typical passives and HBTs, 27 C, 2.5 V"),
+)
+
+
+def table_rows(bench):
+    """Rows of the table that signoff sim left for the run just made."""
+    table = ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}" / "spec" / "table.md"
+    if not table.exists():
+        return None
+    lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+
+
+def run_bench(bench):
+    """Run one bench at every crossing, one after another, since runs of a bench share a folder."""
+    results = []
+    for corner, at, what in CROSSINGS:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+        if at:
+            command += ["--at", at]
+        print(f"crossings: {bench} at {what}", flush=True)
+        start = time.monotonic()
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        seconds = time.monotonic() - start
+        figures = [line.strip() for line in done.stdout.splitlines() if line.startswith(f"{bench} ")]
+        rows = table_rows(bench)
+        failed = done.returncode != 0 or not figures or rows is None
+        if failed:
+            tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+            figures = figures or [f"run failed (exit {done.returncode}): " + " / ".join(tail)]
+        results.append((what, figures, rows or [], seconds, failed))
+    return bench, results
+
+
+def write_report(results):
+    lines = ["Crossings", "=========", "",
+             "This file is written by ``make crossings`` (``tools/crossings.py``). Each bench ran once",
+             "with ``signoff sim crossings/pohvim.toml BENCH --corner C --at ...`` at the crossings of",
+             "the specification's ranges outside the five corners. The figures are from the netlists",
+             "that signoff/pohvim.toml simulates, and the status of each row is signoff's own.", ""]
+    for bench, runs in results:
+        title = f"Bench {bench}"
+        lines += [title, "-" * len(title), ""]
+        for what, figures, rows, seconds, failed in runs:
+            lines += [f"{what} ({seconds / 60:.1f} min{', the run failed' if failed else ''})", ""]
+            lines += [f"    {figure}" for figure in figures] + [""]
+            for row, limit, worst, unit, where, *_, status in rows:
+                lines.append(f"- {row}: {worst} {unit} against {limit}, {status}")
+            lines.append("")
+    OUTPUT.write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main():
+    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
+        results = list(pool.map(run_bench, BENCHES))
+    write_report(results)
+    failed = sum(failed for _, runs in results for *_, failed in runs)
+    print(f"crossings: wrote {OUTPUT.relative_to(ROOT)}, {failed} runs failed", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 .subckt pvs_bias iref vdd vss vbn vbc vbp
 
-* Input mirror
+* Mirror iref into vbn and vbc
 * Five units at 4.8u carry the 48.5 uA left after the bench's 1 Mohm takes its share at the
 * 1.54 V input, so each stays at the unit's 2 uA/um (VGS 0.81 V, gm/ID 9.3, vdsat 0.19 V).
 * The 16 kohm drop lifts vbc so that the reference sink drain sits near 0.5 V. The npn across
@@ -13,41 +13,41 @@ xqclamp vbc vbc vbn vss npn13G2 Nx=1
 xmcin vbn vbc zin vss sg13_hv_nmos w=4.8u l=1u ng=1 m=5 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 xmsin zin vbn vss vss sg13_hv_nmos w=4.8u l=1u ng=1 m=5 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 
-* Bias decoupling
+* Decouple the bias gates
 * About 1 pF each (25 um square) holds the shared gates against the code and sign steps that
 * couple in through the sinks' and cascodes' Cgd
 xcbn vbn vss cap_cmim w=25u l=25u
 xcbc vbc vss cap_cmim w=25u l=25u
 
-* PMOS mirror reference
+* Set the pmos mirror reference
 * Two cascoded units (20 uA) into hv pmos at 1 uA/um, long enough for a 2 % mirror
 xmsp zp vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 m=2 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 xmcp vpg vbc zp vss sg13_hv_nmos w=5u l=1u ng=1 m=2 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 xmpd vpg vpg vdd vdd sg13_hv_pmos w=10u l=2u ng=1 m=2 ad=3.4p as=3.4p pd=21u ps=21u
 
-* Replica feeds
+* Feed the replicas
 * 50 uA into the replica node (40 uA for the npn, 10 uA for the level shift) and 50 uA for the VBE leg
 xmpa rep vpg vdd vdd sg13_hv_pmos w=10u l=2u ng=1 m=5 ad=3.4p as=3.4p pd=21u ps=21u
 xmpb vbe vpg vdd vdd sg13_hv_pmos w=10u l=2u ng=1 m=5 ad=3.4p as=3.4p pd=21u ps=21u
 
-* Pair replica
+* Replicate the pair device
 * Nx = 1 at 40 uA runs at 1/5.5 of the pair's 219 uA per Nx to save power. The 44 mV lower VBE
 * is PTAT and is taken up by the tail level below.
 xqrep rep rep tail vss npn13G2 Nx=1
 
-* Tail level
+* Set the tail level
 * The divider adds half of a VBE (CTAT) to 5 kohm times the PTAT replica current, so the pair's
 * tail node stays within 0.49 to 0.54 V instead of following the PTAT current.
 xqbe vbe vbe vss vss npn13G2 Nx=1
 xrup vbe tail vss rppd w=1u l=39u
 xrdn tail vss vss rppd w=1u l=39u
 
-* Level shift replica
+* Replicate the level shift
 * Six 10u/0.5u hv pmos at 10 uA match the follower's 0.17 uA/um, so the two VSG cancel
 xmls lsg lsg rep rep sg13_hv_pmos w=10u l=0.5u ng=1 m=6 ad=3.4p as=3.4p pd=21u ps=21u
 xmlsn lsg vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 m=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 
-* Output follower
+* Drive vbp with a follower
 * 250 uA at 0.17 uA/um (weak inversion) gives about 4 mS, so the four pair base currents move
 * vbp by under 7 mV at every corner
 xmpf vbp vpg vdd vdd sg13_hv_pmos w=10u l=2u ng=1 m=25 ad=3.4p as=3.4p pd=21u ps=21u

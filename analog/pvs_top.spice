@@ -3,28 +3,28 @@
 .subckt pvs_top rf_in_p rf_in_n rf_out_p rf_out_n vdd vss vddd iref
 + sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0
 
-* RF path
+* Wire the RF path
 xmatch rf_in_p rf_in_n mp mn pvs_match
 xqaf mp mn ip in qp qn vbp vss pvs_qaf
 xcore rf_out_p rf_out_n vdd_core vss_core vbyp ip in qp qn ei_p ei_n eq_p eq_n
 + bi_p bi_n si bq_p bq_n sq pvs_core
 xtail ei_p ei_n eq_p eq_n vbn vss pvs_tail
 
-* Gain and sign control, one set a branch
+* Control gain and sign, one set a branch
 xbase_i vdd vss vddd sign_i si_f bi_p_f bi_n_f vbn vbc pvs_base
 xbase_q vdd vss vddd sign_q sq_f bq_p_f bq_n_f vbn vbc pvs_base
 xdac_i si_f vdd vss vddd ci5 ci4 ci3 ci2 ci1 ci0 vbn vbc pvs_dac
 xdac_q sq_f vdd vss vddd cq5 cq4 cq3 cq2 cq1 cq0 vbn vbc pvs_dac
 
-* Bias
+* Bias every block
 xbias iref vdd vss vbn vbc vbp pvs_bias
 
-* Supply decoupling
+* Decouple vdd
 * The steal collectors dump RF current into vdd, so it is bypassed here. Four 40 um squares
 * (9.6 pF) hold vdd under 1 ohm at 19 GHz and damp the core's straps.
 xdecap vdd vss cap_cmim w=40u l=40u m=4
 
-* Estimated wire loads
+* Load the wires with their estimates
 * RF wiring between the match, filter and core, about 50 um of top metal each
 xw_mp mp vss cparasitic c=6f
 xw_mn mn vss cparasitic c=6f
@@ -32,11 +32,11 @@ xw_ip ip vss cparasitic c=4f
 xw_in in vss cparasitic c=4f
 xw_qp qp vss cparasitic c=4f
 xw_qn qn vss cparasitic c=4f
-* Output routing
+* Load the output routing
 xw_op rf_out_p vss cparasitic c=10f
 xw_on rf_out_n vss cparasitic c=10f
 
-* Base-net routing from the base networks to the core
+* Route the base nets from the base networks to the core
 * About 300 um of 1 um lower metal each at 1 nH/mm, with its capacitance at the core end.
 * Extraction gives no inductance, so the estimate stands here for the stability bench.
 lw_bip bi_p_f bi_p 0.3n
@@ -52,7 +52,7 @@ xw_bqp bq_p vss cparasitic c=5f
 xw_bqn bq_n vss cparasitic c=5f
 xw_sq sq vss cparasitic c=5f
 
-* Core supply straps and bypass return
+* Strap the core's supplies and bypass return
 * The core's vdd and vss straps reach the macro's decoupling over about 100 um of wide top
 * metal. The bypass rail meets the core's vdd at the core's edge over about 50 um, which
 * stands for the path from each base through its bypass to the core's decoupling.

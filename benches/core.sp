@@ -11,15 +11,15 @@ Pohvim core bench: VCE of every core HBT at the code extremes
 .include benches/pvs_fixture.spice
 .include benches/pvs_drive.spice
 
-* Supplies
+* Supply the macro
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 
-* Quiet 100 ohm source
+* Terminate the input in 100 ohm
 rsp rf_in_p 0 50
 rsn rf_in_n 0 50
 
-* Macro and load
+* Place the macro and its load
 xtop rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 vddd iref
 + sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 pvs_top
 xfix rf_out_p rf_out_n vdd 0 iref pvs_fixture

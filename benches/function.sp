@@ -3,7 +3,7 @@ Pohvim function bench: eight states through the decoder at 19 GHz
 .include analog/pvs_top.spice
 .include benches/pvs_fixture.spice
 
-* Supplies
+* Supply the macro
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 
@@ -13,7 +13,7 @@ vsn src_n 0 sin(0 -10m 19e9)
 rsp src_p rf_in_p 50
 rsn src_n rf_in_n 50
 
-* Macro and load
+* Place the macro and its load
 xtop rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 vddd iref
 + sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 pvs_top
 xfix rf_out_p rf_out_n vdd 0 iref pvs_fixture

@@ -20,8 +20,8 @@ the Q branch led the I branch by 101 degrees instead of 90 and stood 0.9 dB low,
 the bias return and the wire loads shift both arms. The first function run at typical gave a largest
 state error of 13.4 degrees against the 5.625 degrees of the specification's main-function row at
 typical. The filter was retuned in place on the macro's own branch vectors to L = 0.92 nH and a
-13.4 um square MIM (about 269 fF). The typical-corner trim run now measures Q at 90.2 degrees from
-I and 0.08 dB above it at 19 GHz (``make trim``, schematic).
+13.4 um square MIM (about 269 fF), which measured Q at 90.2 degrees from I and 0.08 dB above it
+at 19 GHz (``make trim``, schematic). It was set once more on the extracted core, see below.
 
 Gain law softer than the exponential law
 ----------------------------------------
@@ -36,7 +36,7 @@ trim's nine-code branch vectors, schematic). The full sign-off run then measured
 RMS untrimmed at typical and at most 2.97 degrees at the other corners, and the function bench's
 largest state error at typical fell from 13.4 to 2.64 degrees with both this fix and the
 filter's (``signoff run
-signoff/pohvim.toml``, schematic).
+signoff/pohvim.toml``, schematic). The slope is now 3.9, see below.
 
 Function bench too slow with the sign-off integration settings
 --------------------------------------------------------------
@@ -52,13 +52,14 @@ Gain law followed the base currents
 
 The quad and steal base currents flowed through the 2.5 kohm base resistors, a loop of gain
 R_B·I_pair/(beta·VT) of about 0.24 at typical and 0.7 at slow_hot. The logistic slope of the gain
-law then moved with beta over temperature, and a table trimmed at 27 C and held drifted with it.
-The base resistors are now 625 ohm, and I_on, I_sign and the DAC LSB are four times larger, so
-every base-net voltage, the sign swing and the DAC compliance stay as they were. The loop falls by
-four, at a cost of 5.6 mW. The slow-process figures below come from ``make gain-law`` (nine-code
-branch vectors at 2.5 V, schematic), run once on the first circuit and once on this one. The
-held-table figure is the phase RMS at 19 GHz of a table trimmed on the 27 C vectors and scored
-on the vectors at each temperature.
+law then moved with beta over temperature, and a table trimmed at 27 C and held drifted with it. The
+base resistors are now 625 ohm, and I_on, I_sign and the DAC LSB are four times larger, so every
+base-net voltage, the sign swing and the DAC compliance stay as they were. The loop falls by four,
+at a cost of 5.8 mW (27.3 against 21.5 mW from the power bench at typical). The slow-process figures
+below come from ``make gain-law`` (nine-code branch vectors at 2.5 V, schematic core), run on the
+sources of commit b76b760 for 2.5 kohm and of commit e657b29 for 625 ohm. The held-table figure is
+the phase RMS at 19 GHz of a table trimmed on the 27 C vectors and scored on the vectors at each
+temperature.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +86,8 @@ on the vectors at each temperature.
      - 0.79 deg
 
 The slope spread over temperature fell from 0.69 to 0.21. With the whole trim bench at slow_hot
-(``signoff sim signoff/pohvim.toml trim --corner slow_hot``, schematic) the phase RMS at 19 GHz
-after trim fell from 1.42 to 0.78 deg. The fitted reset-table slope at typical rose from 3.7 to
+(``signoff sim signoff/pohvim.toml trim --corner slow_hot``, schematic core, commit e657b29) the
+phase RMS at 19 GHz after trim fell from 1.42 to 0.78 deg. The fitted reset-table slope at typical rose from 3.7 to
 3.9, which shows that most of the softness of the law comes from elsewhere, most likely the quad
 and steal devices' emitter and base resistance.
 
@@ -132,8 +133,8 @@ The filter was not redesigned, because the equations show that it does not pay. 
 input admittance jωCp + Gp on both arms, the I arm is 1/(1 - ω²LCp + jωL/R) and the Q arm is
 jωRC/(1 + jωR(C + Cp)). The angle is first-order insensitive to Cp only at ωR(C + Cp) = 1 and
 ωL/R = 1 - ω²LCp, where the I arm's resonant gain and the Q arm's capacitive divider leave the
-two arms unequal by 1/(1 - ω²LCp) and (1 - ωRCp) at once, so equal noise shares cannot be had at
-that point. The drift over temperature does not come from Cp, which the PTAT bias holds nearly
+two arms' gains unequal by 1/(1 - ω²LCp) and (1 - ωRCp) at once. The trim takes that imbalance
+up only as lost radius, and the resistors' noise shares stay unequal with it. The drift over temperature does not come from Cp, which the PTAT bias holds nearly
 constant, but from Gp. The pair's input resistance follows beta (805 to 281 over -40 to 85 C at
 the slow process), so the effective filter resistance moves by about 2 %. Any RL and RC pair turns
 a change of R into an angle change of the same sign in both arms, -dΔ/dlnR = a/(1 + a²) + v/(1 + v²)
@@ -142,3 +143,48 @@ this sensitivity is about 0.56 rad against 1.0 at the Cp-insensitive point, so m
 would about double the drift. The drift can only be cut by a pair input resistance further above
 R (more emitter degeneration, which costs noise figure) or a lower R (which the noise budget
 forbids). The phase rows meet the specification with the present filter at every corner.
+
+Filter out of quadrature on the extracted core
+----------------------------------------------
+
+The drawn core adds about 12 fF of wiring at each pair base and 49 fF at each X node. The RL arm
+of the filter moves by about 5 degrees for 12 fF at its output, so on the extracted core the
+full-scale Q-I angle at typical became 99.3 degrees, the reset table's phase RMS rose to 3.7 deg,
+and the function bench's largest state error to 6.66 deg against the 5.625 deg of the main-function
+row at typical. The filter was set again on the extracted core to L = 0.84 nH and a 17 um square
+MIM, which gives 90.3 degrees and -0.08 dB (nine-code branch vectors at typical). The function
+error fell to 3.31 deg and the untrimmed phase RMS to 1.29 deg (``signoff sim signoff/pohvim.toml
+function --corner typ`` and ``trim``, extracted core).
+
+Base nets oscillated on the extracted core
+------------------------------------------
+
+With the bypass caps inside the core, the schematic read a ring growth of 0.03 at typical, but the
+extracted core oscillated at 67 GHz at code 0, with 0.8 V on every base net and 0.4 V on the X nodes
+in phase (ring growth 1.0002, ``signoff sim signoff/pohvim.toml kick --corner typ``). The bypass
+rail's return inductance (0.05 nH estimated) and the six bypass caps form a loop that the quad and
+steal devices, as emitter followers into the capacitive X nodes, drive with a negative resistance,
+and the extracted base and X wiring capacitance brought it into oscillation. Base stoppers of
+10 ohm on each net did not stop it, because each carries one net's current only. A 10 ohm rppd
+in the shared return damps all six nets' common mode at once and leaves the differential base
+current untouched, since that cancels on the rail. With 5 ohm the code-0 run read 0.003, and with
+10 ohm every node rang less than 10 uV at 4 to 6 ns after the kick, so the figure reads 0 at
+every corner (extracted core). The first circuit's arrangement, kept as the planted fault, reads
+1.0024 at typical and 1.0431 at fast_hot.
+
+Code steps settled slowly through the DAC's cascodes
+----------------------------------------------------
+
+With the base resistors at 625 ohm the base nets' R·C is 0.19 ns, yet the function bench's phase
+still took 5.45 ns to settle within 1 degree. A code step on the DAC alone showed the cause. Each
+bit's two lv switches sit below their own hv cascodes, and the cascode source on the off side
+floats up by about 0.5 V. When a bit turns on, that node must fall before its cascode delivers
+the bit current (the DAC current reached 265 of 507 uA 2 ns after the code edge), and when a bit
+turns off its cascode keeps conducting in weak inversion while its source charges up, a tail that
+falls as 1/t (56 uA 2 ns after the edge, 7.8 uA after 5 ns). The 3 um switches put most of the
+charge on those nodes. At 0.5 um, six times smaller and still in deep triode at slow_cold, the DAC
+current reached 499 uA 2 ns after the edge, and the off tail fell to 6.9 uA after 2 ns and 1.5 uA
+after 5 ns (schematic, typical). The function bench now settles within 1 degree in 3.35 ns. The
+1/t tail of the off cascodes remains, so the phase does not settle within 0.1 degree before the
+7.5 ns that the bench can measure. A bleed current on every cascode source would cut it, at the
+cost of a code-independent offset in the gain law, and has not been tried.

@@ -6,10 +6,12 @@
 * Five units at 4.8u carry the 48.5 uA left after the bench's 1 Mohm takes its share at the
 * 1.54 V input, so each stays at the unit's 2 uA/um (VGS 0.81 V, gm/ID 9.3, vdsat 0.19 V).
 * The 16 kohm drop lifts vbc so that the reference sink drain sits near 0.5 V. The npn across
-* it clamps that drop when hot and keeps the drain within 0.43 to 0.55 V over the corners.
+* it clamps that drop when hot. At Nx = 10 its VBE sits 60 mV below one finger's, which keeps
+* the reference cascode saturated with ff MOS and wcs HBTs at 85 C, where Vth is lowest and VBE
+* highest.
 xrin iref vbc vss rppd w=1u l=3u
 xrcas vbc vbn vss rppd w=1u l=62u
-xqclamp vbc vbc vbn vss npn13G2 Nx=1
+xqclamp vbc vbc vbn vss npn13G2 Nx=10
 xmcin vbn vbc zin vss sg13_hv_nmos w=4.8u l=1u ng=1 m=5 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 xmsin zin vbn vss vss sg13_hv_nmos w=4.8u l=1u ng=1 m=5 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 

@@ -54,7 +54,7 @@ gain-law: build
 	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/gain_law.py --process ss
 
 crossings: build
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py $(CROSSING_BENCHES)
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

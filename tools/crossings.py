@@ -54,15 +54,43 @@ def run_bench(bench):
     return bench, results
 
 
-def write_report(results):
+def source_commit():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "analog", "benches", "layout", "pohvim"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return f"{commit or 'an unknown commit'}{' with uncommitted changes' if dirty else ''}"
+
+
+def kept_sections(benches):
+    """Sections of the present report for the benches that are not run again."""
+    if not OUTPUT.exists():
+        return {}
+    sections = {}
+    for block in OUTPUT.read_text().split("\nBench ")[1:]:
+        name = block.split("\n", 1)[0].strip()
+        if name not in benches:
+            sections[name] = "Bench " + block.rstrip() + "\n"
+    return sections
+
+
+def write_report(results, kept):
     lines = ["Crossings", "=========", "",
              "This file is written by ``make crossings`` (``tools/crossings.py``). Each bench ran once",
              "with ``signoff sim crossings/pohvim.toml BENCH --corner C --at ...`` at the crossings of",
              "the specification's ranges outside the five corners. The figures are from the netlists",
-             "that signoff/pohvim.toml simulates, and the status of each row is signoff's own.", ""]
-    for bench, runs in results:
+             "that signoff/pohvim.toml simulates (the core extracted, every other block schematic), and",
+             "the status of each row is signoff's own.", ""]
+    commit = source_commit()
+    fresh = dict(results)
+    for bench in BENCHES:
+        if bench in kept:
+            lines += [kept[bench]]
+            continue
+        if bench not in fresh:
+            continue
+        runs = fresh[bench]
         title = f"Bench {bench}"
-        lines += [title, "-" * len(title), ""]
+        lines += [title, "-" * len(title), "", f"Run on the sources of commit {commit}.", ""]
         for what, figures, rows, seconds, failed in runs:
             lines += [f"{what} ({seconds / 60:.1f} min{', the run failed' if failed else ''})", ""]
             lines += [f"    {figure}" for figure in figures] + [""]
@@ -73,9 +101,15 @@ def write_report(results):
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
-        results = list(pool.map(run_bench, BENCHES))
-    write_report(results)
+    benches = sys.argv[1:] or list(BENCHES)
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        print(f"crossings: no bench {', '.join(unknown)}; choose from {', '.join(BENCHES)}")
+        return 1
+    kept = kept_sections(benches)
+    with ThreadPoolExecutor(max_workers=len(benches)) as pool:
+        results = list(pool.map(run_bench, benches))
+    write_report(results, kept)
     failed = sum(failed for _, runs in results for *_, failed in runs)
     print(f"crossings: wrote {OUTPUT.relative_to(ROOT)}, {failed} runs failed", flush=True)
     return 1 if failed else 0

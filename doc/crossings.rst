@@ -4,30 +4,31 @@ Crossings
 This file is written by ``make crossings`` (``tools/crossings.py``). Each bench ran once
 with ``signoff sim crossings/pohvim.toml BENCH --corner C --at ...`` at the crossings of
 the specification's ranges outside the five corners. The figures are from the netlists
-that signoff/pohvim.toml simulates, and the status of each row is signoff's own.
+that signoff/pohvim.toml simulates (the core extracted, every other block schematic), and
+the status of each row is signoff's own.
 
 Bench dc
 --------
 
-Run on the sources of commit fac354e, with the bias clamp at Nx = 1.
+Run on the sources of commit c515e6b.
 
-slow process, -40 C, 2.625 V (1.6 min)
+slow process, -40 C, 2.625 V (13.5 min)
 
-    dc slow_cold temp=-40 vdd=2.625: vce_min_v=0.6827, vce_max_v=1.1766, tail_vds_margin_v=0.3786, source_margin_v=0.115
-    dc slow_cold temp=85 vdd=2.625: vce_min_v=0.6905, vce_max_v=1.2307, tail_vds_margin_v=0.3221, source_margin_v=0.0657
+    dc slow_cold temp=-40 vdd=2.625: vce_min_v=0.6793, vce_max_v=1.1766, tail_vds_margin_v=0.3785, source_margin_v=0.115
+    dc slow_cold temp=85 vdd=2.625: vce_min_v=0.6216, vce_max_v=1.2312, tail_vds_margin_v=0.3204, source_margin_v=0.0646
 
-- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6827 V against at least 0.5, met on the schematic
-- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.2307 V against at most 1.5, met on the schematic
+- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6216 V against at least 0.5, met on the schematic
+- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.2312 V against at most 1.5, met on the schematic
 
-fast process, 85 C, 2.375 V (1.3 min)
+fast process, 85 C, 2.375 V (1.7 min)
 
-    dc fast_hot temp=-40 vdd=2.375: vce_min_v=0.5598, vce_max_v=0.9909, tail_vds_margin_v=0.3409, source_margin_v=0.1526
-    dc fast_hot temp=85 vdd=2.375: vce_min_v=0.6615, vce_max_v=1.0689, tail_vds_margin_v=0.2751, source_margin_v=0.0047
+    dc fast_hot temp=-40 vdd=2.375: vce_min_v=0.5598, vce_max_v=0.9909, tail_vds_margin_v=0.3409, source_margin_v=0.1527
+    dc fast_hot temp=85 vdd=2.375: vce_min_v=0.5961, vce_max_v=1.0696, tail_vds_margin_v=0.2735, source_margin_v=0.0568
 
 - lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.5598 V against at least 0.5, met on the schematic
-- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.0689 V against at most 1.5, met on the schematic
+- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.0696 V against at most 1.5, met on the schematic
 
-ss MOS with bcs passives and HBTs, -40 C, 2.5 V (1.4 min)
+ss MOS with bcs passives and HBTs, -40 C, 2.5 V (1.7 min)
 
     dc ss_mos_fast_passives temp=-40.0 vdd=2.375: vce_min_v=0.5573, vce_max_v=0.9905, tail_vds_margin_v=0.3379, source_margin_v=0.2084
     dc ss_mos_fast_passives temp=-40.0 vdd=2.625: vce_min_v=0.5609, vce_max_v=1.234, tail_vds_margin_v=0.3398, source_margin_v=0.2125
@@ -35,49 +36,49 @@ ss MOS with bcs passives and HBTs, -40 C, 2.5 V (1.4 min)
 - lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.5573 V against at least 0.5, met on the schematic
 - highest VCE of every HBT in the macro, over the code extremes and both signs: 1.234 V against at most 1.5, met on the schematic
 
-ss MOS with bcs passives and HBTs, 85 C, 2.5 V (1.3 min)
+ss MOS with bcs passives and HBTs, 85 C, 2.5 V (1.2 min)
 
-    dc ss_mos_fast_passives temp=85.0 vdd=2.375: vce_min_v=0.6612, vce_max_v=1.068, tail_vds_margin_v=0.2704, source_margin_v=0.1054
-    dc ss_mos_fast_passives temp=85.0 vdd=2.625: vce_min_v=0.6617, vce_max_v=1.315, tail_vds_margin_v=0.2726, source_margin_v=0.1053
+    dc ss_mos_fast_passives temp=85.0 vdd=2.375: vce_min_v=0.596, vce_max_v=1.0686, tail_vds_margin_v=0.2687, source_margin_v=0.1211
+    dc ss_mos_fast_passives temp=85.0 vdd=2.625: vce_min_v=0.5963, vce_max_v=1.3155, tail_vds_margin_v=0.271, source_margin_v=0.1233
 
-- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6612 V against at least 0.5, met on the schematic
-- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.315 V against at most 1.5, met on the schematic
+- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.596 V against at least 0.5, met on the schematic
+- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.3155 V against at most 1.5, met on the schematic
 
-ff MOS with wcs passives and HBTs, -40 C, 2.5 V (1.1 min)
+ff MOS with wcs passives and HBTs, -40 C, 2.5 V (1.3 min)
 
-    dc ff_mos_slow_passives temp=-40.0 vdd=2.375: vce_min_v=0.6812, vce_max_v=1.0332, tail_vds_margin_v=0.3795, source_margin_v=0.0523
-    dc ff_mos_slow_passives temp=-40.0 vdd=2.625: vce_min_v=0.6855, vce_max_v=1.1775, tail_vds_margin_v=0.3816, source_margin_v=0.0491
+    dc ff_mos_slow_passives temp=-40.0 vdd=2.375: vce_min_v=0.6781, vce_max_v=1.0333, tail_vds_margin_v=0.3795, source_margin_v=0.0553
+    dc ff_mos_slow_passives temp=-40.0 vdd=2.625: vce_min_v=0.6818, vce_max_v=1.1775, tail_vds_margin_v=0.3815, source_margin_v=0.0527
 
-- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6812 V against at least 0.5, met on the schematic
+- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6781 V against at least 0.5, met on the schematic
 - highest VCE of every HBT in the macro, over the code extremes and both signs: 1.1775 V against at most 1.5, met on the schematic
 
-ff MOS with wcs passives and HBTs, 85 C, 2.5 V (1.2 min)
+ff MOS with wcs passives and HBTs, 85 C, 2.5 V (1.3 min)
 
-    dc ff_mos_slow_passives temp=85.0 vdd=2.375: vce_min_v=0.6903, vce_max_v=1.0326, tail_vds_margin_v=0.3247, source_margin_v=-0.0183
-    dc ff_mos_slow_passives temp=85.0 vdd=2.625: vce_min_v=0.6907, vce_max_v=1.2313, tail_vds_margin_v=0.3272, source_margin_v=-0.0183
+    dc ff_mos_slow_passives temp=85.0 vdd=2.375: vce_min_v=0.6215, vce_max_v=1.0333, tail_vds_margin_v=0.323, source_margin_v=0.0365
+    dc ff_mos_slow_passives temp=85.0 vdd=2.625: vce_min_v=0.6218, vce_max_v=1.2319, tail_vds_margin_v=0.3254, source_margin_v=0.0365
 
-- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6903 V against at least 0.5, met on the schematic
-- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.2313 V against at most 1.5, met on the schematic
+- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6215 V against at least 0.5, met on the schematic
+- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.2319 V against at most 1.5, met on the schematic
 
-sf MOS, typical passives and HBTs, 27 C, 2.5 V (1.7 min)
+sf MOS, typical passives and HBTs, 27 C, 2.5 V (1.9 min)
 
-    dc sf temp=-40 vdd=2.375: vce_min_v=0.6188, vce_max_v=1.0108, tail_vds_margin_v=0.3574, source_margin_v=0.1797
-    dc sf temp=-40 vdd=2.625: vce_min_v=0.6227, vce_max_v=1.207, tail_vds_margin_v=0.3594, source_margin_v=0.1768
-    dc sf temp=85 vdd=2.375: vce_min_v=0.6757, vce_max_v=1.0289, tail_vds_margin_v=0.2958, source_margin_v=0.069
-    dc sf temp=85 vdd=2.625: vce_min_v=0.6761, vce_max_v=1.2758, tail_vds_margin_v=0.2981, source_margin_v=0.0689
+    dc sf temp=-40 vdd=2.375: vce_min_v=0.6186, vce_max_v=1.0108, tail_vds_margin_v=0.3574, source_margin_v=0.1799
+    dc sf temp=-40 vdd=2.625: vce_min_v=0.6225, vce_max_v=1.207, tail_vds_margin_v=0.3594, source_margin_v=0.177
+    dc sf temp=85 vdd=2.375: vce_min_v=0.6083, vce_max_v=1.0295, tail_vds_margin_v=0.2941, source_margin_v=0.1228
+    dc sf temp=85 vdd=2.625: vce_min_v=0.6086, vce_max_v=1.2764, tail_vds_margin_v=0.2964, source_margin_v=0.1228
 
-- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6188 V against at least 0.5, met on the schematic
-- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.2758 V against at most 1.5, met on the schematic
+- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6083 V against at least 0.5, met on the schematic
+- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.2764 V against at most 1.5, met on the schematic
 
-fs MOS, typical passives and HBTs, 27 C, 2.5 V (2.4 min)
+fs MOS, typical passives and HBTs, 27 C, 2.5 V (1.8 min)
 
-    dc fs temp=-40 vdd=2.375: vce_min_v=0.6201, vce_max_v=1.011, tail_vds_margin_v=0.3605, source_margin_v=0.1283
-    dc fs temp=-40 vdd=2.625: vce_min_v=0.6241, vce_max_v=1.2059, tail_vds_margin_v=0.3625, source_margin_v=0.1254
-    dc fs temp=85 vdd=2.375: vce_min_v=0.6758, vce_max_v=1.0277, tail_vds_margin_v=0.2998, source_margin_v=0.0186
-    dc fs temp=85 vdd=2.625: vce_min_v=0.6762, vce_max_v=1.2747, tail_vds_margin_v=0.3021, source_margin_v=0.0186
+    dc fs temp=-40 vdd=2.375: vce_min_v=0.6199, vce_max_v=1.011, tail_vds_margin_v=0.3605, source_margin_v=0.1285
+    dc fs temp=-40 vdd=2.625: vce_min_v=0.6238, vce_max_v=1.2059, tail_vds_margin_v=0.3625, source_margin_v=0.1256
+    dc fs temp=85 vdd=2.375: vce_min_v=0.6084, vce_max_v=1.0284, tail_vds_margin_v=0.2981, source_margin_v=0.0725
+    dc fs temp=85 vdd=2.625: vce_min_v=0.6087, vce_max_v=1.2753, tail_vds_margin_v=0.3004, source_margin_v=0.0724
 
-- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6201 V against at least 0.5, met on the schematic
-- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.2747 V against at most 1.5, met on the schematic
+- lowest VCE of every HBT in the macro, over the code extremes and both signs: 0.6084 V against at least 0.5, met on the schematic
+- highest VCE of every HBT in the macro, over the code extremes and both signs: 1.2753 V against at most 1.5, met on the schematic
 
 Bench kick
 ----------

@@ -24,19 +24,31 @@ decoder --code_I, sign_I--> dac_I, base_I --> quad_I and steal_I bases   (same f
 iref (PTAT) --> bias --> tails, DACs, base nets, pair base bias
 ```
 
+The quad share of a pair's current follows a logistic law of the steal-net voltage. Each branch has
+three base nets fed from vdd through equal 625 ohm resistors: the steal net and the two quad nets. The
+selected quad net carries I_on (240 uA), the other carries I_on + I_sign (760 uA) and is 325 mV lower, so
+its devices are off, and the DAC sinks c·7.6 uA from the steal net. Every current comes from the one
+PTAT reference, so the law moves with temperature only through the resistors' temperature coefficient
+and the base currents. The base resistors are low enough that the base currents move the law little
+at the lowest beta.
+
+The quad and steal devices are common-base stages, so their bases are bypassed inside the drawn core,
+with 1.9 pF of vdd-vss decoupling beside them. The bypass rail leaves the core and meets vdd through
+a 10 ohm damping resistor.
+
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
 | inductor | `analog/ind_q15.spice` | lumped inductor with series loss, Q of 15 at 19 GHz |
 | match | `analog/pvs_match.spice` | series MIM and differential shunt inductor |
-| filter | `analog/pvs_qaf.spice` | RL and RC arms of 100 ohm, kit rppd and cap_cmim |
-| core | `analog/pvs_core.spice` | two pairs (Nx = 8), two quads and four steal devices (Nx = 4) |
+| filter | `analog/pvs_qaf.spice` | RL and RC arms of 100 ohm, kit rppd and cap_cmim, set on the extracted core |
+| core | `analog/pvs_core.spice`, `layout/core.py` | two pairs (Nx = 8), two quads and four steal devices (Nx = 4), six 0.3 pF base bypass caps, 1.9 pF of decoupling; drawn |
 | tail | `analog/pvs_tail.spice` | 5 ohm emitter resistors and hv-nmos tail sinks, 1.75 mA a pair device |
-| DAC | `analog/pvs_dac.spice` | 6-bit binary steal DAC of 1.9 uA unit cells, cascoded, with vddd drivers |
-| base | `analog/pvs_base.spice` | quad and steal base resistors (2.5 kohm rppd), sign steering, 0.3 pF bypass |
+| DAC | `analog/pvs_dac.spice` | 6-bit binary steal DAC of 7.6 uA cells, cascoded, with vddd drivers |
+| base | `analog/pvs_base.spice` | quad and steal base resistors (625 ohm rppd), I_on and I_sign sinks, sign steering and its drivers |
 | bias | `analog/pvs_bias.spice` | low-voltage cascode mirror from iref, pair base bias |
-| top | `analog/pvs_top.spice` | the macro: every block, estimated wire loads and 10 pF of vdd decoupling |
+| top | `analog/pvs_top.spice` | the macro: every block, estimated wire loads and wiring inductance, the bypass damping resistor and 9.6 pF of vdd decoupling |
 | decoder | `rtl/pvs_decoder.sv` | 64 x 14-bit table, state register and registered outputs |
 
 Each device carries the reason for its size, taken from the gm/IC and gm/ID tables in `tables/`.
@@ -63,78 +75,167 @@ which also generates `rtl/pvs_reset_table.svh`), so an untrimmed macro already s
 
 ## Trim
 
-The trim in `pohvim/trim.py` is written as a production tester runs it. At 27 C and 2.5 V it measures
-S21 at 19 GHz of each branch and sign alone at nine codes, with the other branch at code 0, interpolates
-each branch vector over code, picks the largest radius that every state can reach, searches the sign and
-code pairs of each of the 64 targets, and verifies all 64 states. States more than 1 degree off get one
-local search of two codes either way. A failed or garbled measurement stops the trim with an error and
-no table. The table is written as 64 lines of four hex digits, state 0 first, and is loaded through the
-write port.
+The trim in `pohvim/trim.py` is written as a production tester runs it. It stops with an error and
+writes no table when a measurement fails or comes back garbled. You run it at 27 C and 2.5 V as follows.
+
+1. Measure S21 at 19 GHz of each branch and sign alone at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63,
+   with the other branch at code 0 (36 measurements).
+2. Interpolate each branch vector over code with a cubic spline, keeping each branch's code-0 leak.
+3. Pick the largest common radius that every one of the 64 target angles can reach.
+4. Search the sign and code pairs of each target and write the table.
+5. Load the table and measure all 64 states (64 measurements).
+6. Give each state more than 1 degree off one local search of two codes either way, and measure the
+   refined table once more (at most 24 measurements a state and 64 more).
+
+The table is written as 64 lines of four hex digits, state 0 first. On silicon you load it through
+the write port and read it back on rd_data. A die takes 100 S21 measurements at one frequency when
+no state needs refining, and at most 36 + 64 + 64·24 + 64 = 1700.
 
 To trim the schematic at typical and print the table with its verified figures, run
 
     make trim
 
-On silicon the tester writes the table through wr_* and reads it back on rd_data. In simulation the
-trim bench drives the decoder's output nets from vddd-level sources into the macro's own vddd
-inverters, because ngspice can't run .ac or .noise through a clocked register file.
+In simulation the trim bench drives the decoder's output nets from vddd-level sources into the macro's
+own vddd inverters, because ngspice can't run .ac or .noise through a clocked register file.
 
 ## Results
 
-All figures below come from the schematic (every block as transistors, estimated wire loads, no
-drawn layout). The first table is the typical corner (tt, 2.5 V, 27 C).
+Every figure comes from ngspice on transistors. The extracted figures simulate the drawn core's
+extracted netlist (capacitance only, with the wiring inductance estimated in `pvs_top`) and every
+other block as its schematic with estimated wire loads. The schematic figures simulate every block
+as its schematic. The extracted figures come from one `make test` run of commit 08310b6 on a
+clean clone (56 minutes on 8 cores), which ran `signoff run signoff/pohvim.toml` (SIGNOFF OPEN,
+with only the items of `signoff/pending` failing) and `signoff run signoff/pvs_core.toml` (SIGNOFF
+PASS). The schematic figures come from `signoff sim signoff/pohvim.toml BENCH --corner typ
+--schematic` on commit c515e6b, which holds the same circuits.
 
-| Figure | Value | Specification | Run |
-|---|---|---|---|
-| RMS phase error at 19 GHz after trim | 0.41 deg | at most 3.5 deg | `make trim` |
-| RMS phase error at 17.8 and 20.2 GHz | 1.89 and 1.78 deg | at most 5 deg | `make trim` |
-| RMS gain error, worst of 17.8, 19, 20.2 GHz | 0.30 dB | at most 0.8 dB | `make trim` |
-| mean gain, lowest of the three | 4.46 dB | at least -4 dB | `make trim` |
-| S11, every state over the band | -16.3 dB | at most -8 dB | `make trim` |
-| NF at 19 GHz, worst state (state 5) | 10.62 dB | at most 13 dB | `make trim` |
-| RMS phase error at 19 GHz with the reset table, no trim | 0.92 deg | at most 8 deg (stretch) | `signoff run signoff/pohvim.toml` |
-| largest state error, function transient | 2.64 deg | at most 5.625 deg | `signoff sim signoff/pohvim.toml function --corner typ` |
-| power from vdd and vddd | 21.46 mW | at most 35 mW | `signoff run signoff/pohvim.toml` |
+The first table is the typical corner (tt, 2.5 V, 27 C).
 
-The trim is done at 27 C and 2.5 V at each corner's process, and the table is then verified at the
-corner's own supply and temperature. The second table comes from one `signoff run
-signoff/pohvim.toml` on this machine (trim, function and dc benches at the five corners).
+| Figure | Schematic | Extracted core | Specification | Bench |
+|---|---|---|---|---|
+| RMS phase error at 19 GHz after trim | 0.44 deg | 0.49 deg | at most 3.5 deg | trim |
+| RMS phase error at 17.8 and 20.2 GHz | 2.08 and 1.67 deg | 2.17 and 2.22 deg | at most 5 deg | trim |
+| RMS gain error, worst of 17.8, 19 and 20.2 GHz | 0.29 dB | 0.38 dB | at most 0.8 dB | trim |
+| mean gain, lowest of the three | 4.41 dB | 2.46 dB | at least -4 dB | trim |
+| S11, every state over the band | -13.1 dB | -12.7 dB | at most -8 dB | trim |
+| NF at 19 GHz, worst state | 10.58 dB (state 27) | 10.95 dB (state 39) | at most 13 dB | trim |
+| RMS phase error with the reset table, no trim | 3.02 deg | 1.29 deg | at most 8 deg (stretch) | trim |
+| largest state error, function transient | 4.29 deg | 2.07 deg | at most 5.625 deg | function |
+| settling after an output edge, to 1 deg and 0.1 deg | 3.40 and over 7.5 ns | 3.40 and over 7.5 ns | | function |
+| ring growth after a kick | 0 | 0 | at most 0.5 | kick |
+| power from vdd and vddd | 27.4 mW | 27.4 mW | at most 35 mW | power |
 
-| Corner | Phase RMS 19 GHz | Phase RMS 17.8 / 20.2 GHz | Gain RMS | Mean gain | S11 | NF (state) | Function |
-|---|---|---|---|---|---|---|---|
-| typ | 0.41 deg | 1.89 / 1.78 deg | 0.30 dB | 4.46 dB | -16.3 dB | 10.62 dB (5) | 2.64 deg |
-| slow_cold | 1.69 deg | 3.15 / 1.97 deg | 0.45 dB | 4.07 dB | -17.8 dB | 9.65 dB (5) | 2.59 deg |
-| slow_hot | 1.42 deg | 2.11 / 2.75 deg | 0.44 dB | 3.63 dB | -17.8 dB | 11.69 dB (5) | 6.12 deg |
-| fast_cold | 0.93 deg | 2.31 / 1.11 deg | 0.36 dB | 4.75 dB | -14.7 dB | 9.46 dB (6) | 2.33 deg |
-| fast_hot | 0.88 deg | 1.55 / 2.06 deg | 0.30 dB | 4.33 dB | -14.6 dB | 11.49 dB (4) | 3.50 deg |
+The mean gain follows the common radius that the trim picks, which the hardest target angle sets,
+so it moves by about 1 dB between runs whose branch vectors differ a little (3.46 dB at typical in
+the clean run of commit 0b3a2cc, before the bias clamp was widened). The extracted core's wiring also lowers the full-scale branch
+gain at 19 GHz, from 5.0 to 4.0 dB at typical with the same filter (nine-code branch vectors of
+the trim bench).
 
-The worst noise figure over all 64 states at fast_hot is 11.49 dB, in state 4. The highest over
-all corners is 11.69 dB at slow_hot, in state 5, which leaves 1.3 dB to the specification's 13 dB.
-Over eight mismatch samples at typical the RMS phase error at 19 GHz after trim stays between 0.37
-and 0.43 deg and the RMS gain error between 0.28 and 0.34 dB. The dc bench puts every HBT's VCE
-between 0.566 V (fast process, -40 C, 2.375 V) and 1.308 V (fast process, 85 C, 2.625 V), and the
-tail sinks at least 0.275 V above their saturation voltage.
+The trim is done at 27 C and 2.5 V at each corner's process, and the table is then held and
+verified at the corner's own supply and temperature. The second table gives the extracted core at
+the five corners.
+
+| Corner | Phase RMS 19 GHz | 17.8 / 20.2 GHz | Gain RMS | Mean gain | S11 | NF (state) | Untrimmed | Function | Ring growth |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.49 deg | 2.17 / 2.22 deg | 0.38 dB | 2.46 dB | -12.7 dB | 10.95 dB (39) | 1.29 deg | 2.07 deg | 0 |
+| slow_cold | 0.95 deg | 3.07 / 1.79 deg | 0.51 dB | 1.26 dB | -13.7 dB | 10.52 dB (27) | 2.13 deg | 3.50 deg | 0 |
+| slow_hot | 0.97 deg | 1.98 / 2.96 deg | 0.47 dB | 1.32 dB | -13.8 dB | 12.20 dB (38) | 2.34 deg | 4.50 deg | 0 |
+| fast_cold | 0.76 deg | 2.57 / 1.35 deg | 0.41 dB | 4.17 dB | -11.6 dB | 9.42 dB (37) | 1.29 deg | 1.71 deg | 0 |
+| fast_hot | 0.60 deg | 1.66 / 2.31 deg | 0.38 dB | 3.91 dB | -11.6 dB | 11.43 dB (37) | 1.21 deg | 2.53 deg | 0 |
+
+Over the eight mismatch samples at typical the RMS phase error at 19 GHz after trim lies between
+0.37 and 0.49 deg and the RMS gain error between 0.35 and 0.39 dB. The dc bench
+puts every HBT's VCE between 0.560 and 1.317 V over the corners, both supplies and both
+temperatures, and the core bench puts the sixteen core HBTs between 0.774 and 1.317 V. The
+smallest VDS less Vdsat of any current source or cascode is 0.057 V (fast process, 85 C, 2.625 V), in
+the reference cascode of the bias mirror. The core passes the kit's DRC deck with no error and matches
+its schematic in LVS, and it measures 12313 um².
+
+A state settles within 1 degree about 3.4 ns after the decoder's output edge, which the base nets
+(625 ohm and 0.3 pF, 0.19 ns) no longer set. The rest is the DAC, whose off cascodes keep
+conducting in weak inversion for a few nanoseconds, so the phase does not settle within 0.1 degree
+before the 7.5 ns that the function bench can measure (`doc/failures.rst`). Plan for the 1 degree
+figure when you switch states during reception.
 
 The NF is estimated from .noise, because ngspice has no periodic noise analysis, and is referred to
-290 K. The power figure covers the analog macro and its vddd drivers only. The decoder's own power is
-not in it yet, because the decoder has not been through synthesis.
+290 K. The power figure covers the analog macro and its vddd drivers only. The decoder's own power
+is not in it yet, because the decoder has not been through synthesis.
+
+The crossings of the specification's ranges outside the five corners are recorded in
+`doc/crossings.rst`. Every row holds there. The trim and kick crossings ran on commit fac354e,
+before the bias clamp was widened, and the dc crossings on commit c515e6b. The largest phase RMS
+after trim there is 1.03 deg (slow process, -40 C, 2.625 V) and the highest NF 11.81 dB (ff MOS
+with wcs passives and HBTs, 85 C).
+
+### Bench costs
+
+| Bench | Runs a corner | Time of one run in the CI run (one core each, eight at once) |
+|---|---|---|
+| dc | 4 (both supplies and temperatures) | 1.1 to 1.5 min |
+| kick | 1 (codes 0 and 63) | 1.5 to 1.7 min |
+| power | 1, typical only | 0.4 min |
+| function | 1 | 8.6 to 9.9 min |
+| trim | 1, and 8 mismatch samples at typical | 5.9 to 14.3 min |
+| core (signoff/pvs_core.toml) | 4 (both supplies and temperatures) | about 0.2 min |
+
+The whole CI run took 56 minutes on 8 cores, over the 45 minutes that the project aims at. The
+main benches took 29 minutes and the planted faults 27 minutes, most of it in the stability fault,
+whose oscillating circuit slows each of its five kick runs to 12 to 17 minutes (ring growth 1.0007
+to 1.161, caught at every corner).
+
+## Layout
+
+The core is the only drawn block. `layout/core.py` places the sixteen npn13G2 devices from the kit's
+KLayout PCells (generated one at a time by `layout/pcells.py` under `$PYTHON_EXE`), the six bypass
+MIMs and the two decoupling MIMs, and draws the wires by coordinates. The I half mirrors the Q half
+about the output nets, each pair and quad row is common-centroid (ABBA within its half) with dummies
+at the row ends, and each X node is three Metal3 tracks joined by two symmetric Metal4 straps. The
+core measures 173.6 x 70.9 um. `make layout` writes `build/layout/pvs_core.gds`, and
+`make layout-plot` renders `doc/pvs_core_layout.png`.
+
+![Drawn core](doc/pvs_core_layout.png)
+
+`signoff/pvs_core.toml` judges the core alone: the kit's DRC deck, LVS against
+`analog/pvs_core.spice`, capacitance extraction, and the core bench (`benches/core.sp`), which
+prints the VCE of all sixteen HBTs in the four settled states of codes 0 and 63 with both signs,
+with the rest of the macro as schematic around the extracted core. In `signoff/pohvim.toml` the
+core has its layout key, so every macro bench simulates the extracted core. The extraction gives
+capacitance only. The wiring inductance that the stability bench needs is estimated in
+`analog/pvs_top.spice` at about 1 nH/mm: 0.3 nH on each base-net wire from the base networks to
+the core, 0.1 nH on the core's vdd and vss straps and 0.05 nH on the bypass return.
 
 ## Verification
 
-You need ngspice 45, Icarus Verilog 13, Python 3 with the packages in `requirements.txt`, the
-IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command, which judges every
-figure against the specification's limits in `signoff/pohvim.limits.toml`. The test command is
+You need ngspice 45, Icarus Verilog 13, Python 3 with the packages in `requirements.txt`, KLayout
+with its Python module in `$PYTHON_EXE` (for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`
+(default `/opt/pdk`), and the `signoff` command, which the project needs for its sign-off. `signoff`
+judges every figure against the specification's limits in `signoff/pohvim.limits.toml` and
+`signoff/pvs_core.limits.toml`, and only a last line of SIGNOFF PASS is signed off. The test command is
 
     make test
 
-It builds the decoder, runs the unit tests of the measurement and trim code, and then runs
-`signoff run` on every configuration in `signoff/`, which simulates the benches in `benches/` at the
-five corners and eight mismatch samples. Only a last line of SIGNOFF PASS is signed off. A last line of
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints
-at the end. `.ci/run` installs what is missing and runs `make test` with an empty home.
+It builds the decoder and the drawn core, runs the unit tests of the measurement, trim and bench
+code, and then runs `signoff run` on every configuration in `signoff/`. `signoff/pvs_core.toml` runs
+DRC, LVS and extraction of the core and the core bench at the five corners, and
+`signoff/pohvim.toml` runs the macro benches in `benches/` on the extracted core at the five corners
+and eight mismatch samples, with the planted faults in `tests/faults/`. A last line of SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`, which `make test` prints at the
+end. `.ci/run` installs what is missing and runs `make test` with an empty home.
+
+| Planted fault | Aimed at | What it does |
+|---|---|---|
+| `tests/faults/dac_bit4_stuck.patch` | `function_typ` | holds bit 4 of both DACs at 0 |
+| `tests/faults/bypass_in_base.patch` | `stability` | puts the bypass caps back in the base networks behind the wiring, as in the first circuit |
+| `tests/faults/core_q_bases_swapped.patch` | `lvs` of the core | crosses the Q quad's two base nets in the layout |
+
+`make crossings` runs the dc, kick and trim benches once at the crossings of the specification's
+ranges outside the five corners, from `crossings/pohvim.toml`, which CI does not run, and writes
+`doc/crossings.rst`. `make gain-law` prints the gain law's slope, the held-table drift and the
+full-scale Q-I angle of the slow process over temperature.
 
 ## Not built yet
 
-The Python model of the macro, the decoder's self-checking bench and reset test, its OpenROAD flow and
-power, the drawn and extracted core, and the faults that go with them are not built yet. Each stands
-in `signoff/pending`, as does every row that is not met.
+The Python model of the macro, the decoder's self-checking bench and reset test, its OpenROAD flow
+and power, and the faults that go with them are not built yet. Each stands in `signoff/pending`.
+The power figure covers the analog macro and its vddd drivers only, because the decoder has not
+been through synthesis.

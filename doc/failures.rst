@@ -149,12 +149,12 @@ Filter out of quadrature on the extracted core
 
 The drawn core adds about 12 fF of wiring at each pair base and 49 fF at each X node. The RL arm
 of the filter moves by about 5 degrees for 12 fF at its output, so on the extracted core the
-full-scale Q-I angle at typical became 99.3 degrees, the reset table's phase RMS rose to 3.7 deg,
-and the function bench's largest state error to 6.66 deg against the 5.625 deg of the main-function
-row at typical. The filter was set again on the extracted core to L = 0.84 nH and a 17 um square
-MIM, which gives 90.3 degrees and -0.08 dB (nine-code branch vectors at typical). The function
-error fell to 3.31 deg and the untrimmed phase RMS to 1.29 deg (``signoff sim signoff/pohvim.toml
-function --corner typ`` and ``trim``, extracted core).
+full-scale Q-I angle at typical became 99.3 degrees and the reset table's phase RMS rose to 3.73
+deg (``signoff sim signoff/pohvim.toml trim --corner typ``, extracted core). The filter was set
+again on the extracted core to L = 0.84 nH and a 17 um square MIM, which gives 90.3 degrees and
+-0.08 dB (nine-code branch vectors at typical). The reset table's phase RMS fell to 1.29 deg, and
+the function bench's largest state error at typical is 2.07 deg in the clean CI run of commit
+08310b6 (extracted core).
 
 Base nets oscillated on the extracted core
 ------------------------------------------
@@ -170,7 +170,7 @@ in the shared return damps all six nets' common mode at once and leaves the diff
 current untouched, since that cancels on the rail. With 5 ohm the code-0 run read 0.003, and with
 10 ohm every node rang less than 10 uV at 4 to 6 ns after the kick, so the figure reads 0 at
 every corner (extracted core). The first circuit's arrangement, kept as the planted fault, reads
-1.0024 at typical and 1.0431 at fast_hot.
+1.0007 to 1.161 over the five corners in the clean CI run of commit 08310b6.
 
 Code steps settled slowly through the DAC's cascodes
 ----------------------------------------------------

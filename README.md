@@ -103,11 +103,11 @@ own vddd inverters, because ngspice can't run .ac or .noise through a clocked re
 Every figure comes from ngspice on transistors. The extracted figures simulate the drawn core's
 extracted netlist (capacitance only, with the wiring inductance estimated in `pvs_top`) and every
 other block as its schematic with estimated wire loads. The schematic figures simulate every block
-as its schematic. The extracted figures come from one `make test` run of commit 08310b6 on a
-clean clone (56 minutes on 8 cores), which ran `signoff run signoff/pohvim.toml` (SIGNOFF OPEN,
-with only the items of `signoff/pending` failing) and `signoff run signoff/pvs_core.toml` (SIGNOFF
-PASS). The schematic figures come from `signoff sim signoff/pohvim.toml BENCH --corner typ
---schematic` on commit c515e6b, which holds the same circuits.
+as its schematic. The extracted figures come from one `make test` run of commit 08310b6 on a clean
+clone (56 minutes on 8 cores), which ran `signoff run signoff/pohvim.toml` (SIGNOFF OPEN, with only
+the items of `signoff/pending` failing) and `signoff run signoff/pvs_core.toml` (SIGNOFF PASS). The
+schematic figures come from `signoff sim signoff/pohvim.toml BENCH --corner typ --schematic` on
+commit c515e6b, which holds the same circuits.
 
 The first table is the typical corner (tt, 2.5 V, 27 C).
 
@@ -125,11 +125,14 @@ The first table is the typical corner (tt, 2.5 V, 27 C).
 | ring growth after a kick | 0 | 0 | at most 0.5 | kick |
 | power from vdd and vddd | 27.4 mW | 27.4 mW | at most 35 mW | power |
 
-The mean gain follows the common radius that the trim picks, which the hardest target angle sets,
-so it moves by about 1 dB between runs whose branch vectors differ a little (3.46 dB at typical in
-the clean run of commit 0b3a2cc, before the bias clamp was widened). The extracted core's wiring also lowers the full-scale branch
-gain at 19 GHz, from 5.0 to 4.0 dB at typical with the same filter (nine-code branch vectors of
-the trim bench).
+The filter is set on the extracted core, whose wiring at the pair bases turns the I arm by about 9
+degrees, so the schematic alone is out of quadrature by that much. This shows in its untrimmed and
+function figures, which use the reset table, and the trim takes it out. The mean gain follows the
+common radius that the trim picks, which the hardest target angle sets, so
+it moves by about 1 dB between runs whose branch vectors differ a little (3.46 dB at typical in the
+clean run of commit 0b3a2cc, before the bias clamp was widened). The extracted core's wiring also
+lowers the full-scale branch gain at 19 GHz, from 5.0 to 4.0 dB at typical with the same filter
+(nine-code branch vectors of the trim bench).
 
 The trim is done at 27 C and 2.5 V at each corner's process, and the table is then held and
 verified at the corner's own supply and temperature. The second table gives the extracted core at
@@ -144,12 +147,12 @@ the five corners.
 | fast_hot | 0.60 deg | 1.66 / 2.31 deg | 0.38 dB | 3.91 dB | -11.6 dB | 11.43 dB (37) | 1.21 deg | 2.53 deg | 0 |
 
 Over the eight mismatch samples at typical the RMS phase error at 19 GHz after trim lies between
-0.37 and 0.49 deg and the RMS gain error between 0.35 and 0.39 dB. The dc bench
-puts every HBT's VCE between 0.560 and 1.317 V over the corners, both supplies and both
-temperatures, and the core bench puts the sixteen core HBTs between 0.774 and 1.317 V. The
-smallest VDS less Vdsat of any current source or cascode is 0.057 V (fast process, 85 C, 2.625 V), in
-the reference cascode of the bias mirror. The core passes the kit's DRC deck with no error and matches
-its schematic in LVS, and it measures 12313 um².
+0.37 and 0.49 deg and the RMS gain error between 0.35 and 0.39 dB. The dc bench puts every HBT's VCE
+between 0.560 and 1.317 V over the corners, both supplies and both temperatures, and the core bench
+puts the sixteen core HBTs between 0.774 and 1.317 V. The smallest VDS less Vdsat of any current
+source or cascode is 0.057 V (fast process, 85 C, 2.625 V), in the reference cascode of the bias
+mirror. The core passes the kit's DRC deck with no error and matches its schematic in LVS, and it
+measures 12313 um².
 
 A state settles within 1 degree about 3.4 ns after the decoder's output edge, which the base nets
 (625 ohm and 0.3 pF, 0.19 ns) no longer set. The rest is the DAC, whose off cascodes keep

@@ -3,8 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from pohvim import measure
 
 # Settled samples: code 0 with sign 0 and 1, then code 63 with sign 0 and 1
@@ -36,22 +34,9 @@ def read_named(path):
     """Column names and rows of a wrdata file written with wr_vecnames."""
     with open(path) as handle:
         names = handle.readline().split()
-        body = [line for line in handle if line.strip()]
     if len(names) < 2 or names[0] != "time":
         raise measure.MeasurementError(f"{path} has no column names")
-    rows = []
-    for number, line in enumerate(body, 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise measure.MeasurementError(f"{path}:{number}: expected {len(names)} columns, found {len(words)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise measure.MeasurementError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not len(data) or not np.isfinite(data).all():
-        raise measure.MeasurementError(f"{path} holds no data or a value that is not finite")
-    return names, data
+    return names, measure.read_columns(path, len(names), skip=1)
 
 
 def source_margins(names, data):

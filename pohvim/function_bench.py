@@ -31,9 +31,9 @@ def state_phasors(times, values):
 def settling_ns(times, values, phasors, limit_deg):
     """Longest time from an output edge until a sliding 0.5 ns phase stays within the limit of its final phase."""
     longest = 0.0
+    steps = int(round((PERIOD - WINDOW) / SETTLE_STEP))
     for index, final in enumerate(phasors):
         edge = FIRST_OUTPUT_EDGE + index * PERIOD
-        steps = int(round((PERIOD - WINDOW) / SETTLE_STEP))
         settled_at = 0.0
         for step in range(steps + 1):
             stop = edge + SETTLE_WINDOW + step * SETTLE_STEP

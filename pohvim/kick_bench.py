@@ -71,7 +71,7 @@ def check_kicks(times, data):
 
 
 def code_growth(data):
-    """Largest growth of each node over both kicks, from one code's columns."""
+    """Largest growth of each node over its kicks, from one code's columns."""
     times, nodes = data[:, 0], data[:, 1:]
     if nodes.shape[1] != len(NODES):
         raise measure.MeasurementError(f"expected {len(NODES)} node columns, found {nodes.shape[1]}")

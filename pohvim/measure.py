@@ -138,11 +138,13 @@ def tone_phasor(times, values, freq, start, stop):
     return complex(cos_part, -sin_part)
 
 
-def read_columns(path, count):
-    """Rows of numbers from an ngspice wrdata file with exactly count columns."""
+def read_columns(path, count, skip=0):
+    """Rows of numbers from an ngspice wrdata file with exactly count columns, after skip lines."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
+            if number <= skip:
+                continue
             words = line.split()
             if not words:
                 continue

@@ -45,12 +45,18 @@ def header_value(header, name):
     return float(match[1])
 
 
-def standalone_header():
-    """Typical-corner header for runs outside the sign-off tool."""
-    models = ["cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
-              "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt"]
+CORNER_MODELS = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
+                 "ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"),
+                 "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs")}
+
+
+def standalone_header(process="tt", temp_c=27):
+    """Header at one process and temperature, 2.5 V, for runs outside the sign-off tool."""
+    mos, res, cap, hbt = CORNER_MODELS[process]
+    models = [f"cornerMOSlv.lib {mos}", f"cornerMOShv.lib {mos}", f"cornerRES.lib {res}",
+              f"cornerCAP.lib {cap}", f"cornerHBT.lib {hbt}", "cornerDIO.lib dio_tt"]
     lines = [f".lib {name}" for name in models]
-    lines += [".option seed=1", ".temp 27", ".param vdd=2.5", ".param vddd=1.2",
+    lines += [".option seed=1", f".temp {temp_c:g}", ".param vdd=2.5", ".param vddd=1.2",
               f'.include "{ROOT}/analog/ind_q15.spice"']
     return "\n".join(lines) + "\n"
 

@@ -8,21 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from pohvim import codes, measure, trim
-from pohvim.tester import ROOT, SpiceTester, standalone_netlist
-
-CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
-           "ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"),
-           "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs")}
-
-
-def header(process, temp_c):
-    mos, res, cap, hbt = CORNERS[process]
-    lines = [f".lib cornerMOSlv.lib {mos}", f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}",
-             f".lib cornerCAP.lib {cap}", f".lib cornerHBT.lib {hbt}", ".lib cornerDIO.lib dio_tt",
-             ".option seed=1", f".temp {temp_c}", ".param vdd=2.5", ".param vddd=1.2",
-             f'.include "{ROOT}/analog/ind_q15.spice"']
-    return "\n".join(lines) + "\n"
-
+from pohvim.tester import CORNER_MODELS, SpiceTester, standalone_header, standalone_netlist
 
 def logistic_slope(vectors):
     """Slope k of |v(c)| = A / (1 + exp(k (1 - c/31.5))), fitted by least squares."""
@@ -40,7 +26,7 @@ def logistic_slope(vectors):
 
 def main():
     parser = argparse.ArgumentParser(description="Gain-law slope and held-table drift over temperature")
-    parser.add_argument("--process", default="ss", choices=sorted(CORNERS))
+    parser.add_argument("--process", default="ss", choices=sorted(CORNER_MODELS))
     parser.add_argument("--temps", type=float, nargs="+", default=[-40.0, 27.0, 85.0])
     options = parser.parse_args()
     folder = Path(tempfile.mkdtemp(prefix="pohvim_gain_law_"))
@@ -51,7 +37,7 @@ def main():
     vectors = {}
     for temp_c in sorted(set(options.temps) | {27.0}):
         print(f"gain law: characterising {options.process} at {temp_c:g} C", flush=True)
-        tester = SpiceTester(header(options.process, temp_c), netlist, folder, f"t{temp_c:g}")
+        tester = SpiceTester(standalone_header(options.process, temp_c), netlist, folder, f"t{temp_c:g}")
         vectors[temp_c] = trim.characterise(tester)
 
     # Trim at 27 C and hold the table

@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
-.PHONY: all build rtl tables trim test pytest signoff clean gain-law crossings
+.PHONY: all build rtl tables trim test pytest signoff clean gain-law crossings model-records
 
 all: build
 
@@ -55,6 +55,15 @@ gain-law: build
 
 crossings: build
 	$(PYTHON) tools/crossings.py $(CROSSING_BENCHES)
+
+# Run the model bench at every corner and keep what it found, failures too
+MODEL_RUNS := build/model_records
+model-records: build
+	signoff sim signoff/pohvim.toml model -j 5 --out $(MODEL_RUNS) || echo "model records: a row failed; the records keep it"
+	mkdir -p doc/records
+	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py sweep $(MODEL_RUNS) doc/records/model_sweep.txt
+	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py mismatch $(MODEL_RUNS) doc/records/model_mismatch.txt --jobs $(JOBS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py table $(MODEL_RUNS) tests/cases/logic_table.hex
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

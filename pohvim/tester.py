@@ -21,6 +21,8 @@ class Result:
     s21: dict = field(default_factory=dict)
     s11: dict = field(default_factory=dict)
     nf_db: float | None = None
+    noise_v2: float | None = None
+    source_v2: float | None = None
 
 
 def trim_header(header, temp_c=27.0, vdd=2.5, vddd=1.2):
@@ -50,13 +52,17 @@ CORNER_MODELS = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
                  "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs")}
 
 
-def standalone_header(process="tt", temp_c=27):
-    """Header at one process and temperature, 2.5 V, for runs outside the sign-off tool."""
-    mos, res, cap, hbt = CORNER_MODELS[process]
+def standalone_header(process="tt", temp_c=27, mismatch_seed=None):
+    """Header at one process and temperature, 2.5 V, for runs outside the sign-off tool.
+
+    With a mismatch seed it takes the kit's mismatch sections, one draw a seed.
+    """
+    suffix = "" if mismatch_seed is None else "_mismatch"
+    mos, res, cap, hbt = (name + suffix for name in CORNER_MODELS[process])
     models = [f"cornerMOSlv.lib {mos}", f"cornerMOShv.lib {mos}", f"cornerRES.lib {res}",
               f"cornerCAP.lib {cap}", f"cornerHBT.lib {hbt}", "cornerDIO.lib dio_tt"]
     lines = [f".lib {name}" for name in models]
-    lines += [".option seed=1", f".temp {temp_c:g}", ".param vdd=2.5", ".param vddd=1.2",
+    lines += [f".option seed={mismatch_seed or 1}", f".temp {temp_c:g}", ".param vdd=2.5", ".param vddd=1.2",
               f'.include "{ROOT}/analog/ind_q15.spice"']
     return "\n".join(lines) + "\n"
 
@@ -173,6 +179,8 @@ class SpiceTester:
                 if found is None or len(found) != 3:
                     raise MeasurementError(f"state {index}: noise is missing or garbled in {log}")
                 result.nf_db = noise_figure_db(found[0], found[1:], self.temp_c)
+                result.noise_v2 = found[0] ** 2
+                result.source_v2 = sum(value ** 2 for value in found[1:])
             for value in (*result.s21.values(), *result.s11.values()):
                 if not math.isfinite(abs(value)):
                     raise MeasurementError(f"state {index}: a non-finite result in {log}")

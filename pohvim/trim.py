@@ -69,26 +69,18 @@ def interpolate(samples):
     return natural_spline(TRIM_CODES, samples.real, every) + 1j * natural_spline(TRIM_CODES, samples.imag, every)
 
 
-def characterise(tester):
-    """Measure each branch and sign alone at the trim codes."""
-    # Plan one state a branch, sign and code
+def branch_plan(trim_codes=TRIM_CODES):
+    """(branch, sign, code, state) that measures each branch and sign alone, the other branch at code 0."""
     plan = []
     for branch in ("i", "q"):
         for sign in (0, 1):
-            for code in TRIM_CODES:
+            for code in trim_codes:
                 plan.append((branch, sign, code, (sign, code, 0, 0) if branch == "i" else (0, 0, sign, code)))
+    return plan
 
-    # Measure the whole plan in one run
-    print(f"trim: measuring {len(plan)} branch vectors at {TRIM_FREQ / 1e9:g} GHz", flush=True)
-    results = tester.measure([state for *_, state in plan], [TRIM_FREQ])
-    if len(results) != len(plan):
-        raise TrimError(f"tester returned {len(results)} results for {len(plan)} states")
 
-    # Sort the readings by branch and sign
-    samples = {(branch, sign): [] for branch in ("i", "q") for sign in (0, 1)}
-    for (branch, sign, _, _), result in zip(plan, results):
-        samples[(branch, sign)].append(result.s21[TRIM_FREQ])
-
+def branch_vectors(samples):
+    """Check each branch's readings at the trim codes and interpolate them over every code."""
     # Check the all-off state and each branch's swing
     off_i, off_q = samples[("i", 0)][0], samples[("q", 0)][0]
     if abs(off_i - off_q) > ALL_OFF_TOLERANCE * max(abs(off_i), abs(off_q), 1e-6):
@@ -101,6 +93,22 @@ def characterise(tester):
     return BranchVectors(i=np.array([interpolate(samples[("i", sign)]) for sign in (0, 1)]),
                          q=np.array([interpolate(samples[("q", sign)]) for sign in (0, 1)]),
                          all_off=(off_i + off_q) / 2)
+
+
+def characterise(tester):
+    """Measure each branch and sign alone at the trim codes."""
+    # Measure the whole plan in one run
+    plan = branch_plan()
+    print(f"trim: measuring {len(plan)} branch vectors at {TRIM_FREQ / 1e9:g} GHz", flush=True)
+    results = tester.measure([state for *_, state in plan], [TRIM_FREQ])
+    if len(results) != len(plan):
+        raise TrimError(f"tester returned {len(results)} results for {len(plan)} states")
+
+    # Sort the readings by branch and sign
+    samples = {(branch, sign): [] for branch in ("i", "q") for sign in (0, 1)}
+    for (branch, sign, _, _), result in zip(plan, results):
+        samples[(branch, sign)].append(result.s21[TRIM_FREQ])
+    return branch_vectors(samples)
 
 
 def target_angles(vectors):
@@ -133,6 +141,14 @@ def search(vectors, target):
             if best is None or distance[code_i, code_q] < best[0]:
                 best = (distance[code_i, code_q], (sign_i, int(code_i), sign_q, int(code_q)))
     return best[1]
+
+
+def first_table(vectors):
+    """Table of the nearest predicted code pair to every target on the common radius, with the target angles."""
+    angles = target_angles(vectors)
+    radius = common_radius(vectors, angles)
+    print(f"trim: common radius {20 * math.log10(radius):.2f} dB", flush=True)
+    return [search(vectors, radius * cmath.exp(1j * math.radians(angle))) for angle in angles], angles
 
 
 def verify(tester, table):
@@ -187,11 +203,7 @@ def refine(tester, table, measured, angles):
 def run(tester):
     """Trim the table and return it with the target angles and the phasors measured at the trim conditions."""
     try:
-        vectors = characterise(tester)
-        angles = target_angles(vectors)
-        radius = common_radius(vectors, angles)
-        print(f"trim: common radius {20 * math.log10(radius):.2f} dB", flush=True)
-        table = [search(vectors, radius * cmath.exp(1j * math.radians(angle))) for angle in angles]
+        table, angles = first_table(characterise(tester))
         print("trim: verifying 64 states", flush=True)
         measured = verify(tester, table)
         refined = refine(tester, table, measured, angles)
@@ -210,10 +222,14 @@ def write_table(path, table):
 
 
 def read_table(path):
+    """Table of 64 words of four hex digits, one a line; lines that begin with # are comments."""
     with open(path) as handle:
-        words = handle.read().split()
+        words = [word for line in handle if not line.lstrip().startswith("#") for word in line.split()]
     if len(words) != codes.STATES:
         raise TrimError(f"{path} holds {len(words)} entries, not {codes.STATES}")
+    for word in words:
+        if len(word) != 4 or any(character not in "0123456789abcdefABCDEF" for character in word):
+            raise TrimError(f"{path}: '{word}' is not a word of four hex digits")
     try:
         return [codes.unpack(int(word, 16)) for word in words]
     except ValueError as error:

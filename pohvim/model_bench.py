@@ -1,0 +1,171 @@
+"""Model bench"""
+import argparse
+import os
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from pohvim import codes, measure, model, trim
+from pohvim.tester import SpiceTester, header_value, standalone_header, standalone_netlist, trim_header
+
+FINE_BAND = [17.8e9 + step * 0.1e9 for step in range(25)]
+CHECK_BAND = [17.8e9 + step * 0.6e9 for step in range(5)]
+DIAGONAL_STATES = (8, 24, 40, 56)
+EDGES = {"17p8": 17.8e9, "19": 19e9, "20p2": 20.2e9}
+
+
+def log(text):
+    print(f"model bench: {text}", file=sys.stderr, flush=True)
+
+
+def measure_branches(tester, branch_codes, freqs, noise_codes=()):
+    """Each branch and sign alone at the given codes, with noise at noise_codes, and the diagonal states."""
+    plan = trim.branch_plan(branch_codes)
+    quiet = [item for item in plan if item[2] not in noise_codes]
+    noisy = [item for item in plan if item[2] in noise_codes]
+    readings = {}
+
+    # Measure the branch states
+    log(f"{tester.name}: {len(quiet)} branch states over {len(freqs)} frequencies")
+    for item, result in zip(quiet, tester.measure([state for *_, state in quiet], freqs)):
+        readings[item[:3]] = result
+    if noisy:
+        log(f"{tester.name}: {len(noisy)} branch states with noise")
+        for item, result in zip(noisy, tester.measure([state for *_, state in noisy], freqs, noise=True)):
+            readings[item[:3]] = result
+    if len(readings) != len(plan):
+        raise model.ModelError(f"{tester.name}: {len(readings)} readings for {len(plan)} branch states")
+
+    # Gather them by branch and sign
+    freqs = sorted(freqs)
+    vectors = {(branch, sign): [[readings[(branch, sign, code)].s21[freq] for freq in freqs] for code in branch_codes]
+               for branch in model.BRANCHES for sign in model.SIGNS}
+    noise = {(branch, sign): [[readings[(branch, sign, code)].noise_v2, readings[(branch, sign, code)].source_v2]
+                              for code in noise_codes]
+             for branch in model.BRANCHES for sign in model.SIGNS} if noise_codes else {}
+
+    # Measure the diagonal states for the I/Q noise correlation
+    diagonals = []
+    if noise_codes:
+        states = [(sign_i, model.DIAGONAL_CODE, sign_q, model.DIAGONAL_CODE) for sign_i in (0, 1) for sign_q in (0, 1)]
+        log(f"{tester.name}: {len(states)} diagonal states with noise")
+        for state, result in zip(states, tester.measure(states, [model.NOISE_FREQ], noise=True)):
+            diagonals.append((state[0], state[2], result.noise_v2, result.source_v2))
+    return model.Branches(freqs=freqs, codes=list(branch_codes), vectors=vectors, temp_c=tester.temp_c,
+                          noise_codes=list(noise_codes), noise=noise, diagonals=diagonals)
+
+
+def same_conditions(first, second):
+    return all(header_value(first.header, name) == header_value(second.header, name) for name in ("temp", "vdd", "vddd"))
+
+
+def subset(branches, branch_codes, freq):
+    """The branch vectors at some of the codes and one frequency."""
+    column = branches.at(freq)
+    return model.Branches(freqs=[branches.freqs[column]], codes=list(branch_codes), temp_c=branches.temp_c,
+                          vectors={key: [[values[branches.codes.index(code)][column]] for code in branch_codes]
+                                   for key, values in branches.vectors.items()})
+
+
+def write_sweep(path, figures, title):
+    lines = [f"# {title}", "# freq_ghz  phase_rms_deg  gain_rms_db  gain_mean_db"]
+    for freq, phase, gain, mean in zip(figures["freqs"], figures["phase_rms_deg"], figures["gain_rms_db"], figures["gain_mean_db"]):
+        lines.append(f"{freq / 1e9:8.2f}  {phase:8.3f}  {gain:8.3f}  {mean:8.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_check(path, macro, table, angles, transistors, title):
+    lines = [f"# {title}",
+             "# freq_ghz  model_phase_rms_deg  transistor_phase_rms_deg  model_gain_rms_db  transistor_gain_rms_db"]
+    for freq, measured in transistors.items():
+        predicted = [macro.s21(entry, freq) for entry in table]
+        lines.append(f"{freq / 1e9:8.2f}  {measure.phase_rms_deg(predicted, angles):8.3f}  {measure.phase_rms_deg(measured, angles):8.3f}"
+                     f"  {measure.gain_rms_db(predicted):8.3f}  {measure.gain_rms_db(measured):8.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Trim the model on the corner's branch vectors and hold it against the transistors.")
+    parser.add_argument("--keep", help="copy the branch-vector files and the sweep into this folder")
+    options = parser.parse_args()
+
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pohvim_model_"))
+    if header_path:
+        header = Path(header_path).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        header = standalone_header()
+        netlist = folder / "cells.spice"
+        netlist.write_text(standalone_netlist())
+    corner = os.environ.get("SIGNOFF_CORNER", "standalone")
+    log(f"working in {folder}")
+    start = time.monotonic()
+
+    try:
+        # Simulate the branch vectors at the trim conditions and at the corner
+        trim_tester = SpiceTester(trim_header(header), netlist, folder, "trim")
+        corner_tester = SpiceTester(header, netlist, folder, "corner")
+        corner_branches = measure_branches(corner_tester, range(codes.CODE_MAX + 1), FINE_BAND, trim.TRIM_CODES)
+        if same_conditions(trim_tester, corner_tester):
+            log("the corner's conditions are the trim's, so its nine-code readings serve the trim")
+            trim_branches = subset(corner_branches, trim.TRIM_CODES, trim.TRIM_FREQ)
+        else:
+            trim_branches = measure_branches(trim_tester, trim.TRIM_CODES, [trim.TRIM_FREQ])
+        model.write_branches(folder / "trim_branches.txt", trim_branches,
+                             f"Branch vectors at the trim conditions of corner {corner}, written by pohvim.model_bench")
+        model.write_branches(folder / "corner_branches.txt", corner_branches,
+                             f"Branch vectors at corner {corner}, written by pohvim.model_bench")
+
+        # Trim the model and score the held table at the corner
+        table, angles = model.trim_table(model.read_branches(folder / "trim_branches.txt"))
+        trim.write_table(folder / "table.hex", table)
+        macro = model.Macro(model.read_branches(folder / "corner_branches.txt"))
+        figures = model.score(macro, table, angles)
+        write_sweep(folder / "model_sweep.txt", figures, f"Model of corner {corner} with its 19 GHz table, pohvim.model_bench")
+
+        # Run the same table on the transistors
+        log(f"corner: the model's table on the transistors at {len(CHECK_BAND)} frequencies")
+        results = corner_tester.measure(table, CHECK_BAND)
+        transistors = {freq: [result.s21[freq] for result in results] for freq in CHECK_BAND}
+        write_check(folder / "model_check.txt", macro, table, angles, transistors,
+                    f"Model against transistors at corner {corner} with the model's 19 GHz table, pohvim.model_bench")
+        transistor_rms = measure.phase_rms_deg(transistors[CHECK_BAND[2]], angles)
+        log(f"corner: noise of the diagonal states {', '.join(map(str, DIAGONAL_STATES))} on the transistors")
+        noise_check = [(state, macro.nf_db(table[state]), result.nf_db) for state, result in
+                       zip(DIAGONAL_STATES, corner_tester.measure([table[state] for state in DIAGONAL_STATES], [19e9], noise=True))]
+        with open(folder / "model_check.txt", "a") as handle:
+            handle.write("# state  model_nf_db  transistor_nf_db\n")
+            for state, predicted, measured_nf in noise_check:
+                handle.write(f"{state:6d}  {predicted:8.3f}  {measured_nf:8.3f}\n")
+    except (trim.TrimError, measure.MeasurementError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # Print the model's figures beside the agreement
+    by_freq = dict(zip(figures["freqs"], zip(figures["phase_rms_deg"], figures["gain_rms_db"], figures["gain_mean_db"])))
+    edge = {name: by_freq[min(by_freq, key=lambda freq: abs(freq - wanted))] for name, wanted in EDGES.items()}
+    values = {"agreement_deg": abs(edge["19"][0] - transistor_rms),
+              "model_phase_rms_19_deg": edge["19"][0],
+              "transistor_phase_rms_19_deg": transistor_rms,
+              "model_phase_rms_17p8_deg": edge["17p8"][0],
+              "model_phase_rms_20p2_deg": edge["20p2"][0],
+              "model_gain_rms_db": max(item[1] for item in edge.values()),
+              "model_gain_mean_db": min(item[2] for item in edge.values()),
+              "model_nf_max_db": max(figures["nf_db"]),
+              "model_nf_worst_state": max(range(codes.STATES), key=lambda state: figures["nf_db"][state]),
+              "nf_check_error_db": max(abs(predicted - measured_nf) for _, predicted, measured_nf in noise_check)}
+    if options.keep:
+        keep = Path(options.keep)
+        keep.mkdir(parents=True, exist_ok=True)
+        for name in ("trim_branches.txt", "corner_branches.txt", "model_sweep.txt", "model_check.txt", "table.hex"):
+            (keep / name).write_text((folder / name).read_text())
+    log(f"done in {time.monotonic() - start:.0f} s")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

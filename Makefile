@@ -62,7 +62,7 @@ model-records: build
 	signoff sim signoff/pohvim.toml model -j 5 --out $(MODEL_RUNS) || echo "model records: a row failed; the records keep it"
 	mkdir -p doc/records
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py sweep $(MODEL_RUNS) doc/records/model_sweep.txt
-	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py mismatch $(MODEL_RUNS) doc/records/model_mismatch.txt --jobs $(JOBS)
+	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/model_records.py mismatch $(MODEL_RUNS) doc/records/model_mismatch.txt --jobs $(JOBS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py table $(MODEL_RUNS) tests/cases/logic_table.hex
 
 pytest: $(PYDEPS)

@@ -188,3 +188,32 @@ after 5 ns (schematic, typical). The function bench now settles within 1 degree 
 1/t tail of the off cascodes remains, so the phase does not settle within 0.1 degree before the
 7.5 ns that the bench can measure. A bleed current on every cascode source would cut it, at the
 cost of a code-independent offset in the gain law, and has not been tried.
+
+Model fault hidden by the difference of two RMS errors
+------------------------------------------------------
+
+The planted fault that must move a figure of the model was first aimed at ``model_agreement``.
+With the Q DAC's top bit wired to ci5, the Q branch measured alone never passed code 31, so the
+model's trim shrank the common radius to -6.9 dB and never used an I code above 31. No state then
+saw the slip's interaction, and the agreement was 0.02 degrees while the model's phase RMS rose to
+12.2 degrees. With bit 3 wired to ci3 in place of cq3 the interaction shows in half of the states,
+but the model's own RMS error rose to 5.50 degrees and the transistors' to 6.00, so the agreement
+was 0.50 degrees, inside the 1 degree row. The row compares two RMS figures, and a slip that raises
+both alike passes it. The fault stays the bit-3 slip, which moves the model's phase figure from 0.54
+to 5.50 degrees at typical, and is aimed at ``function_typ``, whose state 2 takes Q code 28 in
+place of 20 (``signoff sim ... model --corner typ`` and ``... function --corner typ`` on a patched
+copy of commit 98b1ee3).
+
+Every operating point of the tester needs gmin stepping
+-------------------------------------------------------
+
+Each state of the trim and model benches costs about 0.8 to 1.4 s, almost all of it in about 400
+Newton iterations of dynamic gmin stepping. The direct Newton start never converges, because the
+kit's HBT model returns NaN from its self-heating temperature limit when a device starts with no
+dissipation (``set ngdebug`` shows every node going NaN in the first iteration; a lone npn13G2 with
+all terminals at 0 V does the same). Skipping the direct start (``noopiter``) with a gmin factor of
+100 saved about a third on short decks, but it made no difference over the model bench's 220
+corner states and it let a singular-matrix warning through at a dummy HBT of the extracted core,
+which the tester treats as a failed run. Node sets from a solved state made each point four times
+slower. The tester keeps the default start, and the model bench exceeds the plan's 5 minutes at the
+corners other than typical.

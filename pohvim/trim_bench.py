@@ -37,6 +37,21 @@ def figures(results, untrimmed, angles):
     return values
 
 
+def write_states(path, table, results, untrimmed, corner):
+    """Every verified state at the corner, for the datasheet's plots."""
+    lines = [f"# Trim bench states at corner {corner}, written by pohvim.trim_bench",
+             "# freqs_ghz " + " ".join(f"{freq / 1e9:.2f}" for freq in BAND),
+             "# state word, S21 real and imaginary at each frequency, S11 in dB at each frequency, NF in dB,"
+             " untrimmed S21 real and imaginary at 19 GHz"]
+    key = nearest(BAND, 19e9)
+    for state, (entry, result, ideal) in enumerate(zip(table, results, untrimmed)):
+        s21 = " ".join(f"{result.s21[freq].real:.6e} {result.s21[freq].imag:.6e}" for freq in BAND)
+        s11 = " ".join(f"{measure.db20(result.s11[freq]):.3f}" for freq in BAND)
+        lines.append(f"{state} {codes.pack(*entry):04x} {s21} {s11} {result.nf_db:.4f} "
+                     f"{ideal.s21[key].real:.6e} {ideal.s21[key].imag:.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Trim the macro at 27 C and 2.5 V and verify every state at the corner.")
     parser.add_argument("--table", help="write the trimmed table here as well")
@@ -69,6 +84,7 @@ def main():
         print("trim bench: measuring the ideal-code table at the corner", file=sys.stderr, flush=True)
         untrimmed = corner.measure(codes.ideal_table(), [19e9])
         values = figures(results, untrimmed, angles)
+        write_states(folder / "trim_states.txt", table, results, untrimmed, os.environ.get("SIGNOFF_CORNER", "standalone"))
     except (trim.TrimError, measure.MeasurementError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

@@ -137,21 +137,29 @@ def trimmed_figures(vectors):
     return figures["phase_rms_deg"][0], figures["gain_rms_db"][0]
 
 
-def mismatch(nominal_path, netlist, work, samples, draws, jobs, output):
+def mismatch(nominal_path, netlist, work, samples, draws, jobs, output, reuse=False):
     nominal = column(model.read_branches(nominal_path))
 
     # Simulate the kit's mismatch draws
-    print(f"model records: simulating {samples} mismatch seeds on {jobs} cores", flush=True)
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        paths = list(pool.map(simulate_sample, range(1, samples + 1), [netlist] * samples, [work] * samples))
+    if reuse:
+        print(f"model records: reading {samples} mismatch seeds from {work}", flush=True)
+        paths = [Path(work) / f"seed_{seed}" / "branches.txt" for seed in range(1, samples + 1)]
+    else:
+        print(f"model records: simulating {samples} mismatch seeds on {jobs} cores", flush=True)
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            paths = list(pool.map(simulate_sample, range(1, samples + 1), [netlist] * samples, [work] * samples))
     simulated = [column(model.read_branches(path)) for path in paths]
 
     # Fit the mismatch parameters of each seed and take their spread
+    # The bit errors hold a part common to the whole DAC (its reference against I_on) and a part
+    # of each bit, so each part gets its own spread.
     fitted = np.array([fit(nominal, sample) for sample in simulated])
     residuals = [np.sqrt(np.mean(np.abs(drawn_vectors(nominal, parameters) - sample) ** 2)) / np.max(np.abs(nominal))
                  for parameters, sample in zip(fitted, simulated)]
+    common = fitted[:, :, 4:10].mean(axis=2)
     sigma_gain = np.std(fitted[:, :, 0:4].ravel())
-    sigma_bits = np.std(fitted[:, :, 4:10], axis=(0, 1))
+    sigma_common = np.std(common.ravel())
+    sigma_bits = np.std(fitted[:, :, 4:10] - common[:, :, None], axis=(0, 1))
     sigma_offset = np.std(fitted[:, :, 10:12].ravel())
 
     # Draw parameter sets and trim each
@@ -160,7 +168,7 @@ def mismatch(nominal_path, netlist, work, samples, draws, jobs, output):
     for draw in range(draws):
         parameters = np.zeros((2, 12))
         parameters[:, 0:4] = rng.normal(0, sigma_gain, (2, 4))
-        parameters[:, 4:10] = rng.normal(0, 1, (2, 6)) * sigma_bits
+        parameters[:, 4:10] = rng.normal(0, sigma_common, (2, 1)) + rng.normal(0, 1, (2, 6)) * sigma_bits
         parameters[:, 10:12] = rng.normal(0, sigma_offset, (2, 2))
         results.append(trimmed_figures(drawn_vectors(nominal, parameters)))
     results = np.array(results)
@@ -171,11 +179,13 @@ def mismatch(nominal_path, netlist, work, samples, draws, jobs, output):
     lines = provenance(f"mismatch, {samples} kit mismatch seeds simulated at typical on the extracted core, {draws} draws")
     lines += [f"# nominal branch vectors: {nominal_path}",
               "# Each seed's branch vectors are fitted with a gain error of each branch and sign, an error of each",
-              "# DAC bit's weight and a code offset of each branch and sign (the quad against the steal device).",
+              "# DAC bit's weight (a scale common to the DAC and a part of each bit) and a code offset of each",
+              "# branch and sign (the quad against the steal device).",
               "# The draws take those parameters from normal laws with the seeds' spread, trim on nine codes and",
               "# score all 64 states at 19 GHz. Figures come from the model.", "",
               f"sigma_gain = {sigma_gain:.5f}",
-              "sigma_bit_weight = " + " ".join(f"{value:.5f}" for value in sigma_bits) + "   (bit 0 to bit 5)",
+              f"sigma_dac_scale = {sigma_common:.5f}",
+              "sigma_bit_weight = " + " ".join(f"{value:.5f}" for value in sigma_bits) + "   (bit 0 to bit 5, less the DAC scale)",
               f"sigma_code_offset_lsb = {sigma_offset:.4f}",
               "fit_residual_of_full_scale = " + " ".join(f"{value:.5f}" for value in residuals), "",
               f"nominal_phase_rms_19_deg = {nominal_figures[0]:.4f}",
@@ -213,6 +223,7 @@ def main():
     mismatch_parser.add_argument("--samples", type=int, default=8)
     mismatch_parser.add_argument("--draws", type=int, default=200)
     mismatch_parser.add_argument("--jobs", type=int, default=8)
+    mismatch_parser.add_argument("--reuse", action="store_true", help="read the seeds' branch vectors from an earlier run")
     table_parser = commands.add_parser("table", help="copy the model's typical table for the decoder's bench")
     table_parser.add_argument("runs")
     table_parser.add_argument("output")
@@ -225,7 +236,7 @@ def main():
     else:
         folder = Path(options.runs) / "spec" / "model" / "typ"
         mismatch(folder / "corner_branches.txt", (folder / "cells.spice").resolve(), Path("build/model_mismatch").resolve(),
-                 options.samples, options.draws, options.jobs, options.output)
+                 options.samples, options.draws, options.jobs, options.output, options.reuse)
 
 
 if __name__ == "__main__":

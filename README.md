@@ -98,6 +98,62 @@ To trim the schematic at typical and print the table with its verified figures, 
 In simulation the trim bench drives the decoder's output nets from vddd-level sources into the macro's
 own vddd inverters, because ngspice can't run .ac or .noise through a clocked register file.
 
+## Model
+
+`pohvim/model.py` predicts every state from the branch vectors alone. The S21 of a state is the sum
+of its two branch vectors less the all-off vector, which both branch readings hold once:
+
+    S21(s_i, c_i, s_q, c_q) = I(s_i, c_i) + Q(s_q, c_q) - A
+
+Its output noise adds the two branches' own noise and their correlated part,
+
+    N = N_I + N_Q - N_A + 2 Re(k · b_I · conj(b_Q)),   b = branch vector less A
+
+because the filter's resistors reach both pairs and reach the output in proportion to each branch's
+signal. One complex k a corner is fitted on the four diagonal states at the code of a 45 degree
+weight. The source resistors' share of the output noise is r·|S21|², with r taken from the branch
+readings, and the NF is referred to 290 K as in the trim bench.
+
+The model bench (`pohvim/model_bench.py`) makes its own runs at each corner. It measures each branch
+and sign alone at all 64 codes over 17.8 to 20.2 GHz in 0.1 GHz steps at the corner's supply and
+temperature (the noise at the nine trim codes, interpolated over code), and at the nine trim codes at
+the corner's process, 27 C and 2.5 V. At typical the two conditions are the same, and the corner's
+own readings serve the trim. The model then trims on the nine-code vectors as the tester does (the
+spline and search of `pohvim/trim.py`, without the local search, which needs a measured state),
+holds the table, and scores it at the corner. The bench runs the same table on the transistors at
+five frequencies and the noise of states 8, 24, 40 and 56, and prints `agreement_deg`, the
+difference of the two RMS phase errors at 19 GHz, beside the model's own figures.
+
+| Corner | Model phase RMS 19 GHz | Transistors | Agreement | Model gain RMS | Model NF (state) | NF check | Bench time |
+|---|---|---|---|---|---|---|---|
+| typ | 0.54 deg | 0.56 deg | 0.02 deg | 0.36 dB | 11.00 dB (39) | 0.06 dB | 5.5 min |
+| slow_cold | 0.88 deg | 1.02 deg | 0.14 deg | 0.47 dB | 10.48 dB (27) | 0.09 dB | 12.0 min |
+| slow_hot | 0.98 deg | 0.94 deg | 0.04 deg | 0.49 dB | 12.23 dB (38) | 0.07 dB | 11.6 min |
+| fast_cold | 0.67 deg | 0.76 deg | 0.10 deg | 0.39 dB | 9.45 dB (37) | 0.04 dB | 8.3 min |
+| fast_hot | 0.64 deg | 0.60 deg | 0.04 deg | 0.39 dB | 11.45 dB (37) | 0.03 dB | 9.3 min |
+
+These figures come from `make model-records` on commit 98b1ee3 (the model bench on the extracted
+core, with the trim bench's state file not yet committed), which ran the five corners at once beside
+other work on the 8 cores. The NF check is the largest difference between the model's NF and the
+transistors' at states 8, 24, 40 and 56. There the same-sign diagonals (8 and 40) read about 0.3 dB
+above the opposite-sign ones, which a sum of branch noise powers would miss. The bench takes 4.4 min
+at typical on a quiet machine, within the 5 minutes that the plan gives it, but 8 to 12 minutes at the
+other corners under load, because each of its 330 to 370 operating points needs gmin stepping (about
+400 Newton iterations) and the other corners add the 36 trim-condition readings.
+
+`make model-records` writes `doc/records/model_sweep.txt`, the model's phase and gain RMS at every
+0.1 GHz with the 19 GHz table at each corner, with the model against the transistors at 17.8, 18.4,
+19.0, 19.6 and 20.2 GHz, and `doc/records/model_mismatch.txt`, 200 mismatch draws of the branch
+vectors at typical. The draws take their spread from eight of the kit's mismatch seeds simulated on
+every code, each fitted with a gain error of each branch and sign, an error of each DAC bit's weight
+and a code offset of each branch and sign. Over the 200 draws the RMS phase error at 19 GHz after
+trim has a mean of 0.43 deg, a standard deviation of 0.05 deg and a largest value of 0.63 deg, and the
+eight simulated seeds, trimmed and scored by the model on their own vectors, give 0.38 to 0.47 deg.
+The fit leaves 0.1 to 0.4 % of full scale unexplained. Most of the DAC's weight error is a scale
+common to all six bits (1.3 %), which the trim's nine codes see, and the part of each bit alone is
+0.2 to 0.45 %. The target also writes `tests/cases/logic_table.hex`, the model's typical table that
+the decoder's bench loads.
+
 ## Results
 
 Every figure comes from ngspice on transistors. The extracted figures simulate the drawn core's
@@ -230,6 +286,8 @@ end. `.ci/run` installs what is missing and runs `make test` with an empty home.
 | `tests/faults/dac_bit4_stuck.patch` | `function_typ` | holds bit 4 of both DACs at 0 |
 | `tests/faults/bypass_in_base.patch` | `stability` | puts the bypass caps back in the base networks behind the wiring, as in the first circuit |
 | `tests/faults/core_q_bases_swapped.patch` | `lvs` of the core | crosses the Q quad's two base nets in the layout |
+| `tests/faults/q_dac_bit3_from_i.patch` | `function_typ` | feeds bit 3 of the Q DAC from the I code, which moves the model's phase RMS at typical from 0.54 to 5.50 deg |
+| `tests/faults/decoder_reads_state.patch` | `logic_bench` | makes the output register read the table at the state input in place of the taken state |
 
 `make crossings` runs the dc, kick and trim benches once at the crossings of the specification's
 ranges outside the five corners, from `crossings/pohvim.toml`, which CI does not run, and writes

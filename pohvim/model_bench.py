@@ -2,12 +2,11 @@
 import argparse
 import os
 import sys
-import tempfile
 import time
 from pathlib import Path
 
 from pohvim import codes, measure, model, trim
-from pohvim.tester import SpiceTester, header_value, standalone_header, standalone_netlist, trim_header
+from pohvim.tester import SpiceTester, bench_inputs, header_value, trim_header
 
 FINE_BAND = [17.8e9 + step * 0.1e9 for step in range(25)]
 CHECK_BAND = [17.8e9 + step * 0.6e9 for step in range(5)]
@@ -86,19 +85,9 @@ def write_check(path, macro, table, angles, transistors, title):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Trim the model on the corner's branch vectors and hold it against the transistors.")
-    parser.add_argument("--keep", help="copy the branch-vector files and the sweep into this folder")
-    options = parser.parse_args()
+    argparse.ArgumentParser(description="Trim the model on the corner's branch vectors and hold it against the transistors.").parse_args()
 
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pohvim_model_"))
-    if header_path:
-        header = Path(header_path).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header = standalone_header()
-        netlist = folder / "cells.spice"
-        netlist.write_text(standalone_netlist())
+    header, netlist, folder = bench_inputs("pohvim_model_")
     corner = os.environ.get("SIGNOFF_CORNER", "standalone")
     log(f"working in {folder}")
     start = time.monotonic()
@@ -156,11 +145,6 @@ def main():
               "model_nf_max_db": max(figures["nf_db"]),
               "model_nf_worst_state": max(range(codes.STATES), key=lambda state: figures["nf_db"][state]),
               "nf_check_error_db": max(abs(predicted - measured_nf) for _, predicted, measured_nf in noise_check)}
-    if options.keep:
-        keep = Path(options.keep)
-        keep.mkdir(parents=True, exist_ok=True)
-        for name in ("trim_branches.txt", "corner_branches.txt", "model_sweep.txt", "model_check.txt", "table.hex"):
-            (keep / name).write_text((folder / name).read_text())
     log(f"done in {time.monotonic() - start:.0f} s")
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -70,6 +71,16 @@ def standalone_header(process="tt", temp_c=27, mismatch_seed=None):
 def standalone_netlist():
     leaves = ["pvs_match", "pvs_qaf", "pvs_core", "pvs_tail", "pvs_base", "pvs_dac", "pvs_bias"]
     return "\n".join(f'.include "{ROOT}/analog/{leaf}.spice"' for leaf in leaves) + "\n"
+
+
+def bench_inputs(prefix):
+    """Header, cell netlist and run folder of a command bench, from the sign-off tool or made here."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix=prefix))
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]), folder
+    netlist = folder / "cells.spice"
+    netlist.write_text(standalone_netlist())
+    return standalone_header(), netlist, folder
 
 
 class SpiceTester:

@@ -2,11 +2,10 @@
 import argparse
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 from pohvim import codes, measure, trim
-from pohvim.tester import SpiceTester, standalone_header, standalone_netlist, trim_header
+from pohvim.tester import SpiceTester, bench_inputs, trim_header
 
 BAND = [17.8e9 + step * 0.4e9 for step in range(7)]
 EDGES = (17.8e9, 19e9, 20.2e9)
@@ -58,15 +57,7 @@ def main():
     parser.add_argument("--print-table", action="store_true", help="print the table, one entry a line")
     options = parser.parse_args()
 
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pohvim_trim_"))
-    if header_path:
-        header = Path(header_path).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header = standalone_header()
-        netlist = folder / "cells.spice"
-        netlist.write_text(standalone_netlist())
+    header, netlist, folder = bench_inputs("pohvim_trim_")
     print(f"trim bench: working in {folder}", file=sys.stderr, flush=True)
 
     try:

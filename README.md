@@ -136,9 +136,9 @@ These figures come from `make model-records` on commit 98b1ee3 (the model bench 
 core, with the trim bench's state file not yet committed), which ran the five corners at once beside
 other work on the 8 cores. The NF check is the largest difference between the model's NF and the
 transistors' at states 8, 24, 40 and 56. There the same-sign diagonals (8 and 40) read about 0.3 dB
-above the opposite-sign ones, which a sum of branch noise powers would miss. The bench takes 4.4 min
-at typical on a quiet machine, within the 5 minutes that the plan gives it, but 8 to 12 minutes at the
-other corners under load, because each of its 330 to 370 operating points needs gmin stepping (about
+above the opposite-sign ones, which a sum of branch noise powers would miss. The bench took 4.4 min
+at typical in an earlier run beside two other jobs, within the 5 minutes that the plan gives it, but
+8 to 12 minutes at the other corners with the 8 cores full, because each of its 330 to 370 operating points needs gmin stepping (about
 400 Newton iterations) and the other corners add the 36 trim-condition readings.
 
 `make model-records` writes `doc/records/model_sweep.txt`, the model's phase and gain RMS at every
@@ -153,6 +153,26 @@ The fit leaves 0.1 to 0.4 % of full scale unexplained. Most of the DAC's weight 
 common to all six bits (1.3 %), which the trim's nine codes see, and the part of each bit alone is
 0.2 to 0.45 %. The target also writes `tests/cases/logic_table.hex`, the model's typical table that
 the decoder's bench loads.
+
+## Decoder
+
+`rtl/pvs_decoder.sv` holds the 64-entry table of 14-bit words {sign_i, code_i, sign_q, code_q}, a
+state register and an output register. Reset loads the ideal codes of `pohvim/codes.py` (through
+`rtl/pvs_reset_table.svh`, which `make` regenerates from it), and the outputs take the entry of
+state 0. A state taken at one rising edge reaches the outputs at the next, and with apply held high
+a new state can be taken at every edge. rd_data shows the entry at wr_addr without a clock, so the
+tester reads the table back through the write address.
+
+`python3 -m pohvim.logic_bench` checks the RTL in Icarus against a reference decoder written in
+Python on the same `pohvim/codes.py` and table reader that the trim uses. It writes 383 clock
+cycles of stimulus and expected values (fixed seed): reset held against writes, the ideal table
+read back and stepped, the model's typical table (`tests/cases/logic_table.hex`) written in random
+order while states come and go, every entry read back with a new state at every edge, apply dropped
+at random, entries overwritten while their own state is applied, and a reset in the middle after
+which the ideal table and state 0 must return. Each output is checked one edge after its state.
+A second bench drives state, apply and wr_data unknown through a reset and counts every unknown
+output and rd_data sample over the 64 states that follow. The bench prints `mismatches` (0) and
+`unknown_after_reset` (0 of 360 samples) and takes under a second.
 
 ## Results
 

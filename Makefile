@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
-.PHONY: all build rtl tables trim test pytest signoff clean gain-law crossings model-records
+.PHONY: all build rtl tables trim test pytest signoff clean gain-law crossings model-records datasheet-plots flow
 
 all: build
 
@@ -56,6 +56,10 @@ gain-law: build
 crossings: build
 	$(PYTHON) tools/crossings.py $(CROSSING_BENCHES)
 
+# Take the decoder through the stock OpenROAD flow and time it at the slow and fast corners
+flow: rtl
+	flow/run.sh build/flow
+
 # Run the model bench at every corner and keep what it found, failures too
 MODEL_RUNS := build/model_records
 model-records: build
@@ -64,6 +68,12 @@ model-records: build
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py sweep $(MODEL_RUNS) doc/records/model_sweep.txt
 	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/model_records.py mismatch $(MODEL_RUNS) doc/records/model_mismatch.txt --jobs $(JOBS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py table $(MODEL_RUNS) tests/cases/logic_table.hex
+
+# Plot the datasheet's curves from a five-corner trim run and the model records
+DATASHEET_RUNS := build/datasheet_runs
+datasheet-plots: build
+	signoff sim signoff/pohvim.toml trim --samples 0 -j 5 --out $(DATASHEET_RUNS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS)
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

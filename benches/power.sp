@@ -26,6 +26,6 @@ xdrive sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 sign code p
 .tran 20p 60n
 .meas tran idd avg i(vvdd) from=50n to=60n
 .meas tran iddd avg i(vvddd) from=50n to=60n
-.meas tran power_mw param='-1e3*(vdd*idd + vddd*iddd)'
+.meas tran analog_power_mw param='-1e3*(vdd*idd + vddd*iddd)'
 
 .end

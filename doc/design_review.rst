@@ -7,8 +7,7 @@ was run for them. The first whole circuit was then reviewed from its netlists, w
 operating points and .noise contributions (findings 15 to 21), and the plan's changes after it
 were read once more with a few small ngspice decks (findings 22 to 26). Each finding below names
 its failing case, its severity, the fix that the design carries, and the run that covers it as the
-project stands now. Findings whose cover belongs to a part that is not built yet say so. Those
-parts are listed in ``signoff/pending``. The Python model is not built yet.
+project stands now. Anything still unmet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +40,10 @@ parts are listed in ``signoff/pending``. The Python model is not built yet.
      - The trim bench drives the decoder's output nets from vddd-level sources through 500 ohm
        into the real vddd inverters and runs .op, .ac and .noise per state.
      - Trim bench rows. The function bench runs the decoder's state-to-output path on the reset
-       table only. It does not exercise the write port or rd_data, which wait for the logic
-       bench.
+       table. The logic bench (``logic_bench`` row) writes the model's typical table through
+       wr_*, reads every entry back on rd_data and steps states against a Python reference, and
+       ``logic_reset`` checks that no output is unknown after reset. The planted fault
+       ``tests/faults/decoder_reads_state.patch`` is aimed at ``logic_bench``.
    * - 4
      - States held 8 ns against a 100 MHz clock skipped states, and the window read the
        previous state.
@@ -55,19 +56,21 @@ parts are listed in ``signoff/pending``. The Python model is not built yet.
        drift of a held table (about 1.5 degrees at slow_cold).
      - Serious
      - The model trims on nine-code vectors at 27 C and 2.5 V and scores at the corner.
-     - ``model_agreement`` row, once the model is built.
+     - ``model_agreement`` row of the model bench at all five corners (0.02 to 0.14 degrees in
+       ``make model-records`` on commit 98b1ee3).
    * - 6
      - A configuration of kind models runs no DRC, LVS or extraction, so a layout fault in the
        core could not be caught.
      - Serious
      - The drawn core gets its own configuration of kind analog with the five corners.
-     - ``signoff/pvs_core.toml``, once the core is drawn.
+     - ``signoff/pvs_core.toml`` (DRC, LVS, extraction and the core bench at five corners), and
+       the planted fault ``tests/faults/core_q_bases_swapped.patch`` aimed at its LVS.
    * - 7
      - d_cosim draws no vddd current, so the power bench misses the decoder (1 to 1.5 mW).
      - Moderate
-     - The decoder's power from OpenSTA is added with the flow work. Until then the README
-       states that it is left out.
-     - ``power`` row (analog part only, stated in the README).
+     - The power bench's post script synthesises the decoder and adds its power from OpenSTA at
+       100 MHz with one state change a clock.
+     - ``power`` row, which prints the analog part, the decoder's part and their sum.
    * - 8
      - Base resistors of rhigh or rsil drift the held table by 1.2 to 2.0 degrees RMS.
      - Moderate
@@ -101,7 +104,10 @@ parts are listed in ``signoff/pending``. The Python model is not built yet.
        transistors differ by about 1.2 dB.
      - Moderate
      - The model carries the branch noise correlation.
-     - The model's noise figures against the trim bench's NF per state, once the model is built.
+     - The model bench runs states 8, 24, 40 and 56 on the transistors with noise beside the
+       model. The model's NF is within 0.03 to 0.09 dB of them at all five corners, and the
+       same-sign diagonals read about 0.3 dB above the opposite-sign ones
+       (``doc/records/model_sweep.txt``).
    * - 14
      - The DAC unit current followed vddd through the switch source node (0.2 to 0.8 degrees of
        drift).

@@ -1,0 +1,595 @@
+Pohvim datasheet
+================
+
+Pohvim is a 6-bit active vector-sum phase shifter hard macro for the receive beamformer of a
+satellite terminal. It works from 17.8 to 20.2 GHz on IHP SG13G2 and sets the phase of the received
+signal in 64 states of 5.625 degrees. The macro runs from a 2.5 V analog supply and a 1.2 V logic
+supply over -40 to 85 C. Every die is trimmed once on the tester, and the trimmed table of branch
+codes is then written into the macro's decoder.
+
+The input match feeds a quadrature all-pass filter (QAF) that splits the signal into I and Q. Each
+branch has a differential pair with a fixed tail current. Above the pair a commutating quad sets
+the branch's sign, and a steal device beside it takes the rest of the pair current into vdd. A 6-bit
+current-steering DAC sets how the pair current divides between the quad and the steal device, so the
+branch gain changes with the code while the filter sees the same load in every state. The quads of
+both branches share the open-collector outputs, where the two branch vectors add. Every bias current
+is taken from the one PTAT reference at iref.
+
+Block diagram
+-------------
+
+::
+
+                            +--> pair I --> quad I --+
+                            |      |     \-> steal I |
+    rf_in --> match --> QAF-+    tail I              +--> rf_out (open collectors)
+                            |                        |
+                            +--> pair Q --> quad Q --+
+                                   |     \-> steal Q
+                                 tail Q
+
+    clk, rst_n, state, apply, write port --> decoder (64 x 14-bit table)
+        --> sign_i, code_i --> DAC I and base nets I --> quad I and steal I bases
+        --> sign_q, code_q --> DAC Q and base nets Q --> quad Q and steal Q bases
+
+    iref (50 uA PTAT) --> bias --> tails, DACs, base nets, pair base bias
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_in_p, rf_in_n
+     - in
+     - RF input, 100 ohm differential, AC coupled inside the macro
+   * - rf_out_p, rf_out_n
+     - out
+     - Open collectors. Load them on the board with 100 ohm differential and feed them from vdd
+       through chokes.
+   * - vdd, vss
+     - supply
+     - 2.5 V analog supply and ground
+   * - vddd
+     - supply
+     - 1.2 V supply of the decoder, the DAC switch drivers and the sign drivers
+   * - iref
+     - in
+     - 50 uA PTAT bias current into the pin, set at 27 C
+   * - clk
+     - in
+     - Decoder clock, 100 MHz at most
+   * - rst_n
+     - in
+     - Asynchronous active-low reset of the decoder
+   * - wr_en, wr_addr[5:0], wr_data[13:0]
+     - in
+     - Table write port
+   * - rd_data[13:0]
+     - out
+     - Table entry at wr_addr, for read-back on the tester
+   * - state[5:0], apply
+     - in
+     - Phase state, taken at a rising clk edge while apply is high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - vdd
+     - 2.375
+     - 2.5
+     - 2.625
+     - V
+   * - vddd (as simulated at the slow and fast corners)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - iref at 27 C
+     -
+     - 50
+     -
+     - uA
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - RF frequency
+     - 17.8
+     - 19
+     - 20.2
+     - GHz
+   * - clk frequency
+     -
+     -
+     - 100
+     - MHz
+
+The iref current must be proportional to absolute temperature (50 uA times T / 300.15 K in every
+testbench), because the gain law depends on the currents staying in step with the thermal voltage.
+
+Operation
+---------
+
+Selecting a state
+~~~~~~~~~~~~~~~~~
+
+Put the state on state[5:0] and hold apply high. The decoder takes the state at a rising edge of clk
+and loads the state's table entry into its output register at the next edge, which then drives the
+DACs and sign drivers. The phase settles within 1 degree 3.25 to 3.50 ns after that edge over the five
+corners (function bench, run A below). With apply held high you can take a new state at every edge.
+With apply low the decoder keeps its state.
+
+Loading and reading the table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A table word is ``{sign_i, code_i[5:0], sign_q, code_q[5:0]}``, and entry k holds the codes of
+state k. To write an entry, set wr_addr and wr_data and hold wr_en high at a rising edge of clk.
+rd_data shows the entry at wr_addr without a clock, so you can read the table back by stepping
+wr_addr with wr_en low.
+
+Note that the output register reloads from the table at every edge, whether apply is high or not.
+When you write the entry of the state in use, the new codes reach the analog one edge later.
+
+Reset
+~~~~~
+
+rst_n low loads every entry with the ideal codes of the gain law and selects state 0. The decoder has
+no non-volatile storage. You must keep each die's trimmed table in the system and write it again after
+every reset and power-up. An untrimmed macro already shifts phase, with an RMS phase error at 19 GHz
+of 1.21 to 2.34 deg over the corners against the 0.49 to 0.97 deg of a trimmed one.
+
+Output load
+~~~~~~~~~~~
+
+Every testbench loads the outputs with 50 ohm on each side to a centre tap that is decoupled to vss
+by 100 pF, and feeds each output from vdd through a 5 nH choke with 5 ohm in series. The centre tap
+damps the common-mode step that each state change brings. With a floating 100 ohm load and lossless
+chokes the output common mode rang by up to 1 V at each state change (Design review findings,
+finding 12), so give your board load a decoupled centre tap as well.
+
+Electrical characteristics
+--------------------------
+
+The figures below come from ngspice on transistors. Unless a row says otherwise they simulate the
+extracted core, which is the drawn core's extracted netlist (capacitance only) with every other block
+as its schematic, estimated wire loads and the estimated wiring inductance. The runs are the
+following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 16 24
+
+   * - Run
+     - Command
+     - Commit
+     - Netlist
+   * - A
+     - ``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/pohvim.toml`` and
+       ``signoff run signoff/pvs_core.toml``
+     - 08310b6
+     - extracted core
+   * - B
+     - ``make model-records``
+     - 98b1ee3 with local changes, as the records' title lines say
+     - model, and the model's table on the extracted core
+   * - C
+     - ``signoff sim signoff/pohvim.toml trim --samples 0 -j 4 --corner
+       slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet_runs``, and the same bench
+       with ``--corner typ --out build/datasheet_typ`` (``make datasheet-plots`` runs all five at once)
+     - 98b1ee3 with the trim bench's state file, which commit 97c6195 holds
+     - extracted core
+   * - D
+     - ``signoff sim`` of the flow bench (``python3 -m pohvim.flow_bench``) and of the power bench
+       with its post script (``python3 -m pohvim.power_bench``) at typ
+     - 98b1ee3 with the flow files and power script that the commit after 6aef265 holds
+     - the decoder's routed netlist (flow) and its synthesised netlist (power)
+
+The circuits have not changed since 08310b6, so runs A, B and C simulate the same macro. Run C
+repeats run A's trim bench and writes every state, and its figures equal run A's. The trim is done
+at 27 C and 2.5 V at each corner's process, and the table is then held and verified at the corner's
+own supply and temperature.
+
+Typical is the tt corner at 2.5 V and 27 C. Min and max are taken over the five corners, and the
+corner that gives each extreme is named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 9 14 6 11
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typical
+     - Max
+     - Unit
+     - Source
+   * - RMS phase error at 19 GHz after trim, common offset removed
+     - at most 3.5 (stretch 2)
+     - 0.49 (typ)
+     - 0.49
+     - 0.97 (slow_hot)
+     - deg
+     - A, trim bench
+   * - RMS phase error at 17.8 GHz with the 19 GHz table
+     - at most 5
+     - 1.66 (fast_hot)
+     - 2.17
+     - 3.07 (slow_cold)
+     - deg
+     - A, trim bench
+   * - RMS phase error at 20.2 GHz with the 19 GHz table
+     - at most 5
+     - 1.35 (fast_cold)
+     - 2.22
+     - 2.96 (slow_hot)
+     - deg
+     - A, trim bench
+   * - RMS gain error after trim, mean gain removed, worst of 17.8, 19 and 20.2 GHz
+     - at most 0.8
+     - 0.38 (fast_hot)
+     - 0.38
+     - 0.51 (slow_cold)
+     - dB
+     - A, trim bench
+   * - Mean S21 over the 64 states, lowest of 17.8, 19 and 20.2 GHz
+     - at least -4
+     - 1.26 (slow_cold)
+     - 2.46
+     - 4.17 (fast_cold)
+     - dB
+     - A, trim bench
+   * - Differential S11, highest over the band in every state
+     - at most -8
+     - -13.79 (slow_hot)
+     - -12.72
+     - -11.55 (fast_hot)
+     - dB
+     - A, trim bench
+   * - NF at 19 GHz referred to 290 K, worst state, noiseless load
+     - at most 13
+     - 9.42 (fast_cold)
+     - 10.95
+     - 12.20 (slow_hot)
+     - dB
+     - A, trim bench
+   * - RMS phase error at 19 GHz after trim, 8 mismatch samples at typical
+     - at most 3.5
+     - 0.37
+     -
+     - 0.49
+     - deg
+     - A, trim bench
+   * - RMS gain error after trim, 8 mismatch samples at typical
+     - at most 0.8
+     - 0.35
+     -
+     - 0.39
+     - dB
+     - A, trim bench
+   * - RMS phase error at 19 GHz with the reset table, no trim
+     - at most 8 (stretch)
+     - 1.21 (fast_hot)
+     - 1.29
+     - 2.34 (slow_hot)
+     - deg
+     - A, trim bench
+   * - Largest phase error of eight states through the decoder, reset table, transient
+     - at most 5.625 at typical, 11.25 at every corner
+     - 1.71 (fast_cold)
+     - 2.07
+     - 4.50 (slow_hot)
+     - deg
+     - A, function bench
+   * - Settling within 1 degree after the decoder's output edge
+     -
+     - 3.25 (fast)
+     - 3.40
+     - 3.50 (slow)
+     - ns
+     - A, function bench
+   * - Lowest and highest VCE of every HBT in the macro, both supplies and temperatures
+     - at least 0.5, at most 1.5
+     - 0.560 (fast, -40 C, 2.375 V)
+     -
+     - 1.317 (fast, 85 C, 2.625 V)
+     - V
+     - A, dc bench
+   * - VCE of the sixteen core HBTs, both supplies and temperatures
+     - at least 0.5, at most 1.5
+     - 0.774
+     -
+     - 1.317 (fast_cold, 85 C, 2.625 V)
+     - V
+     - A, core bench
+   * - Ring growth of the base and X nodes after a current kick
+     - at most 0.5
+     - 0
+     - 0
+     - 0
+     -
+     - A, kick bench
+   * - Power from vdd and vddd, analog macro and drivers (settled transient)
+     -
+     -
+     - 27.4
+     -
+     - mW
+     - A and D, power bench
+   * - Power of the decoder at 100 MHz, one state change a clock (OpenSTA)
+     -
+     -
+     - 4.15
+     -
+     - mW
+     - D, power bench
+   * - Power, sum of the two
+     - at most 35 at typical
+     -
+     - 31.6
+     -
+     - mW
+     - D, power bench
+   * - Model against transistors, RMS phase error at 19 GHz after trim
+     - at most 1
+     - 0.02 (typ)
+     - 0.02
+     - 0.14 (slow_cold)
+     - deg
+     - B, model bench
+
+Beyond the eight mismatch samples, run B fits each sample's branch vectors with errors of branch
+gain, DAC scale, DAC bit weight and code offset, and draws 200 sets of them from the samples' spread.
+Trimmed by the model on nine codes, the draws give an RMS phase error at 19 GHz of 0.43 deg on
+average, 0.52 deg at the 95th percentile and 0.63 deg at most, and an RMS gain error at 19 GHz of
+0.10 dB at most. These figures come from the model only.
+
+At typical the macro draws 11.0 mA from vdd and its vddd drivers about 30 nA between state
+changes. The decoder's own power is given under Decoder timing and area.
+
+The simulated corners are the following. The slow and fast corners take the kit's worst and best
+passives and HBTs with the MOS corner of the same name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - vddd
+     - Temperature
+   * - typ
+     - tt
+     - 2.5 V
+     - 1.2 V
+     - 27 C
+   * - slow_cold
+     - ss, wcs passives and HBTs
+     - 2.375 V
+     - 1.08 V
+     - -40 C
+   * - slow_hot
+     - ss, wcs passives and HBTs
+     - 2.375 V
+     - 1.08 V
+     - 85 C
+   * - fast_cold
+     - ff, bcs passives and HBTs
+     - 2.625 V
+     - 1.32 V
+     - -40 C
+   * - fast_hot
+     - ff, bcs passives and HBTs
+     - 2.625 V
+     - 1.32 V
+     - 85 C
+
+The dc and core benches also run each corner at both supplies and both temperatures. The eight
+mismatch samples are drawn at typical. The crossings of the specification's ranges outside these
+corners are recorded in the Crossings document, where every row holds. Those runs are older than
+run A. The trim and kick crossings ran on commit fac354e, before the bias clamp was widened, and the
+dc crossings on commit c515e6b.
+
+Trim
+----
+
+The trim is in ``pohvim/trim.py`` and is written as the production tester runs it. It runs at 27 C
+and 2.5 V and measures S21 at 19 GHz only. It stops with an error and writes no table when a
+measurement fails or comes back garbled. The steps are as follows.
+
+1. Measure each branch and sign alone at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 with the other
+   branch at code 0 (36 measurements).
+2. Interpolate each branch vector over code with a cubic spline, keeping each branch's code-0 leak.
+3. Take the largest common radius that all 64 target angles can reach, less 2 %.
+4. Pick the sign and code pair nearest each target and write the table.
+5. Load the table and measure all 64 states.
+6. Search the codes within two steps either way of every state that is more than 1 degree off
+   (up to 24 measurements a state). If any state then changes, measure all 64 states again.
+
+To measure an arbitrary word, write it into the entry of the state in use. It reaches the analog one
+edge later. Settling within 0.1 degree was not seen within the 7.5 ns that the function bench
+measures, so let the tester wait longer than that before it reads S21. When the trim is done, write
+the table through the write port and read it back on rd_data.
+
+Test time
+~~~~~~~~~
+
+A die takes 100 measurements when no state needs the local search and at most
+36 + 64 + 64 x 24 + 64 = 1700. The test time is this count times the tester's time for one S21
+reading. The counts below are taken from the trim bench logs of run A, where each state measured
+writes one line of output (``grep -c '^meas .* output_real'`` over each ``trim_*.log``). The slow
+corners share one trim, since the trim runs at 27 C and 2.5 V, and so do the fast corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim
+     - States searched
+     - Measurements
+   * - typ (tt)
+     - 3
+     - 236
+   * - slow_cold and slow_hot (ss)
+     - 3
+     - 236
+   * - fast_cold and fast_hot (ff)
+     - 1
+     - 124
+   * - 8 mismatch samples at typical
+     - 0 to 4
+     - 100 to 260
+
+At the fast corners the search found no better code for its one state, so the table was not
+measured a second time.
+
+Decoder timing and area
+-----------------------
+
+The decoder is placed and routed in the stock OpenROAD flow with the kit's standard cells, and timed
+at a slow corner (1.08 V, 125 C) and a fast corner (1.32 V, -40 C) of the cell library with a 5 %
+derate. Its power at 100 MHz comes from OpenSTA and is added to the power bench's figure.
+
+The constraints take state, apply and the write port to change 1.0 to 1.05 ns after a rising edge
+of clk, and rst_n to be released at least 2.95 ns before one. They require the codes to be valid
+3.6 ns after the edge that launches them, so that the phase settles within 1 degree before the last
+3 ns of the cycle. Drive the decoder's inputs within those bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 16 20
+
+   * - Figure
+     - Limit
+     - Value
+     - Run
+   * - Clock period (ns)
+     - at most 10
+     - 10.0
+     - D
+   * - Setup slack, slow corner (ns)
+     - at least 0
+     - 1.62
+     - D
+   * - Hold slack, slow corner (ns)
+     - at least 0
+     - 0.16
+     - D
+   * - Setup slack, fast corner (ns)
+     - at least 0
+     - 2.63
+     - D
+   * - Hold slack, fast corner (ns)
+     - at least 0
+     - 0.18
+     - D
+   * - Detailed-route violations
+     - none
+     - 0
+     - D
+   * - Standard-cell area (um²)
+     -
+     - 96738 (die 221890)
+     - D
+   * - Standard cells
+     -
+     - 5408
+     - D
+   * - Decoder power at 100 MHz, typical (mW)
+     - within the macro's 35 mW at typical
+     - 4.15
+     - D
+
+Layout
+------
+
+The core is the only drawn block. It holds the sixteen HBTs of the pairs, quads and steal devices,
+the six base bypass capacitors and 1.9 pF of decoupling, and it measures 173.6 x 70.9 um
+(12313 um²). In run A it passes the kit's DRC deck with no error, matches its schematic in LVS (24
+devices and 19 ports), and its extraction gives 372.1 fF of wiring capacitance.
+
+.. figure:: pvs_core_layout.png
+   :width: 100%
+
+   The drawn core, rendered by ``make layout-plot`` (``layout/plot.py``) from ``make layout``.
+
+Plots
+-----
+
+The plots below are written by ``tools/datasheet_plots.py``, which you run from the project root as
+``PYTHONPATH=. python3 tools/datasheet_plots.py build/datasheet_runs``. It reads the state files
+of run C and the model sweep record that run B writes. The phase errors are taken with the common
+offset removed against the ideal angles k x 5.625 deg.
+
+.. figure:: datasheet/states_polar.png
+   :width: 60%
+
+   The 64 trimmed states at 19 GHz at typical, with the states of the reset table for comparison.
+   Run C, extracted core.
+
+.. figure:: datasheet/band_errors.png
+   :width: 100%
+
+   RMS phase and gain error over the band at the five corners with the table trimmed at 19 GHz
+   (run C, extracted core). The dashed line is the model's fine sweep at typical (run B, model),
+   which scores the model's own table, so it sits a little apart from the trim bench's.
+
+.. figure:: datasheet/nf_states.png
+   :width: 80%
+
+   NF at 19 GHz of every trimmed state at the five corners, estimated from .noise and referred to
+   290 K. Run C, extracted core.
+
+.. figure:: datasheet/s11_band.png
+   :width: 80%
+
+   Worst S11 over the 64 trimmed states at each frequency, at the five corners. The cold and hot
+   corners of each process lie almost on top of each other. Run C, extracted core.
+
+.. figure:: datasheet/model_check.png
+   :width: 100%
+
+   The model against the transistors at every corner (run B). The lines are the model of the
+   corner's own branch vectors, and the dots are the same table simulated on the extracted core.
+   On the right, the NF of states 8, 24, 40 and 56 from the model and from the extracted core.
+
+Limitations
+-----------
+
+The following is not covered by the figures above.
+
+- The NF is estimated from .noise, because ngspice has no periodic noise analysis. It is referred
+  to 290 K with a noiseless load.
+- Settling within 0.1 degree after a state change was not reached within the 7.5 ns that the
+  function bench can measure. The DAC's off cascodes keep conducting in weak inversion for a few
+  nanoseconds (Design failures, section "Code steps settled slowly through the DAC's cascodes").
+  Plan for the 1-degree figure when you switch states during reception.
+- Only the core is drawn. Every other block is simulated as its schematic with estimated wire
+  loads, and the wiring inductance is estimated at about 1 nH/mm. The extraction gives capacitance
+  only, and the density and antenna rules of the kit were not run on the core.
+- The function bench drives the decoder's state path on the reset table only. The write port and
+  rd_data are not exercised on transistors, and the trim bench drives the decoder's output nets
+  from sources, because ngspice can't run .ac or .noise through a clocked register file.
+- The decoder's self-checking bench and reset test came with commit 98b1ee3, after run A. In a
+  ``signoff sim`` run at commit 6aef265 they gave 0 mismatches over 383 clock cycles and 0 unknown
+  outputs over 360 samples after reset.
+- The model's agreement row did not run in run A, and run B gives it at all five corners. The row
+  compares two RMS figures, so a fault that raises both alike passes it (Design failures, section
+  "Model fault hidden by the difference of two RMS errors").
+- Mismatch was simulated at typical only, with eight samples.
+- Run A ended in SIGNOFF OPEN. The rows that failed were the model, logic and flow rows, which were
+  pending then, and every other row was met. The model, logic and flow benches have been built
+  since, and runs B and D meet their rows.

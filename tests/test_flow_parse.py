@@ -1,0 +1,59 @@
+"""Flow and power bench parsers on made-up reports"""
+from pathlib import Path
+
+import pytest
+
+from pohvim import flow_bench, power_bench
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_clean_corner_log():
+    text = (CASES / "flow_sta_clean.log").read_text()
+    values = flow_bench.corner_figures(text, "clean")
+    print(values)
+    assert values == {"clock_period_ns": 10.0, "setup_slack_ns": 2.314, "hold_slack_ns": 0.1873}
+
+
+def test_unconstrained_endpoints_fail():
+    text = (CASES / "flow_sta_unconstrained.log").read_text()
+    with pytest.raises(flow_bench.FlowError, match="unconstrained"):
+        flow_bench.corner_figures(text, "unconstrained")
+
+
+def test_slack_that_is_no_number_fails():
+    text = (CASES / "flow_sta_no_hold.log").read_text()
+    with pytest.raises(flow_bench.FlowError, match="not a number"):
+        flow_bench.corner_figures(text, "no hold")
+
+
+def test_missing_section_and_error_lines_fail():
+    text = (CASES / "flow_sta_clean.log").read_text()
+    with pytest.raises(flow_bench.FlowError, match="check_setup"):
+        flow_bench.corner_figures(text.replace("check_setup end\n", ""), "cut")
+    with pytest.raises(flow_bench.FlowError, match="Error"):
+        flow_bench.corner_figures("Error: cannot read file x.spef\n" + text, "error")
+
+
+def test_route_metric():
+    assert flow_bench.read_metric(CASES / "flow_route.json", "detailedroute__route__drc_errors") == 0
+    with pytest.raises(flow_bench.FlowError, match="no number"):
+        flow_bench.read_metric(CASES / "flow_route.json", "finish__design__die__area")
+
+
+def test_default_input_power_dropped():
+    text = (CASES / "power_cell.lib").read_text()
+    kept, dropped = power_bench.drop_default_input_power(text)
+    print(kept)
+    # Drop only the clock pin's unconditional group, which has conditional siblings
+    assert dropped == 1
+    assert "0.031" not in kept
+    assert all(value in kept for value in ("0.011", "0.010", "0.002", "0.025"))
+    assert kept.count("{") == kept.count("}")
+
+
+def test_analog_power_from_the_deck_log():
+    log = "Doing analysis at TEMP = 27.000000\nanalog_power_mw     =  2.73015e+01\n"
+    assert power_bench.read_figure(log, "analog_power_mw", "run.log") == pytest.approx(27.3015)
+    with pytest.raises(power_bench.BenchError):
+        power_bench.read_figure("power_mw = 27.3\n", "analog_power_mw", "run.log")

@@ -174,6 +174,19 @@ A second bench drives state, apply and wr_data unknown through a reset and count
 output and rd_data sample over the 64 states that follow. The bench prints `mismatches` (0) and
 `unknown_after_reset` (0 of 360 samples) and takes under a second.
 
+`flow/run.sh` takes the decoder through the stock OpenROAD flow in `$FLOW_HOME` on ihp-sg13g2
+(`flow/config.mk`, `flow/constraint.sdc`), one stage at a time on one core, into `build/flow` or the
+bench's run folder. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners
+of the cell library. The constraints give a 10 ns clock, take state, apply and the write port 1.0 to
+1.05 ns after a rising edge (as the function bench drives them), require the codes 3.6 ns after
+their edge (10 ns less the 3 ns window and the 3.4 ns settling), and load each code output with the
+gates of its vddd inverters and 100 um of wire. After the flow, OpenSTA reads the routed netlist and
+its parasitics with one corner's Liberty at a time and a 5 % derate (`flow/sta.tcl`). The flow
+bench (`python3 -m pohvim.flow_bench`) ran in 14.3 min at commit 98b1ee3 with these files: no
+detailed-route violation, setup slack 1.62 ns and hold slack 0.16 ns at the slow corner, 2.63 and
+0.18 ns at the fast corner, 5408 cells and 96738 um² of cell area on a 221890 um² die. `make flow`
+runs the same script. The flow's own `make lvs` fails as installed and is not used.
+
 ## Results
 
 Every figure comes from ngspice on transistors. The extracted figures simulate the drawn core's
@@ -237,8 +250,15 @@ before the 7.5 ns that the function bench can measure (`doc/failures.rst`). Plan
 figure when you switch states during reception.
 
 The NF is estimated from .noise, because ngspice has no periodic noise analysis, and is referred to
-290 K. The power figure covers the analog macro and its vddd drivers only. The decoder's own power
-is not in it yet, because the decoder has not been through synthesis.
+290 K. The power bench takes the analog macro and its vddd drivers from a settled transient (27.4
+mW at typical) and adds the decoder's own power, which the co-simulated decoder does not draw. Its
+post script synthesises `rtl/pvs_decoder.sv` with Yosys to the kit's standard cells in its own run,
+builds a stand-in clock tree of the flow's clock buffer (fanout 5 at the leaves and 8 above, 12 fF of
+wire a net, as the routed tree has), and runs OpenSTA power at 100 MHz with each state bit toggling
+with probability one half a clock, apply and rst_n high and the write port idle. This gives 4.15 mW
+(mostly the 896 table registers' clock pins), so the macro draws 31.6 mW at typical against the
+specification's 35 mW. The decoder's figure is an estimate from Liberty switching energies, not a
+simulation.
 
 The crossings of the specification's ranges outside the five corners are recorded in
 `doc/crossings.rst`. Every row holds there. The trim and kick crossings ran on commit fac354e,
@@ -285,19 +305,21 @@ the core, 0.1 nH on the core's vdd and vss straps and 0.05 nH on the bypass retu
 
 ## Verification
 
-You need ngspice 45, Icarus Verilog 13, Python 3 with the packages in `requirements.txt`, KLayout
-with its Python module in `$PYTHON_EXE` (for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`
+You need ngspice 45, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME` and
+OpenSTA, Python 3 with the packages in `requirements.txt`, KLayout with its Python module in
+`$PYTHON_EXE` (for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`
 (default `/opt/pdk`), and the `signoff` command, which the project needs for its sign-off. `signoff`
 judges every figure against the specification's limits in `signoff/pohvim.limits.toml` and
 `signoff/pvs_core.limits.toml`, and only a last line of SIGNOFF PASS is signed off. The test command is
 
     make test
 
-It builds the decoder and the drawn core, runs the unit tests of the measurement, trim and bench
-code, and then runs `signoff run` on every configuration in `signoff/`. `signoff/pvs_core.toml` runs
+It builds the decoder and the drawn core, runs the unit tests of the measurement, trim, model and
+bench code, and then runs `signoff run` on every configuration in `signoff/`. `signoff/pvs_core.toml` runs
 DRC, LVS and extraction of the core and the core bench at the five corners, and
-`signoff/pohvim.toml` runs the macro benches in `benches/` on the extracted core at the five corners
-and eight mismatch samples, with the planted faults in `tests/faults/`. A last line of SIGNOFF OPEN
+`signoff/pohvim.toml` runs the macro benches in `benches/` and the model bench on the extracted core
+at the five corners and eight mismatch samples, the decoder's logic bench and flow once, and the
+planted faults in `tests/faults/`. A last line of SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which `make test` prints at the
 end. `.ci/run` installs what is missing and runs `make test` with an empty home.
 
@@ -314,9 +336,14 @@ ranges outside the five corners, from `crossings/pohvim.toml`, which CI does not
 `doc/crossings.rst`. `make gain-law` prints the gain law's slope, the held-table drift and the
 full-scale Q-I angle of the slow process over temperature.
 
-## Not built yet
+## Open items
 
-The Python model of the macro, the decoder's self-checking bench and reset test, its OpenROAD flow
-and power, and the faults that go with them are not built yet. Each stands in `signoff/pending`.
-The power figure covers the analog macro and its vddd drivers only, because the decoder has not
-been through synthesis.
+`signoff/pending` is empty: every row of the specification is met at the five corners in the last
+runs. The following are left, and none of them is a row.
+
+- The phase does not settle within 0.1 degree in the 7.5 ns that the function bench sees (Results).
+- The model bench took 8 to 12 minutes at the corners other than typical in `make model-records`
+  with the 8 cores full, over the plan's 5 minutes (Model, and `doc/failures.rst`).
+- Only the core is drawn. The other blocks and the decoder's routed layout are not assembled into
+  one macro layout.
+- The whole CI run is longer than the 45 minutes that the project aims at (Bench costs).

@@ -180,9 +180,10 @@ following.
      - Netlist
    * - A
      - ``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/pohvim.toml`` and
-       ``signoff run signoff/pvs_core.toml``
-     - 08310b6
-     - extracted core
+       ``signoff run signoff/pvs_core.toml`` (85 minutes on 8 cores, SIGNOFF PASS on both)
+     - e697785
+     - extracted core, and for the flow and power rows the decoder's routed and synthesised
+       netlists
    * - B
      - ``make model-records``
      - 98b1ee3 with local changes, as the records' title lines say
@@ -193,14 +194,9 @@ following.
        with ``--corner typ --out build/datasheet_typ`` (``make datasheet-plots`` runs all five at once)
      - 98b1ee3 with the trim bench's state file, which commit 97c6195 holds
      - extracted core
-   * - D
-     - ``signoff sim`` of the flow bench (``python3 -m pohvim.flow_bench``) and of the power bench
-       with its post script (``python3 -m pohvim.power_bench``) at typ
-     - 98b1ee3 with the flow files and power script that the commit after 6aef265 holds
-     - the decoder's routed netlist (flow) and its synthesised netlist (power)
 
-The circuits have not changed since 08310b6, so runs A, B and C simulate the same macro. Run C
-repeats run A's trim bench and writes every state, and its figures equal run A's. The trim is done
+Runs A, B and C simulate the same circuits. Run C repeats run A's trim bench and writes every
+state, and its figures equal run A's. The trim is done
 at 27 C and 2.5 V at each corner's process, and the table is then held and verified at the corner's
 own supply and temperature.
 
@@ -329,28 +325,28 @@ corner that gives each extreme is named beside it.
      - 27.4
      -
      - mW
-     - A and D, power bench
+     - A, power bench
    * - Power of the decoder at 100 MHz, one state change a clock (OpenSTA)
      -
      -
-     - 4.15
+     - 4.63
      -
      - mW
-     - D, power bench
+     - A, power bench
    * - Power, sum of the two
      - at most 35 at typical
      -
-     - 31.6
+     - 32.07
      -
      - mW
-     - D, power bench
+     - A, power bench
    * - Model against transistors, RMS phase error at 19 GHz after trim
      - at most 1
      - 0.02 (typ)
      - 0.02
      - 0.14 (slow_cold)
      - deg
-     - B, model bench
+     - A, model bench
 
 Beyond the eight mismatch samples, run B fits each sample's branch vectors with errors of branch
 gain, DAC scale, DAC bit weight and code offset, and draws 200 sets of them from the samples' spread.
@@ -479,39 +475,39 @@ of clk, and rst_n to be released at least 2.95 ns before one. They require the c
    * - Clock period (ns)
      - at most 10
      - 10.0
-     - D
+     - A
    * - Setup slack, slow corner (ns)
      - at least 0
      - 1.62
-     - D
+     - A
    * - Hold slack, slow corner (ns)
      - at least 0
      - 0.16
-     - D
+     - A
    * - Setup slack, fast corner (ns)
      - at least 0
      - 2.63
-     - D
+     - A
    * - Hold slack, fast corner (ns)
      - at least 0
      - 0.18
-     - D
+     - A
    * - Detailed-route violations
      - none
      - 0
-     - D
+     - A
    * - Standard-cell area (um²)
      -
      - 96738 (die 221890)
-     - D
+     - A
    * - Standard cells
      -
      - 5408
-     - D
+     - A
    * - Decoder power at 100 MHz, typical (mW)
      - within the macro's 35 mW at typical
-     - 4.15
-     - D
+     - 4.63
+     - A
 
 Layout
 ------
@@ -583,13 +579,11 @@ The following is not covered by the figures above.
 - The function bench drives the decoder's state path on the reset table only. The write port and
   rd_data are not exercised on transistors, and the trim bench drives the decoder's output nets
   from sources, because ngspice can't run .ac or .noise through a clocked register file.
-- The decoder's self-checking bench and reset test came with commit 98b1ee3, after run A. In a
-  ``signoff sim`` run at commit 6aef265 they gave 0 mismatches over 383 clock cycles and 0 unknown
-  outputs over 360 samples after reset.
-- The model's agreement row did not run in run A, and run B gives it at all five corners. The row
-  compares two RMS figures, so a fault that raises both alike passes it (Design failures, section
+- In run A the decoder's self-checking bench gave 0 mismatches over 383 clock cycles and its reset
+  test 0 unknown outputs over 360 samples after reset.
+- The model's agreement row compares two RMS figures, so a fault that raises both alike passes it (Design failures, section
   "Model fault hidden by the difference of two RMS errors").
 - Mismatch was simulated at typical only, with eight samples.
-- Run A ended in SIGNOFF OPEN. The rows that failed were the model, logic and flow rows, which were
-  pending then, and every other row was met. The model, logic and flow benches have been built
-  since, and runs B and D meet their rows.
+- Run A ended in SIGNOFF PASS on both configurations, with every row met at the five corners and
+  every planted fault caught. It took 85 minutes, nearly twice the 45 minutes that the project
+  aims at.

@@ -127,19 +127,20 @@ difference of the two RMS phase errors at 19 GHz, beside the model's own figures
 | Corner | Model phase RMS 19 GHz | Transistors | Agreement | Model gain RMS | Model NF (state) | NF check | Bench time |
 |---|---|---|---|---|---|---|---|
 | typ | 0.54 deg | 0.56 deg | 0.02 deg | 0.36 dB | 11.00 dB (39) | 0.06 dB | 5.5 min |
-| slow_cold | 0.88 deg | 1.02 deg | 0.14 deg | 0.47 dB | 10.48 dB (27) | 0.09 dB | 12.0 min |
-| slow_hot | 0.98 deg | 0.94 deg | 0.04 deg | 0.49 dB | 12.23 dB (38) | 0.07 dB | 11.6 min |
-| fast_cold | 0.67 deg | 0.76 deg | 0.10 deg | 0.39 dB | 9.45 dB (37) | 0.04 dB | 8.3 min |
-| fast_hot | 0.64 deg | 0.60 deg | 0.04 deg | 0.39 dB | 11.45 dB (37) | 0.03 dB | 9.3 min |
+| slow_cold | 0.88 deg | 1.02 deg | 0.14 deg | 0.47 dB | 10.48 dB (27) | 0.09 dB | 13.8 min |
+| slow_hot | 0.98 deg | 0.94 deg | 0.04 deg | 0.49 dB | 12.23 dB (38) | 0.07 dB | 13.4 min |
+| fast_cold | 0.67 deg | 0.76 deg | 0.10 deg | 0.39 dB | 9.45 dB (37) | 0.04 dB | 9.0 min |
+| fast_hot | 0.64 deg | 0.60 deg | 0.04 deg | 0.39 dB | 11.45 dB (37) | 0.03 dB | 9.8 min |
 
 These figures come from `make model-records` on commit 98b1ee3 (the model bench on the extracted
-core, with the trim bench's state file not yet committed), which ran the five corners at once beside
-other work on the 8 cores. The NF check is the largest difference between the model's NF and the
+core, with the trim bench's state file not yet committed). The CI run of commit e697785 gave the same
+agreement at every corner, and the bench times are from that run. The NF check is the largest difference between the model's NF and the
 transistors' at states 8, 24, 40 and 56. There the same-sign diagonals (8 and 40) read about 0.3 dB
-above the opposite-sign ones, which a sum of branch noise powers would miss. The bench took 4.4 min
-at typical in an earlier run beside two other jobs, within the 5 minutes that the plan gives it, but
-8 to 12 minutes at the other corners with the 8 cores full, because each of its 330 to 370 operating points needs gmin stepping (about
-400 Newton iterations) and the other corners add the 36 trim-condition readings.
+above the opposite-sign ones, which a sum of branch noise powers would miss. The bench took 3.7 to
+4.4 min at typical in runs beside one to three other jobs, within the 5 minutes that the plan gives
+it, but 7 to 14 minutes in CI with the 8 cores full, because each of its 330 to 370 operating points
+needs gmin stepping (about 400 Newton iterations) and the corners other than typical add the 36
+trim-condition readings.
 
 `make model-records` writes `doc/records/model_sweep.txt`, the model's phase and gain RMS at every
 0.1 GHz with the 19 GHz table at each corner, with the model against the transistors at 17.8, 18.4,
@@ -182,7 +183,8 @@ of the cell library. The constraints give a 10 ns clock, take state, apply and t
 their edge (10 ns less the 3 ns window and the 3.4 ns settling), and load each code output with the
 gates of its vddd inverters and 100 um of wire. After the flow, OpenSTA reads the routed netlist and
 its parasitics with one corner's Liberty at a time and a 5 % derate (`flow/sta.tcl`). The flow
-bench (`python3 -m pohvim.flow_bench`) ran in 14.3 min at commit 98b1ee3 with these files: no
+bench (`python3 -m pohvim.flow_bench`) ran in 14.3 min at commit 98b1ee3 with these files, and in
+17.5 min with the same figures in the CI run of commit e697785 with the 8 cores full: no
 detailed-route violation, setup slack 1.62 ns and hold slack 0.16 ns at the slow corner, 2.63 and
 0.18 ns at the fast corner, 5408 cells and 96738 um² of cell area on a 221890 um² die. `make flow`
 runs the same script. The flow's own `make lvs` fails as installed and is not used.
@@ -192,9 +194,10 @@ runs the same script. The flow's own `make lvs` fails as installed and is not us
 Every figure comes from ngspice on transistors. The extracted figures simulate the drawn core's
 extracted netlist (capacitance only, with the wiring inductance estimated in `pvs_top`) and every
 other block as its schematic with estimated wire loads. The schematic figures simulate every block
-as its schematic. The extracted figures come from one `make test` run of commit 08310b6 on a clean
-clone (56 minutes on 8 cores), which ran `signoff run signoff/pohvim.toml` (SIGNOFF OPEN, with only
-the items of `signoff/pending` failing) and `signoff run signoff/pvs_core.toml` (SIGNOFF PASS). The
+as its schematic. The extracted figures come from `bash .ci/run` on a clean clone of commit e697785
+(85 minutes on 8 cores), which ran `make test`: 90 unit tests passed, and `signoff run
+signoff/pohvim.toml` and `signoff run signoff/pvs_core.toml` both ended in SIGNOFF PASS. Every figure
+that the earlier clean run of commit 08310b6 also made is the same in both runs. The
 schematic figures come from `signoff sim signoff/pohvim.toml BENCH --corner typ --schematic` on
 commit c515e6b, which holds the same circuits.
 
@@ -212,7 +215,9 @@ The first table is the typical corner (tt, 2.5 V, 27 C).
 | largest state error, function transient | 4.29 deg | 2.07 deg | at most 5.625 deg | function |
 | settling after an output edge, to 1 deg and 0.1 deg | 3.40 and over 7.5 ns | 3.40 and over 7.5 ns | | function |
 | ring growth after a kick | 0 | 0 | at most 0.5 | kick |
-| power from vdd and vddd | 27.4 mW | 27.4 mW | at most 35 mW | power |
+| power from vdd and vddd, analog macro and drivers | 27.4 mW | 27.4 mW | | power |
+| power of the decoder at 100 MHz (OpenSTA estimate) | | 4.63 mW | | power |
+| power, sum | | 32.07 mW | at most 35 mW | power |
 
 The filter is set on the extracted core, whose wiring at the pair bases turns the I arm by about 9
 degrees, so the schematic alone is out of quadrature by that much. This shows in its untrimmed and
@@ -255,10 +260,14 @@ mW at typical) and adds the decoder's own power, which the co-simulated decoder 
 post script synthesises `rtl/pvs_decoder.sv` with Yosys to the kit's standard cells in its own run,
 builds a stand-in clock tree of the flow's clock buffer (fanout 5 at the leaves and 8 above, 12 fF of
 wire a net, as the routed tree has), and runs OpenSTA power at 100 MHz with each state bit toggling
-with probability one half a clock, apply and rst_n high and the write port idle. This gives 4.15 mW
-(mostly the 896 table registers' clock pins), so the macro draws 31.6 mW at typical against the
-specification's 35 mW. The decoder's figure is an estimate from Liberty switching energies, not a
-simulation.
+with probability one half a clock, apply and rst_n high and the write port idle. OpenSTA adds a
+pin's unconditional internal-power table on top of its conditional ones, which would count 53 fJ of
+clock energy a cycle in the kit's reset flop where the conditional tables give 21 fJ, so the script
+reads a copy of the Liberty without those tables. This gives 4.63 mW, about half of it the clock
+energy of the 916 registers, which the table spends every cycle because it is not clock-gated. The
+macro then draws 32.07 mW at typical against the specification's 35 mW. The decoder's figure is an
+estimate from Liberty switching energies, not a simulation, and it is over the plan's 2 mW budget.
+Gating the table's clock with wr_en would remove most of the register part.
 
 The crossings of the specification's ranges outside the five corners are recorded in
 `doc/crossings.rst`. Every row holds there. The trim and kick crossings ran on commit fac354e,
@@ -270,17 +279,22 @@ with wcs passives and HBTs, 85 C).
 
 | Bench | Runs a corner | Time of one run in the CI run (one core each, eight at once) |
 |---|---|---|
-| dc | 4 (both supplies and temperatures) | 1.1 to 1.5 min |
-| kick | 1 (codes 0 and 63) | 1.5 to 1.7 min |
-| power | 1, typical only | 0.4 min |
-| function | 1 | 8.6 to 9.9 min |
-| trim | 1, and 8 mismatch samples at typical | 5.9 to 14.3 min |
+| dc | 4 (both supplies and temperatures) | 1.0 to 1.6 min |
+| kick | 1 (codes 0 and 63) | 1.3 to 1.7 min |
+| power (deck and post script) | 1, typical only | 0.5 min |
+| function | 1 | 8.2 to 10.2 min |
+| trim | 1, and 8 mismatch samples at typical | 6.0 to 13.4 min |
+| model | 1 | 7.1 to 13.8 min |
+| logic | once | under 0.1 min |
+| flow | once | 17.5 min |
 | core (signoff/pvs_core.toml) | 4 (both supplies and temperatures) | about 0.2 min |
 
-The whole CI run took 56 minutes on 8 cores, over the 45 minutes that the project aims at. The
-main benches took 29 minutes and the planted faults 27 minutes, most of it in the stability fault,
-whose oscillating circuit slows each of its five kick runs to 12 to 17 minutes (ring growth 1.0007
-to 1.161, caught at every corner).
+The whole CI run of commit e697785 took 85 minutes on 8 cores, nearly twice the 45 minutes that
+the project aims at. The main benches took 43 minutes and the planted faults 41 minutes. In the
+faults, the stability fault's oscillating circuit slows each of its five kick runs to 12 to 17
+minutes (ring growth 1.0007 to 1.161, caught at every corner), and the two faults aimed at
+`function_typ` take one function run each. The model bench (five runs of 7 to 14 minutes) and the
+flow (17.5 minutes) added about 14 minutes to the main benches. No bench was cut to meet the aim.
 
 ## Layout
 
@@ -334,16 +348,20 @@ end. `.ci/run` installs what is missing and runs `make test` with an empty home.
 `make crossings` runs the dc, kick and trim benches once at the crossings of the specification's
 ranges outside the five corners, from `crossings/pohvim.toml`, which CI does not run, and writes
 `doc/crossings.rst`. `make gain-law` prints the gain law's slope, the held-table drift and the
-full-scale Q-I angle of the slow process over temperature.
+full-scale Q-I angle of the slow process over temperature. `make model-records` writes the model's
+records (Model), `make flow` runs the decoder's flow alone, and `make datasheet-plots` runs the trim
+bench at the five corners and draws the plots of `doc/datasheet.rst`, the macro's datasheet.
 
 ## Open items
 
-`signoff/pending` is empty: every row of the specification is met at the five corners in the last
-runs. The following are left, and none of them is a row.
+`signoff/pending` is empty: every row of the specification is met at the five corners in the CI
+run of commit e697785, and every planted fault is caught. The following are left, and none of them is a row.
 
 - The phase does not settle within 0.1 degree in the 7.5 ns that the function bench sees (Results).
-- The model bench took 8 to 12 minutes at the corners other than typical in `make model-records`
-  with the 8 cores full, over the plan's 5 minutes (Model, and `doc/failures.rst`).
+- The model bench took 7 to 14 minutes a corner in CI with the 8 cores full, over the plan's 5
+  minutes (Model, and `doc/failures.rst`).
+- The decoder's estimated 4.63 mW is over the plan's 2 mW budget, because the 896 table registers
+  are clocked every cycle. Gating the table's clock with wr_en was not tried.
 - Only the core is drawn. The other blocks and the decoder's routed layout are not assembled into
   one macro layout.
 - The whole CI run is longer than the 45 minutes that the project aims at (Bench costs).

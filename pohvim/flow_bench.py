@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pohvim import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = "ihp-sg13g2/pvs_decoder/base"
 CORNERS = ("slow", "fast")
@@ -113,9 +115,7 @@ def main():
     order = ("route_violations", "clock_period_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
              "setup_slack_fast_ns", "hold_slack_fast_ns", "decoder_area_um2", "decoder_cells",
              "decoder_die_area_um2")
-    for name in order:
-        value = values[name]
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures({name: values[name] for name in order})
     return 0
 
 

@@ -160,3 +160,9 @@ def read_columns(path, count, skip=0):
     if not np.isfinite(data).all():
         raise MeasurementError(f"{path} holds a value that is not finite")
     return data
+
+
+def print_figures(values):
+    """Print each figure as 'name = value', the form that the sign-off tool reads, floats to four places."""
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -83,27 +83,21 @@ class Macro:
         rows = np.asarray(rows)
         return np.column_stack([trim.interpolate(rows[:, column]) for column in range(rows.shape[1])])
 
-    def trim_vectors(self, freq=trim.TRIM_FREQ):
-        """The branch vectors at one frequency in the trim's own form."""
-        column = self.branches.at(freq)
-        return trim.BranchVectors(i=self.i[:, :, column], q=self.q[:, :, column], all_off=self.all_off[column])
-
     def s21(self, entry, freq):
         sign_i, code_i, sign_q, code_q = entry
         column = self.branches.at(freq)
         return complex(self.i[sign_i, code_i, column] + self.q[sign_q, code_q, column] - self.all_off[column])
 
     def _noise_over_code(self, branch, sign):
-        found = np.asarray(self.branches.noise[(branch, sign)], dtype=float)
+        """Output noise of a branch alone at every code, interpolated when it was taken at fewer."""
+        found = np.asarray(self.branches.noise[(branch, sign)], dtype=float)[:, 0]
         if len(self.branches.noise_codes) == codes.CODE_MAX + 1:
-            return found[:, 0], found[:, 1]
-        every = np.arange(codes.CODE_MAX + 1)
-        return (trim.natural_spline(self.branches.noise_codes, found[:, 0], every),
-                trim.natural_spline(self.branches.noise_codes, found[:, 1], every))
+            return found
+        return trim.natural_spline(self.branches.noise_codes, found, np.arange(codes.CODE_MAX + 1))
 
     def _fit_noise(self):
         # Take each branch's output noise over code
-        self.noise_out = {key: self._noise_over_code(*key)[0] for key in self.branches.noise}
+        self.noise_out = {key: self._noise_over_code(*key) for key in self.branches.noise}
         off = [self.noise_out[(branch, 0)][0] for branch in BRANCHES]
         self.noise_off = sum(off) / 2
 

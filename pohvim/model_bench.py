@@ -122,7 +122,7 @@ def main():
                     f"Model against transistors at corner {corner} with the model's 19 GHz table, pohvim.model_bench")
         transistor_rms = measure.phase_rms_deg(transistors[CHECK_BAND[2]], angles)
         log(f"corner: noise of the diagonal states {', '.join(map(str, DIAGONAL_STATES))} on the transistors")
-        noise_check = [(state, macro.nf_db(table[state]), result.nf_db) for state, result in
+        noise_check = [(state, figures["nf_db"][state], result.nf_db) for state, result in
                        zip(DIAGONAL_STATES, corner_tester.measure([table[state] for state in DIAGONAL_STATES], [19e9], noise=True))]
         with open(folder / "model_check.txt", "a") as handle:
             handle.write("# state  model_nf_db  transistor_nf_db\n")
@@ -146,8 +146,7 @@ def main():
               "model_nf_worst_state": max(range(codes.STATES), key=lambda state: figures["nf_db"][state]),
               "nf_check_error_db": max(abs(predicted - measured_nf) for _, predicted, measured_nf in noise_check)}
     log(f"done in {time.monotonic() - start:.0f} s")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(values)
     return 0
 
 

@@ -83,8 +83,7 @@ def main():
     if options.print_table:
         for state, entry in enumerate(table):
             print(f"# state {state:2d}: {codes.pack(*entry):04x}  sign_i {entry[0]} code_i {entry[1]:2d}  sign_q {entry[2]} code_q {entry[3]:2d}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(values)
     return 0
 
 

@@ -1,7 +1,12 @@
 # Pohvim build and verification
 
 SHELL := /bin/bash
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+
+# Put the project's environment first, so that the benches' python3 is the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 SPICEINIT := build/spice/.spiceinit
@@ -25,11 +30,13 @@ build/rtl/pvs_decoder.vvp: rtl/pvs_decoder.sv rtl/pvs_reset_table.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -I rtl -o $@ rtl/pvs_decoder.sv
 
-rtl/pvs_reset_table.svh: pohvim/codes.py
+rtl/pvs_reset_table.svh: pohvim/codes.py | $(PYDEPS)
 	$(PYTHON) -m pohvim.codes > $@
 
+# Install the packages in an environment of the project's own, since a stock Python may refuse a system-wide install
 $(PYDEPS): requirements.txt
 	mkdir -p build
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 

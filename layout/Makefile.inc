@@ -1,6 +1,5 @@
 # Drawn core
 
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 

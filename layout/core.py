@@ -1,10 +1,9 @@
 # Vector-sum core layout
-import os
-import subprocess
 import sys
 from pathlib import Path
 
-import gdstk
+from draw import CONT, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, TOPVIA_SIZE
+from draw import Drawing, pcell
 
 BYPASS_UM = 14.1
 DECAP_UM = 25.0
@@ -12,11 +11,6 @@ STOPPER_BAND_UM = 6.0
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "analog" / "pvs_core.spice"
-PCELL_DIR = ROOT / "build" / "layout" / "pcells"
-
-CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = 6, 8, 19, 10, 29, 30, 49, 50, 66, 67
-TOPVIA1, TOPMETAL1 = 125, 126
-LABEL = 25
 
 FINGER_PITCH = 1.85
 PSD_TOP, PSD_BOTTOM, PSD_SIDE = 3.78, -3.33, 3.35
@@ -27,7 +21,6 @@ EMITTER_TRACKS = ((-0.75, -0.14), (0.14, 0.75))
 STUB_WIDTH = 0.4
 TRACK_WIDTH, TRACK_PITCH, CHANNEL_MARGIN = 0.8, 1.3, 0.5
 LINK_WIDTH = 0.8
-VIA_SIZE, TOPVIA_SIZE = 0.19, 0.42
 CENTER_GAP = 2.0
 SPINE_WIDTH = 2.0
 
@@ -66,38 +59,6 @@ def check_caps(caps):
             raise SystemExit(f"cap {top}-{bottom} is {width:g} x {length:g} um in the schematic, but {size:g} um here")
 
 
-def pcell(name, *params):
-    path = PCELL_DIR / f"{name}.gds"
-    generator = ROOT / "layout" / "pcells.py"
-    if not path.exists() or path.stat().st_mtime < generator.stat().st_mtime:
-        PCELL_DIR.mkdir(parents=True, exist_ok=True)
-        python = os.environ.get("PYTHON_EXE", "python3")
-        subprocess.run([python, str(generator), str(path), name, *params], check=True)
-    return gdstk.read_gds(str(path)).cells[0]
-
-
-class Core:
-    def __init__(self):
-        self.cell = gdstk.Cell("pvs_core")
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.masters = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer))
-
-    def via(self, layer, x, y, size=VIA_SIZE):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=LABEL))
-
-    def place(self, master, x, y, flip=False):
-        if master.name not in self.masters:
-            self.masters[master.name] = master
-            self.library.add(master)
-        self.cell.add(gdstk.Reference(master, (x, y), x_reflection=flip))
-
-
 def npn_master(nx):
     return pcell(f"npn13G2_nx{nx}", "npn13G2", f"Nx={nx}")
 
@@ -124,7 +85,7 @@ def channel(bottom, nets):
 def build():
     devices, caps = read_schematic()
     check_caps(caps)
-    core = Core()
+    core = Drawing("pvs_core")
     tracks = {}
     spans = {}
 
@@ -290,7 +251,6 @@ def build():
     core.label(METAL1, "vss", -spine, 1.0)
     core.label(METAL5, "vbyp", 0.0, cap_y + BYPASS_UM / 2)
 
-    core.library.add(core.cell)
     return core
 
 
@@ -320,11 +280,7 @@ def stack(core, x, y):
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "layout" / "pvs_core.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    core = build()
-    core.library.write_gds(str(out))
-    (x0, y0), (x1, y1) = core.cell.bounding_box()
-    print(f"wrote {out}: pvs_core {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    build().write(out)
 
 
 if __name__ == "__main__":

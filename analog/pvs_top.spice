@@ -3,6 +3,14 @@
 .subckt pvs_top rf_in_p rf_in_n rf_out_p rf_out_n vdd vss vddd iref
 + sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0
 
+* Scale the wiring resistance with the res corner
+* The kit has no metal corner, so the rppd sheet of the res corner (234, 260 or 286 ohm) picks
+* the minimum, typical or maximum metal and via resistance of the process specification. The
+* layout scripts give each wire's metal and via parts at 27 C, and each wire resistor carries
+* the thin metals' 3500 ppm/K.
+.param wire_metal = {rsh_rppd > 273 ? 103/88 : rsh_rppd < 247 ? 73/88 : 1}
+.param wire_cut = {rsh_rppd > 273 ? 20/9 : rsh_rppd < 247 ? 5/9 : 1}
+
 * Wire the RF path
 xmatch rf_in_p rf_in_n mp mn pvs_match
 xqaf mp mn ip in qp qn vbp vss pvs_qaf

@@ -3,8 +3,9 @@
 .subckt pvs_bias iref vdd vss vbn vbc vbp
 
 * Mirror iref into vbn and vbc
-* Five units at 4.8u carry the 48.5 uA left after the bench's 1 Mohm takes its share at the
-* 1.54 V input, so each stays at the unit's 2 uA/um (VGS 0.81 V, gm/ID 9.3, vdsat 0.19 V).
+* Five units at 4.8u carry the 51 uA that reaches iref: the 50 uA reference and about 1 uA more
+* through the bench's 1 Mohm from vdd to the 1.54 V input, which makes iref follow vdd by about
+* 0.5 %. Each stays near the unit's 2 uA/um (VGS 0.81 V, gm/ID 9.3, vdsat 0.19 V).
 * The 16 kohm drop lifts vbc so that the reference sink drain sits near 0.5 V. The npn across
 * it clamps that drop when hot. At Nx = 10 its VBE sits 60 mV below one finger's, which keeps
 * the reference cascode saturated with ff MOS and wcs HBTs at 85 C, where Vth is lowest and VBE

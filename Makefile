@@ -18,7 +18,7 @@ JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
-.PHONY: all build rtl tables trim test pytest signoff clean gain-law crossings model-records datasheet-plots flow
+.PHONY: all build rtl tables trim test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends
 
 all: build
 
@@ -75,6 +75,10 @@ model-records: build
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py sweep $(MODEL_RUNS) doc/records/model_sweep.txt
 	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/model_records.py mismatch $(MODEL_RUNS) doc/records/model_mismatch.txt --jobs $(JOBS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py table $(MODEL_RUNS) tests/cases/logic_table.hex
+
+# Trim mismatch samples at slow_hot and fast_cold, hold the table there and keep what they gave, failures too
+mismatch-ends: build
+	$(PYTHON) tools/mismatch_ends.py $(JOBS) || echo "mismatch ends: a run failed; the record keeps it"
 
 # Plot the datasheet's curves from a five-corner trim run and the model records
 DATASHEET_RUNS := build/datasheet_runs

@@ -5,6 +5,6 @@
 xcp in_p out_p cap_cmim w=11.7u l=11.7u
 xcn in_n out_n cap_cmim w=11.7u l=11.7u
 
-* Step 100 up to 200 ohm with the shunt arm, which is also the DC return to vbp
-xl out_p out_n ind_q15 l=1.75n
+* The shunt arm (1.75 nH from out_p to out_n), which also returns the filter's DC to vbp, is a
+* lumped inductor in pvs_top that lands on the out ports.
 .ends pvs_match

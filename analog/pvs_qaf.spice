@@ -2,12 +2,11 @@
 
 .subckt pvs_qaf in_p in_n i_p i_n q_p q_n vbp vss
 * Lag I through L = 0.84 nH (R/w0), set in the macro on the extracted core
-* The pair base in place (38 fF, its Miller load and the drawn core's 12 fF of base wiring)
-* is part of both arms, so L and C were set there for 90.3 degrees and -0.1 dB between the
-* full-scale branch vectors at 19 GHz. The RL arm is the sensitive one (about 5 degrees for
-* each 0.1 nH, or for 12 fF at the pair base).
-xlp in_p i_p ind_q15 l=0.84n
-xln in_n i_n ind_q15 l=0.84n
+* The inductors are lumped models in pvs_top from in_p to i_p and in_n to i_n, landing on
+* those ports. The pair base in place (38 fF, its Miller load and the drawn core's 12 fF of
+* base wiring) is part of both arms, so L and C were set there for 90.3 degrees and -0.1 dB
+* between the full-scale branch vectors at 19 GHz. The RL arm is the sensitive one (about
+* 5 degrees for each 0.1 nH, or for 12 fF at the pair base).
 
 * Terminate I in 100 ohm, the floor that sets the filter noise
 xrip i_p vbp vss rppd w=2u l=0.5u

@@ -12,11 +12,37 @@
 .param wire_cut = {rsh_rppd > 273 ? 20/9 : rsh_rppd < 247 ? 5/9 : 1}
 
 * Wire the RF path
-xmatch rf_in_p rf_in_n mp mn pvs_match
-xqaf mp mn ip in qp qn vbp vss pvs_qaf
+xmatch rf_in_p_match rf_in_n_match mp_match mn_match pvs_match
+xqaf mp_qaf mn_qaf ip_qaf in_qaf qp_qaf qn_qaf vbp_qaf vss_qaf pvs_qaf
 xcore rf_out_p rf_out_n vdd_core vss_core vbyp ip in qp qn ei_p ei_n eq_p eq_n
 + bi_p bi_n si bq_p bq_n sq pvs_core
 xtail ei_p ei_n eq_p eq_n vbn vss pvs_tail
+
+* Place the match and filter inductors
+* They stay lumped outside the drawn blocks and land on the ports: the match's shunt arm across
+* its outputs, and each filter RL arm from the filter's input to its I output.
+xl_match mp mn ind_q15 l=1.75n
+xl_ip mp ip ind_q15 l=0.84n
+xl_in mn in ind_q15 l=0.84n
+
+* Add the match and filter wiring resistance
+* From layout/match.py and layout/qaf.py at 27 C, each port's tab and, at the I outputs, the via
+* stack up from the resistor head. The filter's inner nets (the straps from each resistor to the
+* bypass and to its Q cap) stay in the block at 0.22 ohm each, equal in every arm.
+rw_rf_in_p_match_m rf_in_p rf_in_p_match {0.0060*wire_metal} tc1=3.5m
+rw_rf_in_n_match_m rf_in_n rf_in_n_match {0.0060*wire_metal} tc1=3.5m
+rw_mp_match_m mp mp_match {0.0275*wire_metal} tc1=3.5m
+rw_mn_match_m mn mn_match {0.0275*wire_metal} tc1=3.5m
+rw_mp_qaf_m mp mp_qaf {0.0264*wire_metal} tc1=3.5m
+rw_mn_qaf_m mn mn_qaf {0.0264*wire_metal} tc1=3.5m
+rw_ip_qaf_m ip ip_qafm {0.0995*wire_metal} tc1=3.5m
+rw_ip_qaf_c ip_qafm ip_qaf {0.1154*wire_cut} tc1=3.5m
+rw_in_qaf_m in in_qafm {0.0995*wire_metal} tc1=3.5m
+rw_in_qaf_c in_qafm in_qaf {0.1154*wire_cut} tc1=3.5m
+rw_qp_qaf_m qp qp_qaf {0.0087*wire_metal} tc1=3.5m
+rw_qn_qaf_m qn qn_qaf {0.0087*wire_metal} tc1=3.5m
+rw_vbp_qaf_m vbp vbp_qaf {0.0129*wire_metal} tc1=3.5m
+rw_vss_qaf_m vss vss_qaf {0.0440*wire_metal} tc1=3.5m
 
 * Control gain and sign, one set a branch
 xbase_i vdd vss vddd sign_i si_f bi_p_f bi_n_f vbn vbc pvs_base

@@ -1,0 +1,89 @@
+"""Quadrature filter bench figures on known answers"""
+import cmath
+import math
+
+import pytest
+
+from pohvim import qaf_bench
+from pohvim.measure import MeasurementError
+
+FREQS = qaf_bench.BAND
+
+
+def readings(q_of_freq):
+    return [(1.0 + 0.0j, q_of_freq(freq)) for freq in FREQS]
+
+
+def ideal(freq):
+    return 1j
+
+
+def output(values):
+    lines = ["Circuit: pohvim qaf bench run"]
+    for name, column in values.items():
+        lines.append(f"probe {name} " + " ".join(f"{value:.9e}" for value in column))
+    return "\n".join(lines) + "\n"
+
+
+def test_ideal_pair_has_no_error():
+    values = qaf_bench.figures(readings(ideal), readings(ideal), FREQS)
+    print(f"ideal pair: {values}")
+    assert values["iq_drift"] == pytest.approx(0.0, abs=1e-12)
+    assert values["static_e"] == pytest.approx(0.0, abs=1e-12)
+    assert values["static_angle_deg"] == pytest.approx(90.0)
+    assert values["static_balance_db"] == pytest.approx(0.0, abs=1e-12)
+    assert values["band_change_e"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_rotation_between_conditions():
+    # Check that 5 degrees of extra Q lead is 2 sin(2.5 deg) of drift
+    turned = readings(lambda freq: 1j * cmath.exp(1j * math.radians(5.0)))
+    values = qaf_bench.figures(readings(ideal), turned, FREQS)
+    print(f"5 degree turn: drift {values['iq_drift']:.4f}, angle {values['static_angle_deg']:.2f}")
+    assert values["iq_drift"] == pytest.approx(0.0872, abs=1e-4)
+    assert values["iq_drift"] == pytest.approx(2 * math.sin(math.radians(2.5)))
+    assert values["static_angle_deg"] == pytest.approx(95.0)
+
+
+def test_gain_change_between_conditions():
+    values = qaf_bench.figures(readings(ideal), readings(lambda freq: 1.1j), FREQS)
+    print(f"10 % more Q: drift {values['iq_drift']:.4f}, balance {values['static_balance_db']:.3f} dB")
+    assert values["iq_drift"] == pytest.approx(0.1)
+    assert values["static_balance_db"] == pytest.approx(20 * math.log10(1.1))
+
+
+def test_static_error_cancels_in_the_drift():
+    # Check that an error held in both conditions leaves no drift, and that the band change is read at its edge
+    tilted = readings(lambda freq: 1.05j * (1 + 0.02 * (freq - 19e9) / 1.2e9))
+    values = qaf_bench.figures(tilted, tilted, FREQS)
+    assert values["iq_drift"] == pytest.approx(0.0, abs=1e-12)
+    assert values["static_e"] == pytest.approx(0.05)
+    assert values["band_change_e"] == pytest.approx(1.05 * 0.02)
+
+
+def test_probes_read_back():
+    text = output({"i_real": [1.0] * 25, "i_imag": [0.0] * 25, "q_real": [0.0] * 25, "q_imag": [2.0] * 25})
+    pairs = qaf_bench.read_probes(text, FREQS)
+    assert len(pairs) == 25 and pairs[12] == (1.0, 2j)
+
+
+def test_missing_or_garbled_readings_fail():
+    good = {"i_real": [1.0] * 25, "i_imag": [0.0] * 25, "q_real": [0.0] * 25, "q_imag": [1.0] * 25}
+    missing = dict(good)
+    del missing["q_imag"]
+    short = dict(good, q_real=[0.0] * 24)
+    for text in (output(missing), output(short), output(good).replace("probe q_imag 1", "probe q_imag x"),
+                 output(good) + "Error: no such vector q_diff\n", output(good) + "doAnalyses: TRAN:  Timestep too small\n"):
+        with pytest.raises(MeasurementError):
+            qaf_bench.read_probes(text, FREQS)
+
+
+def test_unusable_figures_fail():
+    with pytest.raises(MeasurementError):
+        qaf_bench.figures(readings(ideal), readings(ideal)[:-1], FREQS)
+    with pytest.raises(MeasurementError):
+        qaf_bench.figures(readings(ideal), [(0.0, 1j)] * 25, FREQS)
+    with pytest.raises(MeasurementError):
+        qaf_bench.figures(readings(ideal), [(1.0, complex(math.nan, 0.0))] * 25, FREQS)
+    with pytest.raises(MeasurementError):
+        qaf_bench.figures(readings(ideal)[:5], readings(ideal)[:5], FREQS[:5])

@@ -167,6 +167,12 @@ def check_schematic():
         raise SystemExit(f"the schematic's devices are {found}, but {expected} here")
 
 
+def kit_cell(kind, width, length):
+    """A kit PCell of one size, exported once under a name that carries the size."""
+    tag = (f"{width:g}" if width == length else f"{width:g}x{length:g}").replace(".", "p")
+    return pcell(f"{kind}_{tag}", kind, f"w={width:g}u", f"l={length:g}u")
+
+
 def stack(drawing, x0, x1, y0, y1, toward):
     """A Metal1 to TopMetal1 pad with full via arrays."""
     vias, topvias = stack_cuts(x0, x1, y0, y1, toward)
@@ -199,9 +205,9 @@ def substrate_tie(drawing, y):
 def build():
     check_schematic()
     qaf = Drawing("pvs_qaf")
-    rppd = pcell("rppd_2x0p5", "rppd", f"w={RPPD_W:g}u", f"l={RPPD_L:g}u")
-    q_mim = pcell(f"cmim_{Q_MIM_UM:g}", "cmim", f"w={Q_MIM_UM:g}u", f"l={Q_MIM_UM:g}u")
-    bypass = pcell(f"cmim_{BYPASS_UM:g}", "cmim", f"w={BYPASS_UM:g}u", f"l={BYPASS_UM:g}u")
+    rppd = kit_cell("rppd", RPPD_W, RPPD_L)
+    q_mim = kit_cell("cmim", Q_MIM_UM, Q_MIM_UM)
+    bypass = kit_cell("cmim", BYPASS_UM, BYPASS_UM)
 
     # Place the bypass at the centre
     qaf.place(bypass, -BYPASS_UM / 2, -BYPASS_UM / 2)

@@ -26,7 +26,7 @@ xtop rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 vddd iref
 + sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 pvs_top
 xfix rf_out_p rf_out_n vdd 0 iref pvs_fixture
 
-* Set sign and code from two selectors, each 0 or 1 of vddd
+* Select each sign and code level, 0 or vddd, from a control source
 vselect_sign select_sign 0 0
 vselect_code select_code 0 0
 bsign sign 0 v=v(vddd)*v(select_sign)

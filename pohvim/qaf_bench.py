@@ -2,22 +2,20 @@
 import argparse
 import cmath
 import math
-import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from pohvim import measure
 from pohvim.measure import MeasurementError
-from pohvim.tester import BITS, DRIVE_OHMS, ROOT, bench_inputs, header_value, trim_header
+from pohvim.tester import ROOT, SpiceTester, bench_inputs, header_value, trim_header
 
 BAND = [17.8e9 + step * 0.1e9 for step in range(25)]
 CENTRE = 19e9
 LEAVES = ("pvs_match", "pvs_qaf", "pvs_core", "pvs_tail", "pvs_base", "pvs_dac", "pvs_bias")
 PROBES = ("i_real", "i_imag", "q_real", "q_imag")
-FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix")
+STATE = (0, 63, 0, 63)
 
 
 def log(text):
@@ -60,9 +58,6 @@ def figures(trim, run, freqs):
 
 def read_probes(text, freqs):
     """The I and Q voltages a frequency from a run's output."""
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise MeasurementError(f"ngspice reported '{line.strip()}'")
     values = {}
     for line in text.splitlines():
         words = line.split()
@@ -78,6 +73,29 @@ def read_probes(text, freqs):
             for k in range(len(freqs))]
 
 
+class PairBaseTester(SpiceTester):
+    """The tester, reading back the differential voltages at the core's pair bases as well."""
+
+    probes = None
+
+    def _deck(self, states, freqs, noise):
+        if len(states) != 1 or noise:
+            raise MeasurementError("the pair bases are read in one state without noise")
+        lines = ["let i_diff = v(xtop.ip) - v(xtop.in)", "let q_diff = v(xtop.qp) - v(xtop.qn)",
+                 "let i_real = real(i_diff)", "let i_imag = imag(i_diff)",
+                 "let q_real = real(q_diff)", "let q_imag = imag(q_diff)"]
+        lines += [f"echo probe {name} $&{name}" for name in PROBES]
+        return super()._deck(states, freqs, noise).replace("destroy all\n", "\n".join(lines) + "\ndestroy all\n")
+
+    def _parse(self, text, count, freqs, noise, log):
+        results = super()._parse(text, count, freqs, noise, log)
+        try:
+            self.probes = read_probes(text, freqs)
+        except MeasurementError as error:
+            raise MeasurementError(f"{error} in {log}") from None
+        return results
+
+
 def cell_netlist(netlist, folder):
     """The listed cells, and the schematic of each leaf that the list leaves out."""
     text = Path(netlist).read_text()
@@ -89,51 +107,11 @@ def cell_netlist(netlist, folder):
     return path
 
 
-def deck(header, netlist, vddd):
-    # Place the macro between the source and the fixture
-    lines = ["Pohvim qaf bench run", header,
-             f'.include "{netlist}"',
-             f'.include "{ROOT}/analog/pvs_top.spice"',
-             f'.include "{ROOT}/benches/pvs_fixture.spice"',
-             "vvdd vdd 0 {vdd}", "vvddd vddd 0 {vddd}",
-             "vsp src_p 0 dc 0 ac 0.5", "vsn src_n 0 dc 0 ac 0.5 180",
-             "rsp src_p rf_in_p 50", "rsn src_n rf_in_n 50",
-             "xtop rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 vddd iref sign_i ci5 ci4 ci3 ci2 ci1 ci0"
-             " sign_q cq5 cq4 cq3 cq2 cq1 cq0 pvs_top",
-             "xfix rf_out_p rf_out_n vdd 0 iref pvs_fixture"]
-
-    # Hold sign 0 and code 63 on both branches
-    for branch in ("i", "q"):
-        lines += [f"vd_sign_{branch} d_sign_{branch} 0 0", f"rd_sign_{branch} d_sign_{branch} sign_{branch} {DRIVE_OHMS}"]
-        for bit in BITS:
-            lines += [f"vd_c{branch}{bit} d_c{branch}{bit} 0 {vddd}", f"rd_c{branch}{bit} d_c{branch}{bit} c{branch}{bit} {DRIVE_OHMS}"]
-
-    # Sweep the band and echo the pair-base voltages
-    lines += [".save v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn)",
-              ".option method=gear reltol=1e-4", ".control", "set numdgt=12",
-              f"ac lin {len(BAND)} {BAND[0]} {BAND[-1]}",
-              "let i_diff = v(xtop.ip) - v(xtop.in)", "let q_diff = v(xtop.qp) - v(xtop.qn)",
-              "let i_real = real(i_diff)", "let i_imag = imag(i_diff)",
-              "let q_real = real(q_diff)", "let q_imag = imag(q_diff)"]
-    lines += [f"echo probe {name} $&{name}" for name in PROBES]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(header, netlist, folder, name):
-    """The I and Q voltages over the band under one header."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck(header, netlist, header_value(header, "vddd")))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    output = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(output)
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice failed on {path} (exit {done.returncode})")
-    try:
-        return read_probes(output, BAND)
-    except MeasurementError as error:
-        raise MeasurementError(f"{error} in {path.with_suffix('.log')}") from None
+def pair_bases(header, netlist, folder, name):
+    """The I and Q voltages over the band under one header, in the state sign 0 and code 63."""
+    tester = PairBaseTester(header, netlist, folder, name)
+    tester.measure([STATE], BAND)
+    return tester.probes
 
 
 def main():
@@ -148,13 +126,13 @@ def main():
         netlist = cell_netlist(netlist, folder)
         trim = trim_header(header)
         log("trim conditions: 27 C, 2.5 V")
-        trim_readings = simulate(trim, netlist, folder, "trim")
+        trim_readings = pair_bases(trim, netlist, folder, "trim")
         if all(header_value(trim, name) == header_value(header, name) for name in ("temp", "vdd", "vddd")):
             log("the run's conditions are the trim's")
             run_readings = trim_readings
         else:
             log(f"run conditions: {header_value(header, 'temp'):g} C, {header_value(header, 'vdd'):g} V")
-            run_readings = simulate(header, netlist, folder, "run")
+            run_readings = pair_bases(header, netlist, folder, "run")
         values = figures(trim_readings, run_readings, BAND)
     except MeasurementError as error:
         print(f"qaf bench failed: {error}", file=sys.stderr)

@@ -8,6 +8,7 @@ from pohvim import qaf_bench
 from pohvim.measure import MeasurementError
 
 FREQS = qaf_bench.BAND
+HEADER = ".temp 27\n.param vdd=2.5\n.param vddd=1.2\n"
 
 
 def readings(q_of_freq):
@@ -72,10 +73,27 @@ def test_missing_or_garbled_readings_fail():
     missing = dict(good)
     del missing["q_imag"]
     short = dict(good, q_real=[0.0] * 24)
-    for text in (output(missing), output(short), output(good).replace("probe q_imag 1", "probe q_imag x"),
-                 output(good) + "Error: no such vector q_diff\n", output(good) + "doAnalyses: TRAN:  Timestep too small\n"):
+    for text in (output(missing), output(short), output(good).replace("probe q_imag 1", "probe q_imag x")):
         with pytest.raises(MeasurementError):
             qaf_bench.read_probes(text, FREQS)
+
+
+def test_tester_reads_the_pair_bases(tmp_path):
+    tester = qaf_bench.PairBaseTester(HEADER, tmp_path / "cells.spice", tmp_path, "test")
+    deck = tester._deck([qaf_bench.STATE], FREQS, False)
+    assert "echo probe q_imag $&q_imag" in deck and "alter vd_cq0 dc=1.2" in deck and "alter vd_sign_i dc=0.0" in deck
+
+    # Check that the tester's own readings and an ngspice error still count
+    tester_lines = "".join(f"meas 0 {name} " + " ".join(["0.5"] * 25) + "\n"
+                           for name in ("output_real", "output_imag", "input_real", "input_imag"))
+    probes = output({"i_real": [1.0] * 25, "i_imag": [0.0] * 25, "q_real": [0.0] * 25, "q_imag": [1.0] * 25})
+    tester._parse(tester_lines + probes, 1, FREQS, False, "log")
+    assert tester.probes[12] == (1.0, 1j)
+    for text in (probes, tester_lines + probes + "Error: no such vector q_diff\n", tester_lines):
+        with pytest.raises(MeasurementError):
+            tester._parse(text, 1, FREQS, False, "log")
+    with pytest.raises(MeasurementError):
+        tester._deck([qaf_bench.STATE] * 2, FREQS, False)
 
 
 def test_unusable_figures_fail():

@@ -223,14 +223,15 @@ No filter layout slip reached the drift row
 
 The drawn filter's planted fault was meant for ``qaf_iq_drift``: a slip that LVS passes and the
 drift row catches. None was found. Extraction gives capacitance only, and LVS compares the kind,
-size and plate order of every resistor and MIM, so a slip that LVS passes can only add capacitance.
-Fixed capacitance at an output dilutes the pair's own input capacitance, whose change with supply
-and temperature is what drifts, so such a slip moves the static error and lowers the drift a little.
-The clean filter drifts by 0.018 to 0.036 over the five corners at both ends of supply and
-temperature (``signoff run -j 2 signoff/pvs_qaf.toml`` on commit 9690040, extracted filter, match
-and core). The slips tried are below. The added loads were capacitors put by hand into a copy of
-pvs_top on commit 0d20a28 and run at slow_cold and fast_cold, where the clean filter's highest
-drift is 0.0355. The other slips were run at all five corners on a patched copy of the same commit.
+size and plate order of every resistor and MIM, so a slip that LVS passes reaches the bench only as
+capacitance. Fixed capacitance at an output dilutes the pair's own input capacitance, whose change
+with supply and temperature is what drifts, so such a slip moves the static error and lowers the
+drift a little. The clean filter drifts by 0.018 to 0.036 over the five corners at both ends of
+supply and temperature (``signoff run -j 2 signoff/pvs_qaf.toml`` on commit 9690040, extracted
+filter, match and core). The added loads below were capacitors put by hand into pvs_top on commit
+0d20a28 and simulated at slow_cold and fast_cold, where the clean filter's highest drift is 0.0355.
+The resistor slip was simulated at all five corners on a patched copy of the same commit, and the
+other two slips were taken through LVS alone.
 
 =============================================  ===================  ======================  ======================
 Slip                                           LVS                  Highest drift           Static error magnitude
@@ -243,6 +244,6 @@ Q cap with its plates exchanged                fails on the plates  not run     
 =============================================  ===================  ======================  ======================
 
 Without the tie, the extracted netlist returns the untied substrate to ground, which is vss in
-every bench, so nothing changes. The exchanged width and length (about 1.2 kohm an arm in place of
+every bench, so the bench sees the same circuit. The exchanged width and length (about 1.2 kohm an arm in place of
 100 ohm) leaves the filter far from quadrature, yet the drift row alone would pass it. The planted
 fault is that slip, aimed at ``lvs``.

@@ -238,7 +238,7 @@ Slip                                           LVS                  Highest drif
 =============================================  ===================  ======================  ======================
 10, 25 or 40 fF more on each I output          passes               0.0348, 0.0337, 0.0326  up to 0.31, 0.47, 0.63
 20 or 60 fF more on each Q output              passes               0.0343, 0.0320          up to 0.20, 0.22
-substrate tie under the resistors left out     passes               unchanged               unchanged
+substrate tie under the resistors left out     passes               not run                 not run
 resistor width and length exchanged            fails on the size    0.0312                  0.76 to 0.81
 Q cap with its plates exchanged                fails on the plates  not run                 not run
 =============================================  ===================  ======================  ======================

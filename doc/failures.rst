@@ -244,6 +244,6 @@ Q cap with its plates exchanged                fails on the plates  not run     
 =============================================  ===================  ======================  ======================
 
 Without the tie, the extracted netlist returns the untied substrate to ground, which is vss in
-every bench, so the bench sees the same circuit. The exchanged width and length (about 1.2 kohm an arm in place of
-100 ohm) leaves the filter far from quadrature, yet the drift row alone would pass it. The planted
-fault is that slip, aimed at ``lvs``.
+every bench, so the bench sees the same circuit. The exchanged width and length (about 1.2 kohm an
+arm in place of 100 ohm) leaves the filter far from quadrature, yet the drift row alone would pass
+it. The planted fault is that slip, aimed at ``lvs``.

@@ -7,7 +7,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 COLOURS = [("1/0", 0x30a030, "Activ"), ("26/0", 0x808080, "TRANS"), ("8/0", 0x3050ff, "Metal1"), ("10/0", 0xe0b000, "Metal2"),
            ("30/0", 0xff3030, "Metal3"), ("50/0", 0x20c0c0, "Metal4"), ("67/0", 0xa040e0, "Metal5"),
-           ("36/0", 0x000000, "MIM"), ("126/0", 0xff8000, "TopMetal1")]
+           ("36/0", 0x000000, "MIM"), ("126/0", 0xff8000, "TopMetal1"), ("134/0", 0x008080, "TopMetal2")]
 WIDTH_PX = 1000
 
 
@@ -25,7 +25,7 @@ def main():
         node.name = name
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 5 if name in ("MIM", "TopMetal1", "Metal5") else 2
+        node.dither_pattern = 5 if name in ("MIM", "TopMetal1", "TopMetal2", "Metal5") else 2
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)

@@ -21,32 +21,32 @@ xtail ei_p_w ei_n_w eq_p_w eq_n_w vbn vss pvs_tail
 * Reach the core's devices through its own tracks
 * Each port's metal and cuts at 27 C from layout/core.py, apart so that the res corner scales each.
 * The tracks along the core's rows and its X nodes stay inside the core, under 0.5 ohm a net.
-rw_out_p_m rf_out_p out_p_wm {0.359*wire_metal} tc1=3.5m
-rw_out_p_c out_p_wm out_p {1.025*wire_cut} tc1=3.5m
-rw_out_n_m rf_out_n out_n_wm {0.360*wire_metal} tc1=3.5m
-rw_out_n_c out_n_wm out_n {1.025*wire_cut} tc1=3.5m
+rw_out_p_m rf_out_p out_p_wm {0.358*wire_metal} tc1=3.5m
+rw_out_p_c out_p_wm out_p {0.411*wire_cut} tc1=3.5m
+rw_out_n_m rf_out_n out_n_wm {0.359*wire_metal} tc1=3.5m
+rw_out_n_c out_n_wm out_n {0.411*wire_cut} tc1=3.5m
 rw_vdd_m vdd_core_w vdd_wm {0.434*wire_metal} tc1=3.5m
 rw_vdd_c vdd_wm vdd_core {0.337*wire_cut} tc1=3.5m
 rw_vss_m vss_core_w vss_wm {0.651*wire_metal} tc1=3.5m
 rw_vss_c vss_wm vss_core {0.308*wire_cut} tc1=3.5m
 rw_vbyp_m vbyp_w vbyp_wm {0.046*wire_metal} tc1=3.5m
 rw_vbyp_c vbyp_wm vbyp {0.010*wire_cut} tc1=3.5m
-rw_ip_m ip_w ip_wm {0.150*wire_metal} tc1=3.5m
+rw_ip_m ip_w ip_wm {0.154*wire_metal} tc1=3.5m
 rw_ip_c ip_wm ip {0.250*wire_cut} tc1=3.5m
-rw_in_m in_w in_wm {0.309*wire_metal} tc1=3.5m
-rw_in_c in_wm in {0.523*wire_cut} tc1=3.5m
-rw_qp_m qp_w qp_wm {0.150*wire_metal} tc1=3.5m
+rw_in_m in_w in_wm {0.254*wire_metal} tc1=3.5m
+rw_in_c in_wm in {0.426*wire_cut} tc1=3.5m
+rw_qp_m qp_w qp_wm {0.154*wire_metal} tc1=3.5m
 rw_qp_c qp_wm qp {0.250*wire_cut} tc1=3.5m
-rw_qn_m qn_w qn_wm {0.309*wire_metal} tc1=3.5m
-rw_qn_c qn_wm qn {0.523*wire_cut} tc1=3.5m
-rw_ei_p_m ei_p_w ei_p_wm {0.098*wire_metal} tc1=3.5m
-rw_ei_p_c ei_p_wm ei_p {0.214*wire_cut} tc1=3.5m
-rw_ei_n_m ei_n_w ei_n_wm {0.123*wire_metal} tc1=3.5m
-rw_ei_n_c ei_n_wm ei_n {0.292*wire_cut} tc1=3.5m
-rw_eq_p_m eq_p_w eq_p_wm {0.098*wire_metal} tc1=3.5m
-rw_eq_p_c eq_p_wm eq_p {0.214*wire_cut} tc1=3.5m
-rw_eq_n_m eq_n_w eq_n_wm {0.123*wire_metal} tc1=3.5m
-rw_eq_n_c eq_n_wm eq_n {0.292*wire_cut} tc1=3.5m
+rw_qn_m qn_w qn_wm {0.254*wire_metal} tc1=3.5m
+rw_qn_c qn_wm qn {0.426*wire_cut} tc1=3.5m
+rw_ei_p_m ei_p_w ei_p_wm {0.095*wire_metal} tc1=3.5m
+rw_ei_p_c ei_p_wm ei_p {0.175*wire_cut} tc1=3.5m
+rw_ei_n_m ei_n_w ei_n_wm {0.122*wire_metal} tc1=3.5m
+rw_ei_n_c ei_n_wm ei_n {0.253*wire_cut} tc1=3.5m
+rw_eq_p_m eq_p_w eq_p_wm {0.095*wire_metal} tc1=3.5m
+rw_eq_p_c eq_p_wm eq_p {0.175*wire_cut} tc1=3.5m
+rw_eq_n_m eq_n_w eq_n_wm {0.122*wire_metal} tc1=3.5m
+rw_eq_n_c eq_n_wm eq_n {0.253*wire_cut} tc1=3.5m
 rw_bi_p_m bi_p_w bi_p_wm {0.241*wire_metal} tc1=3.5m
 rw_bi_p_c bi_p_wm bi_p {0.512*wire_cut} tc1=3.5m
 rw_bi_n_m bi_n_w bi_n_wm {0.243*wire_metal} tc1=3.5m

@@ -67,16 +67,16 @@ QUAD_OUTPUTS = {"out_p": ("qi1", "qi4"), "out_n": ("qi2", "qi3")}
 CENTER_GAP = 2.0
 
 # Emitter lanes on TopMetal1, in the pair row's own y
-EMITTER_INNER_LANE = (1.3, 3.2)
-EMITTER_OUTER_TOP = -0.34
-EMITTER_INNER_TOPVIA1_ROWS = (2.19,)
-EMITTER_OUTER_TOPVIA1_ROWS = (-2.19,)
-EMITTER_TOPVIA2_Y = 2.25
+EMITTER_INNER_LANE = (1.1, 3.2)
+EMITTER_OUTER_TOP = -0.54
+EMITTER_INNER_TOPVIA1_ROWS = (1.73, 2.57)
+EMITTER_OUTER_TOPVIA1_ROWS = (-2.39, -1.55)
+EMITTER_TOPVIA2_Y = 2.15
 TOPMETAL2_MIN = 2.0
 EMITTER_PLATE_HALF = COLUMN_HALF + 1.8
 
 # Feeds and straps, in each half's u
-PAIR_BASE_DROP = 2.2
+PAIR_BASE_DROP = 3.5
 EMITTER_TAB = 1.5
 STEAL_BASE_RISER = 3.0
 STEAL_BASE_STRAP = (11.6, 14.0)
@@ -84,7 +84,7 @@ QUAD_BASE_STRAP = {"bi_p": (-22.6, -18.0), "bi_n": (-15.3, -11.6)}
 X_CROSSING_HALF = 1.5
 X_STRAP_ISLAND = 1.0
 X_STRAP_Y = {"xi_p": -1.5, "xi_n": 3.2}
-OUTPUT_RISER = 2.1
+OUTPUT_RISER = 7.0
 OUTPUT_PAD = 2 * (TOPVIA2_IN_METAL - TOPVIA1_IN_TOPMETAL1 + TOPVIA1_IN_METAL5) + TOPVIA2_SIZE
 OUTPUT_TRACK = 2.0
 OUTPUT_TRACK_SHIFT = {"out_p": -1.0, "out_n": 1.0}
@@ -137,7 +137,7 @@ class Widths:
     """Lane widths; the second of each pair's widths comes from balance(), so that the pair's nets are equal."""
     pair_base_inner: float = 1.5
     pair_base_outer: float = 5.805
-    emitter_outer: float = 6.775
+    emitter_outer: float = 7.32
     steal_base: float = 3.0
     supply: float = 2.5
     out_lower: float = 1.0
@@ -530,8 +530,9 @@ def draw_pair_emitters(half, pair, widths):
     plan, name = half.plan, half.net
 
     # Lift each emitter to TopMetal1
-    # Each unit's emitter owns Metal3 to Metal5 over its cell. The inner units land on the upper lane and
-    # the outer units on the lower one, with the same count of cuts.
+    # Each unit's emitter owns Metal4 and Metal5 over its cell, and Metal3 over its emitter band only, off
+    # the base and collector plates. The inner units land on the upper lane and the outer units on the lower
+    # one, with the same count of cuts.
     spans = {}
     for unit in pair.devices():
         local = "ei_p" if abs(unit.centre) > COLUMN_PITCH else "ei_n"
@@ -799,8 +800,9 @@ def draw_outputs(plan, level, halves):
             via4 = half.vias(VIA4, r0, pad[0], r1, pad[1])
             topvia1 = half.vias(TOPVIA1, r0, pad[0], r1, pad[1], margin=TOPVIA1_IN_METAL5,
                                 margin_u=TOPVIA1_IN_TOPMETAL1)
-            island_low = min(pad[0] + TOPVIA1_IN_METAL5 - TOPVIA1_IN_TOPMETAL1, track - TOPVIA2_SIZE / 2 - TOPVIA2_IN_METAL)
-            island_high = max(pad[1] - TOPVIA1_IN_METAL5 + TOPVIA1_IN_TOPMETAL1, track + TOPVIA2_SIZE / 2 + TOPVIA2_IN_METAL)
+            reach = TOPVIA2_SIZE / 2 + TOPVIA2_IN_METAL
+            island_low = min(pad[0] + TOPVIA1_IN_METAL5 - TOPVIA1_IN_TOPMETAL1, track - reach)
+            island_high = max(pad[1] - TOPVIA1_IN_METAL5 + TOPVIA1_IN_TOPMETAL1, track + reach)
             half.box(TOPMETAL1, r0, island_low, r1, island_high)
             topvia2 = half.vias(TOPVIA2, r0, track, r1, track, margin=TOPVIA2_IN_METAL, rows=[track])
             half.box(TOPMETAL2, r0, track - OUTPUT_TRACK / 2, half.centre, track + OUTPUT_TRACK / 2)

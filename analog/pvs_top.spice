@@ -21,10 +21,10 @@ xtail ei_p_w ei_n_w eq_p_w eq_n_w vbn vss pvs_tail
 * Reach the core's devices through its own tracks
 * Each port's metal and cuts at 27 C from layout/core.py, apart so that the res corner scales each.
 * The tracks along the core's rows and its X nodes stay inside the core, under 0.5 ohm a net.
-rw_out_p_m rf_out_p out_p_wm {0.358*wire_metal} tc1=3.5m
-rw_out_p_c out_p_wm out_p {0.411*wire_cut} tc1=3.5m
-rw_out_n_m rf_out_n out_n_wm {0.359*wire_metal} tc1=3.5m
-rw_out_n_c out_n_wm out_n {0.411*wire_cut} tc1=3.5m
+rw_out_p_m rf_out_p out_p_wm {0.359*wire_metal} tc1=3.5m
+rw_out_p_c out_p_wm out_p {1.025*wire_cut} tc1=3.5m
+rw_out_n_m rf_out_n out_n_wm {0.360*wire_metal} tc1=3.5m
+rw_out_n_c out_n_wm out_n {1.025*wire_cut} tc1=3.5m
 rw_vdd_m vdd_core_w vdd_wm {0.434*wire_metal} tc1=3.5m
 rw_vdd_c vdd_wm vdd_core {0.337*wire_cut} tc1=3.5m
 rw_vss_m vss_core_w vss_wm {0.651*wire_metal} tc1=3.5m

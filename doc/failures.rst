@@ -217,3 +217,79 @@ corner states and it let a singular-matrix warning through at a dummy HBT of the
 which the tester treats as a failed run. Node sets from a solved state made each point four times
 slower. The tester keeps the default start, and the model bench exceeds the plan's 5 minutes at the
 corners other than typical.
+
+Core wiring resistance fed from one end
+---------------------------------------
+
+The first drawn core fed each pair's emitter and base nets from one end of its row, on Metal3
+tracks 0.61 and 0.8 um wide with one via a finger. That left about 4.8 and 5.7 ohm of emitter
+track and 3.6 and 4.3 ohm of base track on the two sides of a pair, as large as the 5 ohm
+degeneration and 0.9 ohm unequal, and the capacitance-only extraction never showed it. With the
+track resistance added to the extracted core at typical, the full-scale branch gain at 19 GHz fell
+from 3.88 to 2.07 dB and the Q-I angle moved from 91.2 to 87.0 degrees. At slow_hot with the
+signed-off table held, the NF rose from 12.20 to 12.85 dB at state 38 and from 11.70 to 12.98 dB at
+state 24 (Design review of the architecture plan, finding 27).
+
+The core is now drawn in columns. Each X node is one column of a pair unit, a steal unit and two
+quad units, so that the p and n nodes are the same drawing one column apart. Every wide net is fed
+from the centre of its row with equal branches to the two halves, every finger's base, emitter and
+collector takes an array of cuts, and the two lanes of a pair take the same cuts, with one lane's
+width solved so that both nets come out equal at every corner. ``layout/core.py`` estimates what
+is left net by net from the shapes that it draws and prints the table. Every inner net is below
+0.46 ohm at typical and equal within its pair and between I and Q, and pvs_top carries each port
+net's metal and cuts, which ``tests/test_core_wiring.py`` holds to the script within 10 %.
+
+The lanes, plates and cut arrays add capacitance. The extracted wiring rose from 372 to 668 fF,
+each output from about 29 to 41 and 46 fF, and the pair bases from 13 and 11 to 35 and 26 fF.
+The base capacitance turns the filter's full-scale Q-I angle at 19 GHz to 100.7 degrees at
+typical, and the trim's common radius moves by about 0.5 dB for a degree or two of that angle,
+so the filter must be set again with the wiring between blocks in place. The table below gives
+the trim bench on the extracted core of commit cebb850 (``signoff sim signoff/pohvim.toml trim
+--corner typ`` and ``--corner slow_hot``, both with ``--samples 0``) beside the signed-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Signed off, typ
+     - cebb850, typ
+     - Signed off, slow_hot
+     - cebb850, slow_hot
+   * - Phase RMS at 19 GHz (deg)
+     - 0.49
+     - 0.45
+     -
+     - 0.83
+   * - Gain RMS (dB)
+     - 0.38
+     - 0.45
+     -
+     - 0.55
+   * - Mean gain (dB)
+     - 2.46
+     - 2.24
+     - 1.32
+     - 0.28
+   * - S11 (dB)
+     - -12.7
+     - -12.7
+     -
+     - -13.9
+   * - Worst NF (dB, state)
+     - 10.95 (39)
+     - 11.17 (6)
+     - 12.20 (38)
+     - 12.75 (8)
+   * - Untrimmed phase RMS (deg)
+     - 1.29
+     - 4.22
+     -
+     - 5.29
+
+The full-scale branch gain at 19 GHz is 3.68 dB on I and 3.36 dB on Q at typical, from the same
+typical run's branch measurements. The slow_hot verification deck of commit 2f813d1, an earlier
+drawing of the same columns, was run on one table once as it stands and once with pvs_top's core
+resistors left out. The resistance accounted for 0.16 dB of the worst NF (12.74 against 12.58 dB)
+and 0.46 dB of the mean gain at 19 GHz, so most of the change from the signed-off run comes with
+the new capacitance, the filter's angle and the fresh table. The kick bench reads a ring growth of 0 at all
+five corners on the core of commit cebb850 (``signoff sim signoff/pohvim.toml kick``).

@@ -23,8 +23,8 @@ xtail ei_p_t ei_n_t eq_p_t eq_n_t vbn vss pvs_tail
 * They are lumped outside the drawn blocks: the match's shunt arm across the match outputs, and
 * each filter RL arm from the match output to the filter's I output.
 xl_match shunt_p shunt_n ind_q15 l=1.75n
-xl_ip arm_ip arm_op ind_q15 l=0.84n
-xl_in arm_in arm_on ind_q15 l=0.84n
+xl_ip arm_ip arm_op ind_q15 l=0.35n
+xl_in arm_in arm_on ind_q15 l=0.35n
 
 * Reach the match and filter through their own tabs
 * Each port's metal and cuts at 27 C from layout/match.py and layout/qaf.py, with the via stack up
@@ -98,54 +98,54 @@ rb_in_n rf_in_n in_n_r {0.0504*wire_metal} tc1=3.5m
 lb_in_n in_n_r match_in_n_w 0.028n
 xcb_in_n_a rf_in_n vss cparasitic c=1.03f
 xcb_in_n_b match_in_n_w vss cparasitic c=1.03f
-rb_mp_qaf mp mp_qaf_r {0.2137*wire_metal} tc1=3.5m
-lb_mp_qaf mp_qaf_r qaf_in_p_w 0.047n
-xcb_mp_qaf_a mp vss cparasitic c=1.88f
-xcb_mp_qaf_b qaf_in_p_w vss cparasitic c=1.88f
-rb_mn_qaf mn mn_qaf_r {0.2137*wire_metal} tc1=3.5m
-lb_mn_qaf mn_qaf_r qaf_in_n_w 0.047n
-xcb_mn_qaf_a mn vss cparasitic c=1.88f
-xcb_mn_qaf_b qaf_in_n_w vss cparasitic c=1.88f
-rb_mp_shunt mp mp_shunt_r {0.2131*wire_metal} tc1=3.5m
-lb_mp_shunt mp_shunt_r shunt_p 0.047n
-xcb_mp_shunt_a mp vss cparasitic c=1.88f
-xcb_mp_shunt_b shunt_p vss cparasitic c=1.88f
-rb_mn_shunt mn mn_shunt_r {0.2131*wire_metal} tc1=3.5m
-lb_mn_shunt mn_shunt_r shunt_n 0.047n
-xcb_mn_shunt_a mn vss cparasitic c=1.88f
-xcb_mn_shunt_b shunt_n vss cparasitic c=1.88f
-rb_mp_arm mp mp_arm_r {0.3800*wire_metal} tc1=3.5m
-lb_mp_arm mp_arm_r arm_ip 0.207n
-xcb_mp_arm_a mp vss cparasitic c=7.77f
-xcb_mp_arm_b arm_ip vss cparasitic c=7.77f
-rb_mn_arm mn mn_arm_r {0.3800*wire_metal} tc1=3.5m
-lb_mn_arm mn_arm_r arm_in 0.207n
-xcb_mn_arm_a mn vss cparasitic c=7.77f
-xcb_mn_arm_b arm_in vss cparasitic c=7.77f
-rb_ip_arm arm_op ip_arm_r {0.0848*wire_metal} tc1=3.5m
-lb_ip_arm ip_arm_r ip_f 0.046n
-xcb_ip_arm_a arm_op vss cparasitic c=1.73f
-xcb_ip_arm_b ip_f vss cparasitic c=1.73f
-rb_in_arm arm_on in_arm_r {0.0848*wire_metal} tc1=3.5m
-lb_in_arm in_arm_r in_f 0.046n
-xcb_in_arm_a arm_on vss cparasitic c=1.73f
-xcb_in_arm_b in_f vss cparasitic c=1.73f
-rb_ip_core ip_f ip_core_r {0.2118*wire_metal} tc1=3.5m
-lb_ip_core ip_core_r ip_w 0.047n
-xcb_ip_core_a ip_f vss cparasitic c=1.87f
-xcb_ip_core_b ip_w vss cparasitic c=1.87f
-rb_in_core in_f in_core_r {0.2118*wire_metal} tc1=3.5m
-lb_in_core in_core_r in_w 0.047n
-xcb_in_core_a in_f vss cparasitic c=1.87f
-xcb_in_core_b in_w vss cparasitic c=1.87f
-rb_qp_core qp_f qp_core_r {0.1893*wire_metal} tc1=3.5m
-lb_qp_core qp_core_r qp_w 0.042n
-xcb_qp_core_a qp_f vss cparasitic c=1.67f
-xcb_qp_core_b qp_w vss cparasitic c=1.67f
-rb_qn_core qn_f qn_core_r {0.1893*wire_metal} tc1=3.5m
-lb_qn_core qn_core_r qn_w 0.042n
-xcb_qn_core_a qn_f vss cparasitic c=1.67f
-xcb_qn_core_b qn_w vss cparasitic c=1.67f
+rb_mp_qaf mp mp_qaf_r {0.2907*wire_metal} tc1=3.5m
+lb_mp_qaf mp_qaf_r qaf_in_p_w 0.065n
+xcb_mp_qaf_a mp vss cparasitic c=2.56f
+xcb_mp_qaf_b qaf_in_p_w vss cparasitic c=2.56f
+rb_mn_qaf mn mn_qaf_r {0.2907*wire_metal} tc1=3.5m
+lb_mn_qaf mn_qaf_r qaf_in_n_w 0.065n
+xcb_mn_qaf_a mn vss cparasitic c=2.56f
+xcb_mn_qaf_b qaf_in_n_w vss cparasitic c=2.56f
+rb_mp_shunt mp mp_shunt_r {0.1764*wire_metal} tc1=3.5m
+lb_mp_shunt mp_shunt_r shunt_p 0.039n
+xcb_mp_shunt_a mp vss cparasitic c=1.55f
+xcb_mp_shunt_b shunt_p vss cparasitic c=1.55f
+rb_mn_shunt mn mn_shunt_r {0.1764*wire_metal} tc1=3.5m
+lb_mn_shunt mn_shunt_r shunt_n 0.039n
+xcb_mn_shunt_a mn vss cparasitic c=1.55f
+xcb_mn_shunt_b shunt_n vss cparasitic c=1.55f
+rb_mp_arm mp mp_arm_r {0.4265*wire_metal} tc1=3.5m
+lb_mp_arm mp_arm_r arm_ip 0.233n
+xcb_mp_arm_a mp vss cparasitic c=8.72f
+xcb_mp_arm_b arm_ip vss cparasitic c=8.72f
+rb_mn_arm mn mn_arm_r {0.4265*wire_metal} tc1=3.5m
+lb_mn_arm mn_arm_r arm_in 0.233n
+xcb_mn_arm_a mn vss cparasitic c=8.72f
+xcb_mn_arm_b arm_in vss cparasitic c=8.72f
+rb_ip_arm arm_op ip_arm_r {0.0981*wire_metal} tc1=3.5m
+lb_ip_arm ip_arm_r ip_f 0.054n
+xcb_ip_arm_a arm_op vss cparasitic c=2.01f
+xcb_ip_arm_b ip_f vss cparasitic c=2.01f
+rb_in_arm arm_on in_arm_r {0.0981*wire_metal} tc1=3.5m
+lb_in_arm in_arm_r in_f 0.054n
+xcb_in_arm_a arm_on vss cparasitic c=2.01f
+xcb_in_arm_b in_f vss cparasitic c=2.01f
+rb_ip_core ip_f ip_core_r {0.2955*wire_metal} tc1=3.5m
+lb_ip_core ip_core_r ip_w 0.066n
+xcb_ip_core_a ip_f vss cparasitic c=2.60f
+xcb_ip_core_b ip_w vss cparasitic c=2.60f
+rb_in_core in_f in_core_r {0.2955*wire_metal} tc1=3.5m
+lb_in_core in_core_r in_w 0.066n
+xcb_in_core_a in_f vss cparasitic c=2.60f
+xcb_in_core_b in_w vss cparasitic c=2.60f
+rb_qp_core qp_f qp_core_r {0.2730*wire_metal} tc1=3.5m
+lb_qp_core qp_core_r qp_w 0.061n
+xcb_qp_core_a qp_f vss cparasitic c=2.40f
+xcb_qp_core_b qp_w vss cparasitic c=2.40f
+rb_qn_core qn_f qn_core_r {0.2730*wire_metal} tc1=3.5m
+lb_qn_core qn_core_r qn_w 0.061n
+xcb_qn_core_a qn_f vss cparasitic c=2.40f
+xcb_qn_core_b qn_w vss cparasitic c=2.40f
 
 * Control gain and sign, one set a branch
 xbase_i vdd vss vddd sign_i si_f bi_p_f bi_n_f vbn vbc pvs_base

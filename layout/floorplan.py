@@ -21,16 +21,36 @@ LIGHT_UM_PER_S = 2.998e14
 
 # Block origins in the macro, the core's bottom edge centred on x = 0
 # The filter sits below the core with its I outputs under the I pair and its Q outputs under the
-# Q pair. The match sits right of the filter, where the filter's inputs leave it.
-ORIGINS = {"core": (0.0, 0.0), "qaf": (-9.6, -30.0), "match": (70.0, -40.0)}
+# Q pair, centred between them. The match sits right of the filter, where the filter's inputs
+# leave it.
+GAP_UM = 8.0
+QAF_TOP = max(qaf.SUPPLY_EDGE, qaf.ARM_Y + qaf.Q_MIM_UM / 2 + qaf.PLATE_MARGIN)
+QAF_ORIGIN = (-(qaf.LEFT_EDGE + qaf.RIGHT_EDGE) / 2, -(QAF_TOP + GAP_UM))
+MATCH_ORIGIN = (QAF_ORIGIN[0] + qaf.RIGHT_EDGE + 2 * GAP_UM + match.MIM_UM, QAF_ORIGIN[1] - match.MIM_UM / 2)
+ORIGINS = {"core": (0.0, 0.0), "qaf": QAF_ORIGIN, "match": MATCH_ORIGIN}
 
 # Lumped inductors, each a square spiral of the given side with both ends on one side
 # The I arm's two spirals sit left of the filter, mirrored about its centre line, and the
-# match's shunt spiral right of the match.
+# match's shunt spiral right of the match. Each is placed by its box's lower left corner.
+ARM_SIDE, SHUNT_SIDE = 70.0, 100.0
+ARM_X = QAF_ORIGIN[0] + qaf.LEFT_EDGE - GAP_UM - 40.0
+SHUNT_X = MATCH_ORIGIN[0] + match.MIM_UM + 2 * GAP_UM
+CENTRE_Y = QAF_ORIGIN[1]
+
+
+def arm(sense):
+    """An I arm spiral above (sense 1) or below (-1) the filter's centre line, ends facing the filter."""
+    near = CENTRE_Y + sense * 10.0
+    low = near if sense > 0 else near - ARM_SIDE
+    return {"henry": 0.35e-9, "side": ARM_SIDE, "box": (ARM_X - ARM_SIDE, low),
+            "ends": {"a": (ARM_X, near + sense * 20.0), "b": (ARM_X, near)}}
+
+
 INDUCTORS = {
-    "l_ip": {"henry": 0.84e-9, "side": 70.0, "box": (-165.0, -25.0), "ends": {"a": (-95.0, 0.0), "b": (-95.0, -20.0)}},
-    "l_in": {"henry": 0.84e-9, "side": 70.0, "box": (-165.0, -105.0), "ends": {"a": (-95.0, -60.0), "b": (-95.0, -40.0)}},
-    "l_match": {"henry": 1.75e-9, "side": 100.0, "box": (100.0, -90.0), "ends": {"p": (100.0, -30.0), "n": (100.0, -50.0)}},
+    "l_ip": arm(1),
+    "l_in": arm(-1),
+    "l_match": {"henry": 1.75e-9, "side": SHUNT_SIDE, "box": (SHUNT_X, CENTRE_Y - SHUNT_SIDE / 2),
+                "ends": {"p": (SHUNT_X, CENTRE_Y + 10.0), "n": (SHUNT_X, CENTRE_Y - 10.0)}},
 }
 
 # Wires between blocks, as (name, first end, far end, layer, width in um)
@@ -56,7 +76,8 @@ PAIRS = [("in_p", "in_n"), ("mp_qaf", "mn_qaf"), ("mp_shunt", "mn_shunt"), ("mp_
          ("ip_arm", "in_arm"), ("ip_core", "in_core"), ("qp_core", "qn_core")]
 
 # Macro pins of the RF input, below the match
-PINS = {"rf_in_p": (62.55, -70.0), "rf_in_n": (77.45, -70.0)}
+PINS = {"rf_in_p": (MATCH_ORIGIN[0] - 7.45, MATCH_ORIGIN[1] - 30.0),
+        "rf_in_n": (MATCH_ORIGIN[0] + 7.45, MATCH_ORIGIN[1] - 30.0)}
 
 # Feeds from blocks that are not drawn yet, by length alone
 # The base networks and DACs sit above the core, the tail's sinks below it with the emitter
@@ -169,7 +190,7 @@ def core_box():
 
 
 def qaf_box():
-    return qaf.LEFT_EDGE, -qaf.SUPPLY_EDGE, qaf.RIGHT_EDGE, qaf.SUPPLY_EDGE
+    return qaf.LEFT_EDGE, -QAF_TOP, qaf.RIGHT_EDGE, QAF_TOP
 
 
 def match_box():

@@ -12,7 +12,7 @@ SCHEMATIC = ROOT / "analog" / "pvs_qaf.spice"
 PSD = 14
 
 RPPD_W, RPPD_L = 2.0, 0.5
-Q_MIM_UM = 17.0
+Q_MIM_UM = 28.0
 BYPASS_UM = 35.0
 PLATE_MARGIN = 0.6
 
@@ -32,7 +32,7 @@ PAD_GAP = 1.0
 
 # Arms, centre outwards
 # The Q arm is drawn right of x = 0 and the I arm mirrors its resistors; p sits above y = 0.
-ARM_Y = 9.5
+ARM_Y = Q_MIM_UM / 2 + 1.0
 INNER_PAD = BYPASS_UM / 2 + PLATE_MARGIN + PAD_GAP
 RPPD_X = INNER_PAD + STACK_UM + (HEAD_NEAR + HEAD_FAR) / 2
 OUTER_PAD = RPPD_X + (HEAD_NEAR + HEAD_FAR) / 2

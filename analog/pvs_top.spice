@@ -90,38 +90,38 @@ rw_sq_c sq_wm sq {0.527*wire_cut} tc1=3.5m
 * Each wire's length comes from the floorplan in layout/floorplan.py, with the real ports of the
 * drawn blocks: its metal at 27 C, 1 nH/mm, and its capacitance split between its two ends. The
 * two wires of a differential pair are routed at one length.
-rb_in_p rf_in_p in_p_r {0.0504*wire_metal} tc1=3.5m
-lb_in_p in_p_r match_in_p_w 0.028n
-xcb_in_p_a rf_in_p vss cparasitic c=1.03f
-xcb_in_p_b match_in_p_w vss cparasitic c=1.03f
-rb_in_n rf_in_n in_n_r {0.0504*wire_metal} tc1=3.5m
-lb_in_n in_n_r match_in_n_w 0.028n
-xcb_in_n_a rf_in_n vss cparasitic c=1.03f
-xcb_in_n_b match_in_n_w vss cparasitic c=1.03f
-rb_mp_qaf mp mp_qaf_r {0.2907*wire_metal} tc1=3.5m
-lb_mp_qaf mp_qaf_r qaf_in_p_w 0.065n
-xcb_mp_qaf_a mp vss cparasitic c=2.56f
-xcb_mp_qaf_b qaf_in_p_w vss cparasitic c=2.56f
-rb_mn_qaf mn mn_qaf_r {0.2907*wire_metal} tc1=3.5m
-lb_mn_qaf mn_qaf_r qaf_in_n_w 0.065n
-xcb_mn_qaf_a mn vss cparasitic c=2.56f
-xcb_mn_qaf_b qaf_in_n_w vss cparasitic c=2.56f
-rb_mp_shunt mp mp_shunt_r {0.1764*wire_metal} tc1=3.5m
-lb_mp_shunt mp_shunt_r shunt_p 0.039n
-xcb_mp_shunt_a mp vss cparasitic c=1.55f
-xcb_mp_shunt_b shunt_p vss cparasitic c=1.55f
-rb_mn_shunt mn mn_shunt_r {0.1764*wire_metal} tc1=3.5m
-lb_mn_shunt mn_shunt_r shunt_n 0.039n
-xcb_mn_shunt_a mn vss cparasitic c=1.55f
-xcb_mn_shunt_b shunt_n vss cparasitic c=1.55f
-rb_mp_arm mp mp_arm_r {0.4265*wire_metal} tc1=3.5m
-lb_mp_arm mp_arm_r arm_ip 0.233n
-xcb_mp_arm_a mp vss cparasitic c=8.72f
-xcb_mp_arm_b arm_ip vss cparasitic c=8.72f
-rb_mn_arm mn mn_arm_r {0.4265*wire_metal} tc1=3.5m
-lb_mn_arm mn_arm_r arm_in 0.233n
-xcb_mn_arm_a mn vss cparasitic c=8.72f
-xcb_mn_arm_b arm_in vss cparasitic c=8.72f
+rb_in_p rf_in_p in_p_r {0.0635*wire_metal} tc1=3.5m
+lb_in_p in_p_r match_in_p_w 0.035n
+xcb_in_p_a rf_in_p vss cparasitic c=1.30f
+xcb_in_p_b match_in_p_w vss cparasitic c=1.30f
+rb_in_n rf_in_n in_n_r {0.0635*wire_metal} tc1=3.5m
+lb_in_n in_n_r match_in_n_w 0.035n
+xcb_in_n_a rf_in_n vss cparasitic c=1.30f
+xcb_in_n_b match_in_n_w vss cparasitic c=1.30f
+rb_mp_qaf mp mp_qaf_r {0.4194*wire_metal} tc1=3.5m
+lb_mp_qaf mp_qaf_r qaf_in_p_w 0.093n
+xcb_mp_qaf_a mp vss cparasitic c=3.69f
+xcb_mp_qaf_b qaf_in_p_w vss cparasitic c=3.69f
+rb_mn_qaf mn mn_qaf_r {0.4194*wire_metal} tc1=3.5m
+lb_mn_qaf mn_qaf_r qaf_in_n_w 0.093n
+xcb_mn_qaf_a mn vss cparasitic c=3.69f
+xcb_mn_qaf_b qaf_in_n_w vss cparasitic c=3.69f
+rb_mp_shunt mp mp_shunt_r {0.2822*wire_metal} tc1=3.5m
+lb_mp_shunt mp_shunt_r shunt_p 0.063n
+xcb_mp_shunt_a mp vss cparasitic c=2.49f
+xcb_mp_shunt_b shunt_p vss cparasitic c=2.49f
+rb_mn_shunt mn mn_shunt_r {0.2822*wire_metal} tc1=3.5m
+lb_mn_shunt mn_shunt_r shunt_n 0.063n
+xcb_mn_shunt_a mn vss cparasitic c=2.49f
+xcb_mn_shunt_b shunt_n vss cparasitic c=2.49f
+rb_mp_arm mp mp_arm_r {0.4789*wire_metal} tc1=3.5m
+lb_mp_arm mp_arm_r arm_ip 0.261n
+xcb_mp_arm_a mp vss cparasitic c=9.79f
+xcb_mp_arm_b arm_ip vss cparasitic c=9.79f
+rb_mn_arm mn mn_arm_r {0.4789*wire_metal} tc1=3.5m
+lb_mn_arm mn_arm_r arm_in 0.261n
+xcb_mn_arm_a mn vss cparasitic c=9.79f
+xcb_mn_arm_b arm_in vss cparasitic c=9.79f
 rb_ip_arm arm_op ip_arm_r {0.0981*wire_metal} tc1=3.5m
 lb_ip_arm ip_arm_r ip_f 0.054n
 xcb_ip_arm_a arm_op vss cparasitic c=2.01f

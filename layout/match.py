@@ -8,7 +8,7 @@ from draw import METAL5, TOPMETAL1, Drawing, pcell
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "analog" / "pvs_match.spice"
 
-MIM_UM = 11.7
+MIM_UM = 26.0
 PLATE_MARGIN = 0.6
 TOP_PLATE_INSET = 0.18
 PLATE_GAP = 2.0

@@ -33,6 +33,9 @@ xdrive sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 sign code p
 + v(xtop.xcore.xi_p) v(xtop.xcore.xi_n) v(xtop.xcore.xq_p) v(xtop.xcore.xq_n)
 + v(xtop.ei_p) v(xtop.ei_n) v(xtop.eq_p) v(xtop.eq_n)
 
+* Skip the direct Newton start, which the kit's HBT self-heating fails at every operating point
+.option noopiter
+
 .control
 tran 0.1n 34n
 

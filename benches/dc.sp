@@ -53,6 +53,9 @@ xdrive sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 sign code p
 + @n.xtop.xbias.xmpa.nsg13_hv_pmos[vdss] @n.xtop.xbias.xmpb.nsg13_hv_pmos[vdss]
 + @n.xtop.xbias.xmpf.nsg13_hv_pmos[vdss]
 
+* Skip the direct Newton start, which the kit's HBT self-heating fails at every operating point
+.option noopiter
+
 .control
 tran 20p 100n
 linearize

@@ -22,6 +22,9 @@ vsign sign 0 0
 vcode code 0 {vddd}
 xdrive sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 sign code pvs_drive
 
+* Skip the direct Newton start, which the kit's HBT self-heating fails at every operating point
+.option noopiter
+
 .save i(vvdd) i(vvddd)
 .tran 20p 60n
 .meas tran idd avg i(vvdd) from=50n to=60n

@@ -48,6 +48,26 @@ class Branches:
         raise ModelError(f"no branch vectors at {freq / 1e9:g} GHz")
 
 
+def check_codes(code_list):
+    """The measured codes as spline knots: rising, from code 0 to full code, four or more."""
+    knots = list(code_list)
+    if (len(knots) < 4 or knots[0] != 0 or knots[-1] != codes.CODE_MAX
+            or any(later <= earlier for earlier, later in zip(knots, knots[1:]))):
+        raise ModelError(f"branch vectors at codes {knots} do not rise from 0 to {codes.CODE_MAX} in four or more steps")
+    return knots
+
+
+def spline_over_code(knots, rows):
+    """Complex rows (code by frequency) at every code, with the trim's natural spline between the knots."""
+    rows = np.asarray(rows, dtype=complex)
+    if len(knots) == codes.CODE_MAX + 1:
+        return rows
+    every = np.arange(codes.CODE_MAX + 1)
+    return np.column_stack([trim.natural_spline(knots, rows[:, column].real, every)
+                            + 1j * trim.natural_spline(knots, rows[:, column].imag, every)
+                            for column in range(rows.shape[1])])
+
+
 class Macro:
     """S21 and noise of any state from the branch vectors of one corner.
 
@@ -59,29 +79,20 @@ class Macro:
     resistors reach both pairs, and each reaches the output in proportion to its branch's signal
     vector, so one complex k per corner holds for every state. The source resistors' share is
     r |S21|^2, and F = 1 + (N - N_src) / (N_src 290 / T).
+
+    Branch vectors taken at fewer codes than all 64 are carried over code by the trim's natural spline.
     """
 
     def __init__(self, branches):
         self.branches = branches
         self.freqs = list(branches.freqs)
-        full = list(range(codes.CODE_MAX + 1))
-        if list(branches.codes) == full:
-            self.i = np.array([branches.vectors[("i", sign)] for sign in SIGNS])
-            self.q = np.array([branches.vectors[("q", sign)] for sign in SIGNS])
-        elif tuple(branches.codes) == trim.TRIM_CODES:
-            self.i = np.array([self._spline(branches.vectors[("i", sign)]) for sign in SIGNS])
-            self.q = np.array([self._spline(branches.vectors[("q", sign)]) for sign in SIGNS])
-        else:
-            raise ModelError(f"branch vectors at codes {branches.codes} are neither every code nor the trim codes")
+        knots = check_codes(branches.codes)
+        self.i = np.array([spline_over_code(knots, branches.vectors[("i", sign)]) for sign in SIGNS])
+        self.q = np.array([spline_over_code(knots, branches.vectors[("q", sign)]) for sign in SIGNS])
         self.all_off = (self.i[0, 0] + self.q[0, 0]) / 2
         self.noise_ready = bool(branches.noise)
         if self.noise_ready:
             self._fit_noise()
-
-    @staticmethod
-    def _spline(rows):
-        rows = np.asarray(rows)
-        return np.column_stack([trim.interpolate(rows[:, column]) for column in range(rows.shape[1])])
 
     def s21(self, entry, freq):
         sign_i, code_i, sign_q, code_q = entry

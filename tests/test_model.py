@@ -1,11 +1,15 @@
 """Vector-sum model on branches with known answers"""
 import cmath
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pohvim import codes, measure, model, trim
+from pohvim import codes, measure, model, model_bench, trim
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FREQS = [17.8e9, 19e9, 20.2e9]
 EVERY = list(range(codes.CODE_MAX + 1))
@@ -157,3 +161,56 @@ def test_a_damaged_branch_file_fails(tmp_path, damage):
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasurementError):
         model.read_branches(path)
+
+
+def logistic(sign, code):
+    return (-1 if sign else 1) / (1 + math.exp(3.9 * (1 - code / 31.5)))
+
+
+def test_fourth_code_vectors_follow_the_spline():
+    fourth = model_bench.BRANCH_CODES
+    exact = model.Macro(branches(linear(), linear(0.9, 88.0), code_list=list(fourth)))
+    for entry in [(0, 1, 0, 62), (1, 37, 0, 5), (0, 63, 1, 30)]:
+        truth = linear()(entry[0], entry[1]) + linear(0.9, 88.0)(entry[2], entry[3])
+        assert exact.s21(entry, 19e9) == pytest.approx(truth, abs=1e-12)
+
+    # Score a trimmed table on every code and on every fourth code
+    q_law = lambda sign, code: 0.9j * logistic(sign, code)
+    table, angles = model.trim_table(branches(logistic, q_law, code_list=list(trim.TRIM_CODES), freqs=[19e9]))
+    every = model.score(model.Macro(branches(logistic, q_law, freqs=[19e9])), table, angles)
+    splined = model.score(model.Macro(branches(logistic, q_law, code_list=list(fourth), freqs=[19e9])), table, angles)
+    print(f"every code {every['phase_rms_deg'][0]:.4f} deg, every fourth {splined['phase_rms_deg'][0]:.4f} deg")
+    assert splined["phase_rms_deg"][0] == pytest.approx(every["phase_rms_deg"][0], abs=0.01)
+
+
+@pytest.mark.parametrize("code_list", [[0, 16, 32, 48], [4, 20, 40, 63], [0, 32, 16, 63], [0, 8, 8, 63], [0, 63]])
+def test_codes_that_do_not_span_the_dac_fail(code_list):
+    with pytest.raises(model.ModelError):
+        model.Macro(branches(linear(), linear(angle_deg=90.0), code_list=code_list))
+
+
+def load_records():
+    spec = importlib.util.spec_from_file_location("model_records", ROOT / "tools" / "model_records.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_sweep_file_reads_back(tmp_path):
+    records = load_records()
+    figures = {"freqs": [17.8e9, 19e9], "phase_rms_deg": [2.1406, 0.5414], "gain_rms_db": [0.35, 0.3572],
+               "gain_mean_db": [2.47, 2.4701]}
+    model_bench.write_sweep(tmp_path / "sweep.txt", figures, "test sweep")
+    found = records.read_sweep(tmp_path / "sweep.txt")
+    assert found == {17.8: (2.141, 0.35, 2.47), 19.0: (0.541, 0.357, 2.47)}
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "empty"])
+def test_a_damaged_sweep_file_fails(tmp_path, damage):
+    path = tmp_path / "sweep.txt"
+    lines = {"missing": None, "garbled": "   19.00     0.541     0.357     2.4x0", "short": "   19.00     0.541     0.357",
+             "empty": "# freq_ghz  phase_rms_deg  gain_rms_db  gain_mean_db"}[damage]
+    if lines is not None:
+        path.write_text(lines + "\n")
+    with pytest.raises(measure.MeasurementError):
+        load_records().read_sweep(path)

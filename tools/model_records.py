@@ -1,6 +1,7 @@
 """Model records: fine band sweep and mismatch draws"""
 import argparse
 import datetime
+import os
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -8,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pohvim import codes, model, trim
-from pohvim.model_bench import measure_branches
+from pohvim import codes, measure, model, trim
+from pohvim.model_bench import FINE_BAND, measure_branches, write_sweep
 from pohvim.tester import SpiceTester, standalone_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,24 +36,86 @@ def figures_of(log):
     return found
 
 
-def sweep(runs, output):
-    """Gather the model bench's sweep and transistor check of each corner into one record."""
-    lines = provenance(f"sweep, from `signoff sim signoff/pohvim.toml model` in {runs}")
-    lines += ["# Every figure comes from the model bench on the extracted core: 'model' is the vector-sum model",
-              "# of the corner's own branch vectors, 'transistors' is the same table simulated on the macro.", ""]
-    for corner in CORNERS:
-        folder = Path(runs) / "spec" / "model" / corner
-        for name in ("model_sweep.txt", "model_check.txt", "command.log"):
+def every_code(folder):
+    """Branch vectors of one model bench run on every code over its band, simulated again from its header."""
+    folder = Path(folder)
+    path = folder / "every_code_branches.txt"
+    work = folder / "every_code"
+    work.mkdir(exist_ok=True)
+    tester = SpiceTester((folder / "header.spice").read_text(), folder / "cells.spice", work, "every")
+    print(f"model records: simulating every code of {folder.name}", flush=True)
+    branches = measure_branches(tester, range(codes.CODE_MAX + 1), FINE_BAND)
+    model.write_branches(path, branches, f"Branch vectors on every code of model bench run {folder.name}, written by tools/model_records.py")
+    return path
+
+
+def every_code_all(folders, jobs):
+    """Every-code branch files of the run folders, simulated where a folder has none yet."""
+    missing = [folder for folder in folders if not (Path(folder) / "every_code_branches.txt").is_file()]
+    if missing:
+        with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(missing)))) as pool:
+            list(pool.map(every_code, missing))
+    return [Path(folder) / "every_code_branches.txt" for folder in folders]
+
+
+def sweep(runs, output, jobs):
+    """Score each corner's table on every code of its band, with the model bench's own check beside it."""
+    folders = [Path(runs) / "spec" / "model" / corner for corner in CORNERS]
+    for folder in folders:
+        for name in ("model_sweep.txt", "model_check.txt", "command.log", "header.spice", "cells.spice",
+                     "trim_branches.txt", "table.hex"):
             if not (folder / name).is_file():
                 sys.exit(f"model records: {folder / name} is missing, so the sweep record is not written")
-        figures = figures_of(folder / "command.log")
+
+    # Simulate every code at each corner
+    paths = every_code_all(folders, jobs)
+
+    # Score the bench's table on every code
+    lines = provenance(f"sweep, from `signoff sim signoff/pohvim.toml model` in {runs}")
+    lines += ["# Every figure comes from the model bench on the extracted core: 'model' is the vector-sum model",
+              "# of the corner's own branch vectors on every code, 'transistors' is the same table simulated on",
+              "# the macro. The bench itself splines its vectors over code, and 'bench_spline_error' is the largest",
+              "# difference of its sweep from this one.", ""]
+    for corner, folder, path in zip(CORNERS, folders, paths):
+        table, angles = model.trim_table(model.read_branches(folder / "trim_branches.txt"))
+        if table != trim.read_table(folder / "table.hex"):
+            sys.exit(f"model records: {folder / 'table.hex'} is not the table of its trim branch vectors")
+        figures = model.score(model.Macro(model.read_branches(path)), table, angles)
+        write_sweep(folder / "every_code_sweep.txt", figures, f"Model of corner {corner} on every code with its 19 GHz table")
+        bench = read_sweep(folder / "model_sweep.txt")
+        every = read_sweep(folder / "every_code_sweep.txt")
+        if sorted(bench) != sorted(every):
+            sys.exit(f"model records: the bench's sweep of {corner} is not on the band of {path}")
+        error = max(abs(a - b) for freq in every for a, b in zip(every[freq], bench[freq]))
         lines.append(f"## {corner}")
-        lines += [f"# {name} = {figures[name]}" for name in sorted(figures)]
-        lines += (folder / "model_sweep.txt").read_text().splitlines()
+        lines += [f"# {name} = {value}" for name, value in sorted(figures_of(folder / "command.log").items())]
+        lines.append(f"# bench_spline_error = {error:.4f}")
+        lines += (folder / "every_code_sweep.txt").read_text().splitlines()
         lines += (folder / "model_check.txt").read_text().splitlines()
         lines.append("")
     Path(output).write_text("\n".join(lines))
     print(f"model records: wrote {output}")
+
+
+def read_sweep(path):
+    """{freq_ghz: (phase_rms_deg, gain_rms_db, gain_mean_db)} from a sweep file."""
+    if not Path(path).is_file():
+        raise measure.MeasurementError(f"{path}: no sweep file")
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != 4:
+            raise measure.MeasurementError(f"{path}: cannot read '{line.strip()}'")
+        found[values[0]] = tuple(values[1:])
+    if not found:
+        raise measure.MeasurementError(f"{path}: no sweep lines")
+    return found
 
 
 def simulate_sample(seed, netlist, folder):
@@ -139,6 +202,8 @@ def trimmed_figures(vectors):
 
 def mismatch(nominal_path, netlist, work, samples, draws, jobs, output, reuse=False):
     nominal = column(model.read_branches(nominal_path))
+    if nominal.shape[-1] != codes.CODE_MAX + 1:
+        sys.exit(f"model records: {nominal_path} does not hold every code")
 
     # Simulate the kit's mismatch draws
     if reuse:
@@ -217,6 +282,7 @@ def main():
     sweep_parser = commands.add_parser("sweep", help="gather the model bench's fine sweeps and transistor checks")
     sweep_parser.add_argument("runs", help="output folder of `signoff sim signoff/pohvim.toml model`")
     sweep_parser.add_argument("output")
+    sweep_parser.add_argument("--jobs", type=int, default=len(CORNERS))
     mismatch_parser = commands.add_parser("mismatch", help="mismatch draws of the branch vectors at typical")
     mismatch_parser.add_argument("runs", help="output folder of `signoff sim signoff/pohvim.toml model` with the typical corner")
     mismatch_parser.add_argument("output")
@@ -229,13 +295,17 @@ def main():
     table_parser.add_argument("output")
     options = parser.parse_args()
 
+    # Run ngspice with the project's init file when the caller gave none
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "spice"))
+
     if options.command == "table":
         table(options.runs, options.output)
     elif options.command == "sweep":
-        sweep(options.runs, options.output)
+        sweep(options.runs, options.output, options.jobs)
     else:
         folder = Path(options.runs) / "spec" / "model" / "typ"
-        mismatch(folder / "corner_branches.txt", (folder / "cells.spice").resolve(), Path("build/model_mismatch").resolve(),
+        nominal = every_code_all([folder], 1)[0]
+        mismatch(nominal, (folder / "cells.spice").resolve(), Path("build/model_mismatch").resolve(),
                  options.samples, options.draws, options.jobs, options.output, options.reuse)
 
 

@@ -44,6 +44,8 @@ ikxqn 0 xtop.xcore.xq_n pulse(0 -2m 0.5n 1p 1p 19p)
 * Integrate trapezoidally with a 2 ps ceiling. Gear damps a 25 GHz ring to a twentieth
 * over 6 ns and would pass an oscillating net.
 .option method=trap
+* Skip the direct Newton start, which the kit's HBT self-heating fails at every operating point
+.option noopiter
 
 .control
 set wr_singlescale

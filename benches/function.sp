@@ -72,8 +72,6 @@ rocq0 o_cq0 cq0 500
 * Run trapezoidal at the default tolerance with a 4 ps ceiling (13 points a period).
 * Gear at reltol 1e-4 took four times as long over the 95 ns.
 .option method=trap reltol=1e-3
-* Skip the direct Newton start, which the kit's HBT self-heating fails at every operating point
-.option noopiter
 
 .control
 tran 2p 95.1n 0 4p

@@ -38,7 +38,7 @@ def figures_of(log):
 
 def every_code(folder):
     """Branch vectors of one model bench run on every code over its band, simulated again from its header."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     path = folder / "every_code_branches.txt"
     work = folder / "every_code"
     work.mkdir(exist_ok=True)

@@ -217,3 +217,84 @@ corner states and it let a singular-matrix warning through at a dummy HBT of the
 which the tester treats as a failed run. Node sets from a solved state made each point four times
 slower. The tester keeps the default start, and the model bench exceeds the plan's 5 minutes at the
 corners other than typical.
+
+Stability fault and operating points too slow for CI
+----------------------------------------------------
+
+The clean CI run of commit e697785 took 85 minutes on 8 cores, where the budget allows 45, and the
+stability fault alone held the fault phase at about 40 minutes. The figures below are from the
+extracted core.
+
+The stability fault was the first circuit's arrangement, with the six bypass caps in the base
+networks behind the 0.3 nH wiring. It oscillates at about 40 GHz with up to 1.6 V peak to peak on
+the base nets at typical. The truncation control then cut the 2 ps step to about 0.4 ps and rejected a third of
+the steps, and each step took 3.7 Newton iterations against 2.1 in a clean run. Its code-0
+transient at typical took 25806 steps against 5493 clean. Holding the truncation control off did
+not make the kick bench cheap on it. With trtol at 1000 the 2 ps ceiling set nearly every step,
+and Newton stopped with a timestep too small at xqq4 at slow_hot and fast_hot, which is no catch.
+With trtol at 300 it stopped at slow_hot. With trtol at 100 every corner still oscillated, but a run took 3.8 to 6.0 minutes, and the
+clean run's ringing 4 to 6 ns after the kick rose by 0.5 %.
+
+The arrangement left the fault list, and its patch (``tests/faults/bypass_in_base.patch``) can be
+taken from commit 71c666d. The stability fault is now a slip in the sign buffer
+(``tests/faults/sign_chain_ring.patch``). Its first stage takes sign_inv in place of sign, so the
+three stages of that chain form a ring oscillator, which switches I_sign on and off b_n at 1.8 to
+4.6 GHz. That is slow against the 2 ps step, so the kick bench runs it at nearly the ceiling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stability fault
+     - Kick options
+     - Ring growth over the five corners
+     - Kick run at typical, alone
+     - Kick runs, two at once
+   * - Bypass caps in the base networks
+     - trapezoidal
+     - 1.0007 to 1.161
+     - 17.3 min
+     -
+   * - Bypass caps in the base networks
+     - trtol 100
+     - 1.009 to 1.067
+     -
+     - 3.8 to 6.0 min
+   * - Bypass caps in the base networks
+     - trtol 300 or 1000
+     - stops at slow_hot
+     -
+     -
+   * - Sign chain ring oscillator
+     - trapezoidal
+     - 0.999 to 1.029
+     - 1.7 min
+     - 2.1 to 2.9 min
+
+The ring growth of the first row is from the clean CI run of commit 08310b6. The others are from
+``signoff sim signoff/pohvim.toml kick -j 2`` on patched copies of commit 71c666d with the trtol
+shown and of commit 229700a. The runs alone are from ``signoff sim signoff/pohvim.toml kick
+--corner typ -j 1`` on the same copies, where the clean bench took 1.1 min on commit 71c666d and
+1.4 min on commit 8ab5f57, with the machine about half loaded by other runs.
+
+Every operating point still starts with dynamic gmin stepping, as the entry above describes. On the
+tester's first trim deck at typical (36 states), the default start took 319 Newton iterations and
+0.74 s a state, and ``noopiter`` took 218 iterations and 0.47 s. Every value that the deck printed
+was the same to its 12 digits, because gmin stepping starts from zero whether or not the direct
+start ran before it. Other starts were slower or failed on six states of the same deck. A
+gminfactor of 5, 20, 100 or 1000 took 613, 325, 430 or 416 iterations, a gminfactor of 3 failed at
+some states, and itl2 at 25 or 100 took 276 or 254. Static gmin stepping (gminsteps of 10, 12, 20
+and 24) failed at the first state and fell back to source stepping and a transient operating point,
+which failed too. The tester and the dc, power, kick and core decks now skip the direct start. In
+the transient decks the operating point then moves by about 1e-10 V, and no printed figure changes.
+The function bench keeps the direct start, because four of its figures moved in the last digit for
+a saving of under a second. The singular-matrix warning that the earlier trial met with a gminfactor
+of 100 did not appear in any bench with noopiter alone.
+
+The model bench measured each branch and sign at all 64 codes. The branch vectors are smooth in
+code, so it now measures every fourth code and code 63 and carries them over code with the trim's
+natural spline, which takes 184 operating points at typical in place of 372. The same spline on the
+all-code vectors of the typical and slow_hot runs of commit 71c666d moved the model's figures by at most 0.0003 deg and dB and
+the agreement by 0.0002 deg, where the nine trim codes alone would move them by up to 0.004.
+``make model-records`` simulates every code again for its sweep and for the nominal vectors of the
+mismatch record, and the sweep record gives each corner's largest difference from the bench's own
+sweep.

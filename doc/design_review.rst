@@ -5,7 +5,10 @@ The plan was reviewed against the specification before any circuit was drawn (fi
 Those figures are paper estimates, worked by hand from the kit's model cards, and no simulation
 was run for them. The first whole circuit was then reviewed from its netlists, waveforms,
 operating points and .noise contributions (findings 15 to 21), and the plan's changes after it
-were read once more with a few small ngspice decks (findings 22 to 26). Each finding below names
+were read once more with a few small ngspice decks (findings 22 to 26). The signed-off macro was
+reviewed from its netlists, layout script, sign-off logs and short runs on copies of its decks
+(findings 27 to 34 and 40), and the plan for its wiring resistance and drawn RF path from the
+kit's model cards and extraction files (findings 35 to 39). Each finding below names
 its failing case, its severity, the fix that the design carries, and the run that covers it as the
 project stands now. Anything still unmet is listed in ``signoff/pending``.
 
@@ -193,3 +196,108 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - Moderate
      - The core bench prints the VCE of all sixteen HBTs in each of the four settled states.
      - ``core_vce`` row of ``signoff/pvs_core.toml`` on the extracted core at every corner.
+   * - 27
+     - The core's pair emitter and base tracks ran the length of each row from one end, with one
+       via a finger: about 5 ohm of emitter and 4 ohm of base track a side, 0.9 ohm unequal, that
+       the capacitance-only extraction never showed (full-scale branch gain 3.88 to 2.07 dB and
+       Q-I angle 91.2 to 87.0 degrees at typical, NF 12.20 to 12.85 dB at slow_hot).
+     - Serious
+     - The core is redrawn in columns with every wide net fed from the centre of its row and
+       arrays of cuts at every finger. ``layout/core.py`` estimates what is left from its own
+       shapes, the inner nets stay under 0.5 ohm and equal, and pvs_top carries each port net.
+       The filter and match were set again on the whole extracted path.
+     - ``tests/test_core_wiring.py`` (pvs_top against the script within 10 %, inner nets),
+       ``tests/test_wiring.py`` (a known track, an unknown layer), every row of
+       ``signoff/pohvim.toml``.
+   * - 28
+     - The stability fault's oscillating circuit took 7 to 17 minutes a kick run, so the fault
+       phase alone took about 40 of the 85 minutes of CI.
+     - Serious
+     - Holding the truncation control off stopped Newton on the oscillating circuit at two
+       corners, so the first arrangement left the fault list (recorded in
+       ``doc/failures.rst``). The stability fault is now a ring oscillator closed in the sign
+       buffer, which the kick bench runs at about one and a half clean runs.
+     - ``stability`` row and ``tests/faults/sign_chain_ring.patch``; the README's bench costs.
+   * - 29
+     - Every operating point took dynamic gmin stepping, about 320 Newton iterations, and the
+       model bench paid it 330 to 370 times a corner.
+     - Moderate
+     - ``noopiter`` in the tester and in the dc, power, kick and core decks (220 iterations, the
+       same figures), and the model bench measures every fourth code and code 63 and splines
+       them (184 to 220 operating points).
+     - ``tests/test_tester.py``, ``tests/test_model.py``, the model bench's agreement at every
+       corner.
+   * - 30
+     - The README gave its results late, and a stock Python refused ``make``'s system-wide
+       install.
+     - Moderate
+     - The README opens with the results table after the block diagram. ``make`` installs the
+       packages in an environment under ``build/venv`` and runs the project's Python from it.
+     - ``.ci/run`` with an empty home.
+   * - 31
+     - Mismatch was scored only at 27 C.
+     - Moderate
+     - ``make mismatch-ends`` trims four mismatch samples at slow_hot and fast_cold, holds the
+       table there and records the figures, failures too.
+     - ``doc/records/mismatch_ends.txt``.
+   * - 32
+     - No block had an area budget, and each DAC holds 2772 unit devices.
+     - Minor
+     - ``tools/area.py`` estimates every block from its devices, and the README's area table
+       gives the drawn blocks' own areas beside it.
+     - README, Area.
+   * - 33
+     - The bias comment said the bench's 1 Mohm takes a share of iref, where the fixture feeds
+       iref from vdd through it.
+     - Minor
+     - The comment now gives the 51 uA that reaches iref.
+     - ``analog/pvs_bias.spice``.
+   * - 34
+     - The filter's I arm sits near resonance with the pair input, the main source of the
+       band-edge error.
+     - Minor
+     - Not fixed here. Sub-band tables come with the modes.
+     - Band-edge phase rows of the trim bench.
+   * - 35
+     - The wiring between the drawn blocks would have vanished from the estimates (about 85 um
+       a filter output, some 7 degrees on the RL arm).
+     - Serious
+     - ``layout/floorplan.py`` places the drawn blocks at their real ports and the lumped
+       inductors beside them, and gives every wire between blocks its length, metal, 1 nH/mm
+       and line capacitance in pvs_top. The filter and match were set with those in place.
+     - ``tests/test_floorplan.py`` (pvs_top against the floorplan within 10 %),
+       ``doc/floorplan.png``.
+   * - 36
+     - A static I/Q bound of 0.1 would judge what the trim removes, and the kit's spreads reach
+       it.
+     - Serious
+     - The locked row is the drift of the error from 27 C and 2.5 V, and the static error and its
+       change over the band are printed beside it.
+     - ``qaf_iq_drift`` row of ``signoff/pvs_qaf.toml`` at five corners, both ends of supply and
+       temperature; ``tests/test_qaf_bench.py``.
+   * - 37
+     - The resistance estimate left out vias, contacts, temperature and the res corner.
+     - Serious
+     - ``layout/wiring.py`` counts every cut with the process specification's values, the
+       metals' temperature coefficients, and the minimum or maximum column at the bcs or wcs
+       res corner; pvs_top scales each wire's metal and cuts apart.
+     - ``tests/test_wiring.py``.
+   * - 38
+     - pvs_top cannot hold a resistor on an inner net, and hand-copied values drift from the
+       layout.
+     - Serious
+     - Inner nets are drawn under 0.5 ohm and equal, which the scripts print. Port nets carry
+       the scripts' values, and tests recompute them.
+     - ``tests/test_core_wiring.py``, ``tests/test_rf_wiring.py``.
+   * - 39
+     - The CI budget named no cut that reaches it.
+     - Serious
+     - The stability fault and the model bench's operating points were cut, every bench's cost is
+       given, and ``make test`` runs signoff with the number of jobs chosen from measured runs.
+     - The clean CI run quoted in the README.
+   * - 40
+     - The power row rests on a correction of the decoder's power estimate (7.92 mW with the
+       kit's Liberty as shipped, 35.36 mW for the macro).
+     - Minor
+     - Not fixed here. Gating the table's clocks by their write enables comes with the modes.
+     - ``power`` row.

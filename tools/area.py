@@ -55,7 +55,7 @@ def devices(block):
             width, length = value(params["w"]), value(params["l"])
             fingers = int(params.get("ng", "1"))
             found.append((model, count * fingers, count * FOOTPRINTS[model](width, length * fingers)))
-        elif model not in ("ind_q15", "cparasitic"):
+        elif model not in ("ind_q15", "cparasitic", *BLOCKS):
             raise SystemExit(f"{block}: no footprint for {model}")
     return found
 
@@ -81,6 +81,15 @@ def main():
         footprint = sum(area for *_, area in found)
         total += placed[block] * footprint * ROUTING
         print(f"{block:12s} {placed[block]:6d} {count:8d} {high_voltage:7d} {footprint:14.0f} {footprint * ROUTING:13.0f}")
+    # Add the top level's own devices and the lumped inductors' squares from the floorplan
+    own = sum(area for *_, area in devices("pvs_top"))
+    total += own * ROUTING
+    print(f"{'pvs_top':12s} {1:6d} {'':>8s} {'':>7s} {own:14.0f} {own * ROUTING:13.0f}")
+    sys.path.insert(0, str(ROOT / "layout"))
+    import floorplan
+    spirals = sum(spec["side"] ** 2 for spec in floorplan.INDUCTORS.values())
+    total += spirals
+    print(f"{'inductors':12s} {len(floorplan.INDUCTORS):6d} {'':>8s} {'':>7s} {spirals:14.0f} {spirals:13.0f}")
     print(f"macro estimate {total:.0f} um2 (each block's footprints times {ROUTING} for wiring, times its placements)")
     return 0
 

@@ -404,3 +404,15 @@ the agreement by 0.0002 deg, where the nine trim codes alone would move them by 
 ``make model-records`` simulates every code again for its sweep and for the nominal vectors of the
 mismatch record, and the sweep record gives each corner's largest difference from the bench's own
 sweep.
+
+Skipping the direct Newton start left a slow_cold state unsolved
+-----------------------------------------------------------------
+
+With ``noopiter`` in the tester's decks, the trim bench at slow_cold stopped in its verification:
+state 17 of the trimmed table (I sign 1 code 8, Q sign 0 code 49) failed dynamic gmin, true gmin
+and source stepping and the transient operating point, for its .ac and its .noise alike. The same
+state converged in a deck of its own with the default start (``signoff sim signoff/pohvim.toml
+trim --corner slow_cold`` on the sources after the filter was set again, then the state alone by
+hand). The state converged at typical with either start, where the saving was measured. The tester
+keeps the default start, and ``tests/test_tester.py`` checks that its decks do. The transient decks
+keep ``noopiter``, and the clean CI run covers them at every corner.

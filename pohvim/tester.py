@@ -114,9 +114,9 @@ class SpiceTester:
             lines += [f"vd_{net} d_{net} 0 0", f"rd_{net} d_{net} {net} {DRIVE_OHMS}"]
 
         # Open the control block
-        # Skip the direct Newton start with noopiter. The kit's HBT self-heating gives NaN on it at every
-        # state, so it only spent about 100 iterations before the same gmin stepping ran from zero.
-        lines += [".option method=gear reltol=1e-4 noopiter", ".control", "set numdgt=12"]
+        # Keep the direct Newton start. Skipping it (noopiter) saves about a third of each operating
+        # point, but gmin and source stepping then fail on some states at slow_cold.
+        lines += [".option method=gear reltol=1e-4", ".control", "set numdgt=12"]
         count, start, stop = len(freqs), min(freqs), max(freqs)
 
         # Set each state and echo its AC and noise results

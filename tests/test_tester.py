@@ -58,8 +58,9 @@ def test_codes_out_of_range_are_refused(tmp_path):
     assert make_tester(tmp_path)._levels((1, 1, 0, 32)) == [1.08] + [0.0] * 5 + [1.08] + [0.0] + [1.08] + [0.0] * 5
 
 
-def test_deck_skips_the_direct_newton_start(tmp_path):
+def test_deck_keeps_the_direct_newton_start(tmp_path):
+    # Check that no state skips the direct start, which left state 17 of a slow_cold table unsolved
     deck = make_tester(tmp_path)._deck([(0, 0, 1, 63)], [19e9], False)
     options = [line for line in deck.splitlines() if line.startswith(".option")]
     print(f"deck options: {options}")
-    assert options[-1].split() == [".option", "method=gear", "reltol=1e-4", "noopiter"]
+    assert options[-1].split() == [".option", "method=gear", "reltol=1e-4"]

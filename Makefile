@@ -14,6 +14,8 @@ PYDEPS := build/python.stamp
 NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b
 CHAR_DECKS := benches/char_hbt.sp benches/char_mos.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Run one signoff job a core. Eight dc runs at once took 73 s on 8 cores where two waves of four took
+# 128 s, and twenty core-bench runs took 32 s at -j 8 against 48 s at -j 6.
 JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc

@@ -6,10 +6,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "crossings/pohvim.toml"
-NAME = "pohvim_crossings"
 OUTPUT = ROOT / "doc" / "crossings.rst"
-BENCHES = ("dc", "kick", "trim")
+
+# Each bench's configuration and the name that signoff gives its runs
+BENCHES = {"dc": ("crossings/pohvim.toml", "pohvim_crossings"),
+           "kick": ("crossings/pohvim.toml", "pohvim_crossings"),
+           "trim": ("crossings/pohvim.toml", "pohvim_crossings"),
+           "qaf": ("crossings/pvs_qaf.toml", "pvs_qaf_crossings"),
+           "match": ("crossings/pvs_match.toml", "pvs_match_crossings")}
 
 # Corner, --at settings, and what the crossing stands for
 CROSSINGS = (
@@ -26,7 +30,7 @@ CROSSINGS = (
 
 def table_rows(bench):
     """Rows of the table that signoff sim left for the run just made."""
-    table = ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}" / "spec" / "table.md"
+    table = ROOT / "build" / "signoff" / f"{BENCHES[bench][1]}.sim.{bench}" / "spec" / "table.md"
     if not table.exists():
         return None
     lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
@@ -37,7 +41,7 @@ def run_bench(bench):
     """Run one bench at every crossing, one after another, since runs of a bench share a folder."""
     results = []
     for corner, at, what in CROSSINGS:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+        command = ["signoff", "sim", BENCHES[bench][0], bench, "--corner", corner, "--samples", "0"]
         if at:
             command += ["--at", at]
         print(f"crossings: {bench} at {what}", flush=True)
@@ -76,9 +80,10 @@ def kept_sections(benches):
 def write_report(results, kept):
     lines = ["Crossings", "=========", "",
              "This file is written by ``make crossings`` (``tools/crossings.py``). Each bench ran once",
-             "with ``signoff sim crossings/pohvim.toml BENCH --corner C --at ...`` at the crossings of",
+             "with ``signoff sim crossings/CONFIG.toml BENCH --corner C --at ...`` at the crossings of",
              "the specification's ranges outside the five corners. The figures are from the netlists",
-             "that signoff/pohvim.toml simulates (the core extracted, every other block schematic), and",
+             "that the configuration under signoff/ simulates (the match, filter and core extracted,",
+             "every other block schematic), and",
              "the status of each row is signoff's own.", ""]
     commit = source_commit()
     fresh = dict(results)

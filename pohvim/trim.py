@@ -170,7 +170,10 @@ def neighbours(entry):
 
 
 def refine(tester, table, measured, angles):
-    """One bounded local search around every state whose error exceeds the limit."""
+    """One bounded local search around every state whose error exceeds the limit.
+
+    Returns the refined table and its phasors, each refined state's taken from its own search.
+    """
     # Take the common offset and radius
     errors = phase_errors_deg(measured, angles)
     offset = wrap_deg(math.degrees(cmath.phase(measured[0])) - angles[0] - errors[0])
@@ -180,7 +183,7 @@ def refine(tester, table, measured, angles):
     bad = [state for state, error in enumerate(errors) if abs(error) > REFINE_LIMIT_DEG]
     print(f"trim: {len(bad)} states above {REFINE_LIMIT_DEG} degrees get a local search of +-{REFINE_SPAN} codes", flush=True)
     if not bad:
-        return list(table)
+        return list(table), list(measured)
 
     # Measure every neighbour of those states in one run
     plan = [(state, candidate) for state in bad for candidate in neighbours(table[state])]
@@ -188,16 +191,17 @@ def refine(tester, table, measured, angles):
     if len(results) != len(plan):
         raise TrimError(f"tester returned {len(results)} results for {len(plan)} states")
 
-    # Keep the candidate nearest each target
-    refined = list(table)
+    # Keep the candidate nearest each target with the phasor measured for it
+    refined, phasors = list(table), list(measured)
     for state in bad:
         target = radius * cmath.exp(1j * math.radians(angles[state] + offset))
-        best = (abs(measured[state] / target - 1.0), table[state])
+        best = (abs(measured[state] / target - 1.0), table[state], measured[state])
         for (owner, candidate), result in zip(plan, results):
-            if owner == state and abs(result.s21[TRIM_FREQ] / target - 1.0) < best[0]:
-                best = (abs(result.s21[TRIM_FREQ] / target - 1.0), candidate)
-        refined[state] = best[1]
-    return refined
+            phasor = result.s21[TRIM_FREQ]
+            if owner == state and abs(phasor / target - 1.0) < best[0]:
+                best = (abs(phasor / target - 1.0), candidate, phasor)
+        refined[state], phasors[state] = best[1], best[2]
+    return refined, phasors
 
 
 def run(tester):
@@ -206,10 +210,11 @@ def run(tester):
         table, angles = first_table(characterise(tester))
         print("trim: verifying 64 states", flush=True)
         measured = verify(tester, table)
-        refined = refine(tester, table, measured, angles)
-        if refined != table:
-            print("trim: verifying the refined table", flush=True)
-            table, measured = refined, verify(tester, refined)
+
+        # Refine without measuring the table again
+        # Every state of the refined table has been measured at its present codes, either in the
+        # verification or in its own search, so a second pass over all 64 would repeat them.
+        table, measured = refine(tester, table, measured, angles)
     except MeasurementError as error:
         raise TrimError(f"measurement failed: {error}") from error
     return table, angles, measured

@@ -72,9 +72,9 @@ def test_branch_grid_keeps_each_code_0_leak_once():
 def test_trim_is_bounded_in_measurements():
     macro = FakeMacro(q_gain=0.7, q_skew_deg=80.0)
     trim.run(macro)
-    # characterise, verify, one refinement, verify again
-    assert macro.calls <= 4
-    assert macro.states <= 36 + 64 + 64 * 24 + 64
+    # characterise, verify, one refinement
+    assert macro.calls <= 3
+    assert macro.states <= 36 + 64 + 64 * 24
 
 
 def test_untrimmed_codes_are_worse_than_trimmed():
@@ -144,3 +144,12 @@ def test_reset_include_is_current():
     codes.write_reset_include(stream)
     with open("rtl/pvs_reset_table.svh") as handle:
         assert handle.read() == stream.getvalue()
+
+
+def test_refined_phasors_belong_to_the_refined_table():
+    # Check that each refined state keeps its own search's phasor, not the first verification's
+    macro = FakeMacro(q_gain=0.7, q_skew_deg=80.0)
+    table, angles, measured = trim.run(macro)
+    fresh = [macro.s21(entry) for entry in table]
+    print(f"largest difference from a fresh measurement: {max(abs(a - b) for a, b in zip(measured, fresh)):.2e}")
+    assert measured == pytest.approx(fresh)

@@ -13,12 +13,14 @@ libs=$FLOW_HOME/platforms/$platform/lib
 # Start from an empty run, because make does not see a changed config.mk
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work"/flow.log "$work"/sta_*.log
 
-# Run the stock flow one stage at a time on one core
+# Run the stock flow one stage at a time
+# Detailed routing takes most of the time, and it gave the same slack on 8 threads as on one in a
+# third of the time, so every core is used unless FLOW_CORES says otherwise.
 start=$SECONDS
 for stage in synth floorplan place cts route finish; do
   echo "flow: $stage ($((SECONDS - start)) s)" >&2
   if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" \
-      NUM_CORES=1 "$stage" >> "$work/flow.log" 2>&1; then
+      NUM_CORES="${FLOW_CORES:-$(nproc)}" "$stage" >> "$work/flow.log" 2>&1; then
     echo "flow: $stage failed, see $work/flow.log" >&2
     tail -n 20 "$work/flow.log" >&2
     exit 1

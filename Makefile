@@ -91,11 +91,25 @@ datasheet-plots: build
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
+# Judge the drawn blocks' small configurations beside the macro's, which sets the length of the run
+BLOCK_CONFIGS := $(filter-out signoff/pohvim.toml,$(CONFIGS))
+BLOCK_JOBS ?= 2
+
 signoff: build
+	mkdir -p build/signoff
 	status=0; \
-	for config in $(CONFIGS); do \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=build/signoff/$$(basename $$config .toml); rm -f $$name.status; \
+	  (signoff run -j $(BLOCK_JOBS) $$config > $$name.log 2>&1; echo $$? > $$name.status) & \
+	done; \
+	echo "signoff run signoff/pohvim.toml"; \
+	signoff run -j $(JOBS) signoff/pohvim.toml || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run -j $(JOBS) $$config || status=1; \
+	  name=build/signoff/$$(basename $$config .toml); \
+	  cat $$name.log; \
+	  [ "$$(cat $$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \

@@ -24,6 +24,78 @@ decoder --code_I, sign_I--> dac_I, base_I --> quad_I and steal_I bases   (same f
 iref (PTAT) --> bias --> tails, DACs, base nets, pair base bias
 ```
 
+## Results
+
+Every figure below comes from ngspice on transistors, from `bash .ci/run` on a clean clone of
+commit 053d606 (58 minutes on 8 cores), which ran `make test`: 161 unit tests passed, and
+`signoff run` ended in SIGNOFF PASS on all four configurations. The figures are extracted: every
+macro bench simulates the match, the filter and the core from their extracted netlists (capacitance
+only), with the wiring resistance, inductance and capacitance estimated from the layout scripts and
+the floorplan (Layout), the lumped spirals, and every other block as its schematic with estimated
+wire loads. The trim is done at 27 C and 2.5 V at each corner's process, and the table is then held
+and verified at the corner's own supply and temperature.
+
+| Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot | Specification | Bench |
+|---|---|---|---|---|---|---|---|
+| RMS phase error at 19 GHz after trim (deg) | 0.45 | 0.97 | 0.89 | 0.88 | 0.64 | at most 3.5 | trim |
+| RMS phase error at 17.8 / 20.2 GHz (deg) | 3.46 / 3.19 | 4.11 / 2.90 | 3.08 / 3.97 | 3.73 / 2.37 | 2.80 / 3.30 | at most 5 | trim |
+| RMS gain error, worst of 17.8, 19 and 20.2 GHz (dB) | 0.55 | 0.71 | 0.67 | 0.60 | 0.53 | at most 0.8 | trim |
+| mean gain, lowest of the three (dB) | 2.47 | 3.37 | 3.09 | 5.10 | 4.75 | at least -4 | trim |
+| S11, every state over the band (dB) | -13.8 | -13.4 | -13.4 | -14.2 | -14.1 | at most -8 | trim |
+| NF at 19 GHz, worst state (dB) | 11.07 (57) | 9.89 (57) | 11.61 (26) | 9.18 (26) | 11.06 (60) | at most 13 | trim |
+| RMS phase error with the reset table, no trim (deg) | 1.21 | 1.90 | 2.29 | 1.67 | 1.69 | at most 8 (stretch) | trim |
+| largest state error, function transient (deg) | 2.29 | 2.83 | 4.48 | 2.26 | 2.99 | at most 5.625 | function |
+| settling after an output edge to 1 deg (ns) | 3.35 | 3.45 | 3.35 | 3.35 | 3.25 | | function |
+| ring growth after a kick | 0 | 0 | 0 | 0 | 0 | at most 0.5 | kick |
+| model against transistors, phase RMS at 19 GHz (deg) | 0.07 | 0.17 | 0.07 | 0.13 | 0.02 | at most 1 | model |
+| I/Q drift at the pair bases, worst of the four ends | 0.035 | 0.040 | 0.040 | 0.032 | 0.032 | at most 0.05 | qaf |
+| S11 of the drawn match at codes 0 and 63 (dB) | -13.8 | -13.5 | -13.5 | -14.2 | -14.1 | at most -8 | match |
+
+Over the eight mismatch samples at typical the RMS phase error at 19 GHz after trim lies between
+0.36 and 0.54 deg and the RMS gain error between 0.54 and 0.58 dB. The dc bench puts every HBT's
+VCE between 0.560 and 1.317 V over the corners, both supplies and both temperatures, and the core
+bench puts the sixteen core HBTs between 0.774 and 1.317 V (limits 0.5 and 1.5 V). The macro draws
+27.44 mW from vdd and vddd at typical, and with the decoder's 4.63 mW (an OpenSTA estimate at
+100 MHz) 32.07 mW against the specification's 35 mW. The decoder's bench finds no mismatch in 383
+cycles and no unknown output after reset, and its flow routes with no violation, with setup and
+hold slack of 1.62 and 0.16 ns at the slow corner and 2.63 and 0.18 ns at the fast corner.
+
+The slow corners' pvs_qaf rows are the same at -40 C and 85 C because the row runs at both ends of
+supply and temperature at every corner. With Q = j·I·(1 + e) at the pair bases, the static |e| at
+19 GHz is 0.005 to 0.07 at typical and up to 0.11 at the slow corners, with the Q-I angle between
+86.6 and 94.5 degrees, and e moves by 0.17 to 0.20 over the band, which sets most of the band-edge
+phase error. The trim takes the static error out.
+
+A state settles within 1 degree about 3.4 ns after the decoder's output edge. The DAC's off
+cascodes keep conducting in weak inversion for a few nanoseconds, so the phase does not settle within
+0.1 degree before the 7.5 ns that the function bench can measure (`doc/failures.rst`). Plan for the
+1 degree figure when you switch states during reception. The NF is estimated from .noise, because
+ngspice has no periodic noise analysis, and is referred to 290 K.
+
+Against the signed-off macro, whose core fed its rows from one end and whose wiring between blocks
+carried capacitance only, the worst NF at slow_hot fell from 12.20 to 11.61 dB and the lowest mean
+gain rose from 1.26 to 2.47 dB, because the filter was set again on the whole extracted path with
+smaller arm spirals. The band-edge phase error rose from 3.07 to 4.11 deg at worst and the gain error
+from 0.51 to 0.71 dB, since the larger caps and longer leads widen the filter's change of e over the
+band. The crossings of `doc/crossings.rst` were run on earlier commits and not on this path.
+
+## Trim and test
+
+To trim the macro's schematic at typical and print the table with its verified figures, run
+
+    make trim
+
+To build everything and run the whole sign-off, as CI does, run
+
+    make test
+
+`make test` builds the decoder and the three drawn blocks, installs the Python packages in an
+environment under `build/venv`, runs the unit tests and then `signoff run` on every configuration
+in `signoff/`. Only a last line of SIGNOFF PASS is signed off. Verification says what each
+configuration runs, and Bench costs what it costs.
+
+## Design
+
 The quad share of a pair's current follows a logistic law of the steal-net voltage. Each branch has
 three base nets fed from vdd through equal 625 ohm resistors: the steal net and the two quad nets. The
 selected quad net carries I_on (240 uA), the other carries I_on + I_sign (760 uA) and is 325 mV lower, so
@@ -40,15 +112,15 @@ a 10 ohm damping resistor.
 
 | Block | Source | Contents |
 |---|---|---|
-| inductor | `analog/ind_q15.spice` | lumped inductor with series loss, Q of 15 at 19 GHz |
-| match | `analog/pvs_match.spice` | series MIM and differential shunt inductor |
-| filter | `analog/pvs_qaf.spice` | RL and RC arms of 100 ohm, kit rppd and cap_cmim, set on the extracted core |
-| core | `analog/pvs_core.spice`, `layout/core.py` | two pairs (Nx = 8), two quads and four steal devices (Nx = 4), six 0.3 pF base bypass caps, 1.9 pF of decoupling; drawn |
+| inductor | `analog/ind_q15.spice` | lumped inductor with series loss, Q of 15 at 19 GHz, placed in pvs_top outside the drawn blocks |
+| match | `analog/pvs_match.spice`, `layout/match.py` | 1.0 pF series MIMs (drawn) and a 1.75 nH differential shunt spiral |
+| filter | `analog/pvs_qaf.spice`, `layout/qaf.py` | RL and RC arms of 100 ohm on kit rppd, 1.2 pF Q caps and the vbp bypass (drawn), 0.35 nH arm spirals, set on the extracted RF path |
+| core | `analog/pvs_core.spice`, `layout/core.py` | two pairs (Nx = 8), two quads and four steal devices (Nx = 4), six 0.3 pF base bypass caps, 1.9 pF of decoupling (drawn) |
 | tail | `analog/pvs_tail.spice` | 5 ohm emitter resistors and hv-nmos tail sinks, 1.75 mA a pair device |
 | DAC | `analog/pvs_dac.spice` | 6-bit binary steal DAC of 7.6 uA cells, cascoded, with vddd drivers |
 | base | `analog/pvs_base.spice` | quad and steal base resistors (625 ohm rppd), I_on and I_sign sinks, sign steering and its drivers |
 | bias | `analog/pvs_bias.spice` | low-voltage cascode mirror from iref, pair base bias |
-| top | `analog/pvs_top.spice` | the macro: every block, estimated wire loads and wiring inductance, the bypass damping resistor and 9.6 pF of vdd decoupling |
+| top | `analog/pvs_top.spice` | the macro: every block, the lumped spirals, the wiring resistance, inductance and capacitance from the layout scripts and the floorplan, the bypass damping resistor and 9.6 pF of vdd decoupling |
 | decoder | `rtl/pvs_decoder.sv` | 64 x 14-bit table, state register and registered outputs |
 
 Each device carries the reason for its size, taken from the gm/IC and gm/ID tables in `tables/`.
@@ -73,6 +145,102 @@ so a state taken at one clock edge reaches the analog at the next. With apply he
 be taken at every edge. Reset loads the table with the ideal codes of the gain law (`pohvim/codes.py`,
 which also generates `rtl/pvs_reset_table.svh`), so an untrimmed macro already shifts phase.
 
+## Layout
+
+The match, the filter and the core are drawn. Each has a short gdstk script under `layout/` that
+places the kit's KLayout PCells (exported one at a time by `layout/pcells.py` under `$PYTHON_EXE`
+and loaded through `layout/draw.py`) and draws its wires by coordinates. `make layout` writes every
+GDS under `build/layout/`, and `make layout-plot` renders the pictures below and the floorplan.
+The inductors are lumped models outside the drawn blocks, as the specification asks.
+
+| Block | Script | Size | Contents |
+|---|---|---|---|
+| core | `layout/core.py` | 165.6 x 79.9 um (13238 um²) | sixteen npn13G2 in four columns a half, six 14.1 um bypass MIMs, two 25 um decoupling MIMs |
+| filter | `layout/qaf.py` | 110.5 x 59.2 um (6543 um²) | four rppd across the arms, two 28 um Q caps, the 35 um vbp bypass, I and Q arms mirrored |
+| match | `layout/match.py` | 56.4 x 32.6 um (1839 um²) | two 26 um series MIMs, mirrored |
+
+The core is drawn in columns. Each half holds four columns 17.1 um apart, and each column stacks a
+pair unit, a steal unit and two quad units, so the p and n X nodes are the same drawing one column
+apart. The rows stay common-centroid (ABBA) with dummies, and the Q half mirrors the I half about
+the output nets. Every wide net (pair emitters and bases, X nodes, outputs, vdd, vss and the bypass
+rail) is fed from the centre of its row on upper metal with equal branches to the two halves, and
+every finger's base, emitter and collector takes an array of cuts. The pair-base and emitter ports
+sit at the bottom edge under each half's pair row, where the filter's outputs arrive.
+
+![Drawn core](doc/pvs_core_layout.png)
+
+![Drawn filter](doc/pvs_qaf_layout.png) ![Drawn match](doc/pvs_match_layout.png)
+
+Each drawn block has its own configuration of kind analog: the kit's DRC deck, LVS against its
+schematic, capacitance extraction and one short bench on that block with the rest of the macro
+around it.
+
+| Configuration | Bench | Row |
+|---|---|---|
+| `signoff/pvs_core.toml` | `benches/core.sp`: VCE of all sixteen HBTs in the settled states of codes 0 and 63 with both signs | `core_vce`, 0.5 to 1.5 V |
+| `signoff/pvs_qaf.toml` | `pohvim/qaf_bench.py`: with Q = j·I·(1 + e) at the core's pair-base ports at 19 GHz (sign 0, code 63), the change of e from 27 C and 2.5 V to the run's supply and temperature | `qaf_iq_drift`, at most 0.05 |
+| `signoff/pvs_match.toml` | `benches/match.sp`: differential S11 over the band at codes 0 and 63 with both signs | `match_s11`, at most -8 dB |
+
+The filter and match configurations list the other drawn blocks with their layouts too, so each
+bench runs the whole RF path extracted. In `signoff/pohvim.toml` all three blocks have their layout
+keys, so every macro bench does the same.
+
+### Wiring resistance and inductance
+
+Extraction gives capacitance only, so wiring resistance is designed out of the drawn blocks and
+what is left is estimated, as the inductance is. `layout/wiring.py` holds the kit's sheet and cut
+resistances (SG13G2 Process Specification, Rev. 1.2, sections 2.13 and 2.14), with the metals'
+temperature coefficients and the minimum or maximum column for the bcs or wcs res corner. A track
+drawn off evenly along its length counts a third of its end-to-end value. Each layout script records
+the pieces of every net from the same numbers that draw its shapes and prints the table when it
+runs.
+
+- Inner nets of a drawn block (the X nodes, the tracks along a row, the filter's straps) cannot take
+  a resistor in pvs_top. They are drawn below 0.5 ohm at typical and equal between the two sides of
+  a pair and between I and Q.
+- Port nets carry the scripts' values in `analog/pvs_top.spice`, one resistor for the metal and one
+  for the cuts, so that `wire_metal` and `wire_cut` scale each with the res corner, and each with
+  3500 ppm/K. The core's in and qn feeds cross under the ip and qp lanes, so they carry 0.68 ohm
+  against 0.40 ohm.
+- The wiring between blocks comes from `layout/floorplan.py`, which places the drawn blocks at
+  their real ports and the lumped spirals beside them (`doc/floorplan.png`). Each wire carries its
+  metal, 1 nH/mm and the capacitance of a line over the substrate at its layer's height, half at
+  each end. The I arm's spiral leads are the longest wires (233 um from the match and 54 um to the
+  filter), so the arm's spirals are 0.35 nH behind 0.29 nH of lead.
+- The base-net feeds from the base networks (300 um), the tail's emitter feeds, the supply straps,
+  the bypass return and the output routing, whose far blocks are not drawn, carry the same per-length
+  estimates over the lengths the floorplan names.
+
+`tests/test_wiring.py` checks the arithmetic on a known track (100 um by 1 um of Metal3 is 100
+squares) and fails on an unknown layer. `tests/test_core_wiring.py`, `tests/test_rf_wiring.py` and
+`tests/test_floorplan.py` recompute every value in pvs_top from the scripts and fail when one
+differs by more than 10 %, and check the inner nets. Every figure of this README that says
+"extracted" includes all of these estimates.
+
+![Floorplan of the RF path](doc/floorplan.png)
+
+### Area
+
+`tools/area.py` estimates every block from its devices: each device's footprint with its heads and
+spacing, times 1.5 for wiring. The drawn blocks came out larger than that (the core at 2.0 times its
+footprints), so take the estimates of the undrawn blocks as a floor.
+
+| Block | Placed | Devices (hv MOS) | Footprints | Estimate | Drawn |
+|---|---|---|---|---|---|
+| match | 1 | 2 | 1480 um² | 2220 um² | 1839 um² |
+| filter | 1 | 7 | 3039 um² | 4559 um² | 6543 um² |
+| core | 1 | 24 | 4379 um² | 6569 um² | 13238 um² |
+| tail | 1 | 704 (700) | 10087 um² | 15130 um² | |
+| base | 2 | 328 (244) | 25399 um² | 38098 um² | |
+| DAC | 2 | 3972 (3276) | 41188 um² | 61782 um² | |
+| bias | 1 | 217 (208) | 6666 um² | 10000 um² | |
+| top level (decoupling, damping resistor) | 1 | | 6833 um² | 10250 um² | |
+| spirals, floorplan squares | 3 | | 19800 um² | 19800 um² | |
+
+Each DAC holds 2772 unit sources (44 for each LSB of current, six in a cascoded chain) and 504
+cascodes. The macro's analog part comes to about 268,000 um² by this estimate, and the decoder's
+routed die is 221,890 um².
+
 ## Trim
 
 The trim in `pohvim/trim.py` is written as a production tester runs it. It stops with an error and
@@ -84,12 +252,12 @@ writes no table when a measurement fails or comes back garbled. You run it at 27
 3. Pick the largest common radius that every one of the 64 target angles can reach.
 4. Search the sign and code pairs of each target and write the table.
 5. Load the table and measure all 64 states (64 measurements).
-6. Give each state more than 1 degree off one local search of two codes either way, and measure the
-   refined table once more (at most 24 measurements a state and 64 more).
+6. Give each state more than 1 degree off one local search of two codes either way (at most 24
+   measurements a state), and keep the candidate nearest its target with its own measurement.
 
 The table is written as 64 lines of four hex digits, state 0 first. On silicon you load it through
 the write port and read it back on rd_data. A die takes 100 S21 measurements at one frequency when
-no state needs refining, and at most 36 + 64 + 64·24 + 64 = 1700.
+no state needs refining, and at most 36 + 64 + 64·24 = 1636.
 
 To trim the schematic at typical and print the table with its verified figures, run
 
@@ -115,37 +283,35 @@ weight. The source resistors' share of the output noise is r·|S21|², with r ta
 readings, and the NF is referred to 290 K as in the trim bench.
 
 The model bench (`pohvim/model_bench.py`) makes its own runs at each corner. It measures each branch
-and sign alone at all 64 codes over 17.8 to 20.2 GHz in 0.1 GHz steps at the corner's supply and
-temperature (the noise at the nine trim codes, interpolated over code), and at the nine trim codes at
-the corner's process, 27 C and 2.5 V. At typical the two conditions are the same, and the corner's
-own readings serve the trim. The model then trims on the nine-code vectors as the tester does (the
-spline and search of `pohvim/trim.py`, without the local search, which needs a measured state),
-holds the table, and scores it at the corner. The bench runs the same table on the transistors at
-five frequencies and the noise of states 8, 24, 40 and 56, and prints `agreement_deg`, the
-difference of the two RMS phase errors at 19 GHz, beside the model's own figures.
+and sign alone at every fourth code and code 63 (17 codes) over 17.8 to 20.2 GHz in 0.1 GHz steps at
+the corner's supply and temperature, splines them over code with the trim's own spline (the noise at
+the nine trim codes, interpolated over code), and measures the nine trim codes at the corner's
+process, 27 C and 2.5 V. At typical the two conditions are the same, and the corner's own readings
+serve the trim. Against vectors simulated at every code, the spline moved the model's figures by at
+most 0.0003 deg and dB at typical and slow_hot. The model then trims on the nine-code vectors as the
+tester does (the spline and search of `pohvim/trim.py`, without the local search, which needs a
+measured state), holds the table, and scores it at the corner. The bench runs the same table on the
+transistors at five frequencies and the noise of states 8, 24, 40 and 56, and prints
+`agreement_deg`, the difference of the two RMS phase errors at 19 GHz, beside the model's own figures.
 
 | Corner | Model phase RMS 19 GHz | Transistors | Agreement | Model gain RMS | Model NF (state) | NF check | Bench time |
 |---|---|---|---|---|---|---|---|
-| typ | 0.54 deg | 0.56 deg | 0.02 deg | 0.36 dB | 11.00 dB (39) | 0.06 dB | 5.5 min |
-| slow_cold | 0.88 deg | 1.02 deg | 0.14 deg | 0.47 dB | 10.48 dB (27) | 0.09 dB | 13.8 min |
-| slow_hot | 0.98 deg | 0.94 deg | 0.04 deg | 0.49 dB | 12.23 dB (38) | 0.07 dB | 13.4 min |
-| fast_cold | 0.67 deg | 0.76 deg | 0.10 deg | 0.39 dB | 9.45 dB (37) | 0.04 dB | 9.0 min |
-| fast_hot | 0.64 deg | 0.60 deg | 0.04 deg | 0.39 dB | 11.45 dB (37) | 0.03 dB | 9.8 min |
+| typ | 0.45 deg | 0.52 deg | 0.07 deg | 0.53 dB | 11.06 dB (58) | 0.05 dB | 3.7 min |
+| slow_cold | 0.83 deg | 1.00 deg | 0.17 deg | 0.67 dB | 9.89 dB (26) | 0.05 dB | 6.9 min |
+| slow_hot | 0.96 deg | 0.89 deg | 0.07 deg | 0.69 dB | 11.65 dB (26) | 0.03 dB | 6.5 min |
+| fast_cold | 0.76 deg | 0.88 deg | 0.13 deg | 0.57 dB | 9.19 dB (26) | 0.04 dB | 5.4 min |
+| fast_hot | 0.66 deg | 0.64 deg | 0.02 deg | 0.55 dB | 11.09 dB (60) | 0.03 dB | 5.7 min |
 
-These figures come from `make model-records` on commit 98b1ee3 (the model bench on the extracted
-core, with the trim bench's state file not yet committed). The CI run of commit e697785 gave the same
-agreement at every corner, and the bench times are from that run. The NF check is the largest difference between the model's NF and the
-transistors' at states 8, 24, 40 and 56. There the same-sign diagonals (8 and 40) read about 0.3 dB
-above the opposite-sign ones, which a sum of branch noise powers would miss. The bench took 3.7 to
-4.4 min at typical in runs beside one to three other jobs, within the 5 minutes that the plan gives
-it, but 7 to 14 minutes in CI with the 8 cores full, because each of its 330 to 370 operating points
-needs gmin stepping (about 400 Newton iterations) and the corners other than typical add the 36
-trim-condition readings.
+These figures and times come from the CI run of commit 053d606 (Results), with the 8 cores full.
+The NF check is the largest difference between the model's NF and the transistors' at states 8, 24,
+40 and 56. There the same-sign diagonals (8 and 40) read about 0.3 dB above the opposite-sign ones,
+which a sum of branch noise powers would miss. Each of the bench's 184 (typical) to 220 operating
+points needs gmin stepping, about 320 Newton iterations.
 
-`make model-records` writes `doc/records/model_sweep.txt`, the model's phase and gain RMS at every
-0.1 GHz with the 19 GHz table at each corner, with the model against the transistors at 17.8, 18.4,
-19.0, 19.6 and 20.2 GHz, and `doc/records/model_mismatch.txt`, 200 mismatch draws of the branch
-vectors at typical. The draws take their spread from eight of the kit's mismatch seeds simulated on
+`make model-records` simulates every code itself and writes `doc/records/model_sweep.txt`, the
+model's phase and gain RMS at every 0.1 GHz with the 19 GHz table at each corner, with the model
+against the transistors at 17.8, 18.4, 19.0, 19.6 and 20.2 GHz, and `doc/records/model_mismatch.txt`,
+200 mismatch draws of the branch vectors at typical. The draws take their spread from eight of the kit's mismatch seeds simulated on
 every code, each fitted with a gain error of each branch and sign, an error of each DAC bit's weight
 and a code offset of each branch and sign. Over the 200 draws the RMS phase error at 19 GHz after
 trim has a mean of 0.43 deg, a standard deviation of 0.05 deg and a largest value of 0.63 deg, and the
@@ -153,7 +319,9 @@ eight simulated seeds, trimmed and scored by the model on their own vectors, giv
 The fit leaves 0.1 to 0.4 % of full scale unexplained. Most of the DAC's weight error is a scale
 common to all six bits (1.3 %), which the trim's nine codes see, and the part of each bit alone is
 0.2 to 0.45 %. The target also writes `tests/cases/logic_table.hex`, the model's typical table that
-the decoder's bench loads.
+the decoder's bench loads. The records in `doc/records/` that this paragraph quotes were written on
+commit 98b1ee3, before the match and filter were drawn and the core redrawn, and have not been made
+again on the present RF path.
 
 ## Decoder
 
@@ -176,146 +344,18 @@ output and rd_data sample over the 64 states that follow. The bench prints `mism
 `unknown_after_reset` (0 of 360 samples) and takes under a second.
 
 `flow/run.sh` takes the decoder through the stock OpenROAD flow in `$FLOW_HOME` on ihp-sg13g2
-(`flow/config.mk`, `flow/constraint.sdc`), one stage at a time on one core, into `build/flow` or the
+(`flow/config.mk`, `flow/constraint.sdc`), one stage at a time on every core, into `build/flow` or the
 bench's run folder. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners
 of the cell library. The constraints give a 10 ns clock, take state, apply and the write port 1.0 to
 1.05 ns after a rising edge (as the function bench drives them), require the codes 3.6 ns after
 their edge (10 ns less the 3 ns window and the 3.4 ns settling), and load each code output with the
 gates of its vddd inverters and 100 um of wire. After the flow, OpenSTA reads the routed netlist and
 its parasitics with one corner's Liberty at a time and a 5 % derate (`flow/sta.tcl`). The flow
-bench (`python3 -m pohvim.flow_bench`) ran in 14.3 min at commit 98b1ee3 with these files, and in
-17.5 min with the same figures in the CI run of commit e697785 with the 8 cores full: no
+bench (`python3 -m pohvim.flow_bench`) took 19.6 min on one core in the CI run of commit 053d606,
+and `flow/run.sh` gave the same figures in 7 min on 8 cores, as it now runs: no
 detailed-route violation, setup slack 1.62 ns and hold slack 0.16 ns at the slow corner, 2.63 and
 0.18 ns at the fast corner, 5408 cells and 96738 um² of cell area on a 221890 um² die. `make flow`
 runs the same script. The flow's own `make lvs` fails as installed and is not used.
-
-## Results
-
-Every figure comes from ngspice on transistors. The extracted figures simulate the drawn core's
-extracted netlist (capacitance only, with the wiring inductance estimated in `pvs_top`) and every
-other block as its schematic with estimated wire loads. The schematic figures simulate every block
-as its schematic. The extracted figures come from `bash .ci/run` on a clean clone of commit e697785
-(85 minutes on 8 cores), which ran `make test`: 90 unit tests passed, and `signoff run
-signoff/pohvim.toml` and `signoff run signoff/pvs_core.toml` both ended in SIGNOFF PASS. Every figure
-that the earlier clean run of commit 08310b6 also made is the same in both runs. The
-schematic figures come from `signoff sim signoff/pohvim.toml BENCH --corner typ --schematic` on
-commit c515e6b, which holds the same circuits.
-
-The first table is the typical corner (tt, 2.5 V, 27 C).
-
-| Figure | Schematic | Extracted core | Specification | Bench |
-|---|---|---|---|---|
-| RMS phase error at 19 GHz after trim | 0.44 deg | 0.49 deg | at most 3.5 deg | trim |
-| RMS phase error at 17.8 and 20.2 GHz | 2.08 and 1.67 deg | 2.17 and 2.22 deg | at most 5 deg | trim |
-| RMS gain error, worst of 17.8, 19 and 20.2 GHz | 0.29 dB | 0.38 dB | at most 0.8 dB | trim |
-| mean gain, lowest of the three | 4.41 dB | 2.46 dB | at least -4 dB | trim |
-| S11, every state over the band | -13.1 dB | -12.7 dB | at most -8 dB | trim |
-| NF at 19 GHz, worst state | 10.58 dB (state 27) | 10.95 dB (state 39) | at most 13 dB | trim |
-| RMS phase error with the reset table, no trim | 3.02 deg | 1.29 deg | at most 8 deg (stretch) | trim |
-| largest state error, function transient | 4.29 deg | 2.07 deg | at most 5.625 deg | function |
-| settling after an output edge, to 1 deg and 0.1 deg | 3.40 and over 7.5 ns | 3.40 and over 7.5 ns | | function |
-| ring growth after a kick | 0 | 0 | at most 0.5 | kick |
-| power from vdd and vddd, analog macro and drivers | 27.4 mW | 27.4 mW | | power |
-| power of the decoder at 100 MHz (OpenSTA estimate) | | 4.63 mW | | power |
-| power, sum | | 32.07 mW | at most 35 mW | power |
-
-The filter is set on the extracted core, whose wiring at the pair bases turns the I arm by about 9
-degrees, so the schematic alone is out of quadrature by that much. This shows in its untrimmed and
-function figures, which use the reset table, and the trim takes it out. The mean gain follows the
-common radius that the trim picks, which the hardest target angle sets, so
-it moves by about 1 dB between runs whose branch vectors differ a little (3.46 dB at typical in the
-clean run of commit 0b3a2cc, before the bias clamp was widened). The extracted core's wiring also
-lowers the full-scale branch gain at 19 GHz, from 5.0 to 4.0 dB at typical with the same filter
-(nine-code branch vectors of the trim bench).
-
-The trim is done at 27 C and 2.5 V at each corner's process, and the table is then held and
-verified at the corner's own supply and temperature. The second table gives the extracted core at
-the five corners.
-
-| Corner | Phase RMS 19 GHz | 17.8 / 20.2 GHz | Gain RMS | Mean gain | S11 | NF (state) | Untrimmed | Function | Ring growth |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.49 deg | 2.17 / 2.22 deg | 0.38 dB | 2.46 dB | -12.7 dB | 10.95 dB (39) | 1.29 deg | 2.07 deg | 0 |
-| slow_cold | 0.95 deg | 3.07 / 1.79 deg | 0.51 dB | 1.26 dB | -13.7 dB | 10.52 dB (27) | 2.13 deg | 3.50 deg | 0 |
-| slow_hot | 0.97 deg | 1.98 / 2.96 deg | 0.47 dB | 1.32 dB | -13.8 dB | 12.20 dB (38) | 2.34 deg | 4.50 deg | 0 |
-| fast_cold | 0.76 deg | 2.57 / 1.35 deg | 0.41 dB | 4.17 dB | -11.6 dB | 9.42 dB (37) | 1.29 deg | 1.71 deg | 0 |
-| fast_hot | 0.60 deg | 1.66 / 2.31 deg | 0.38 dB | 3.91 dB | -11.6 dB | 11.43 dB (37) | 1.21 deg | 2.53 deg | 0 |
-
-Over the eight mismatch samples at typical the RMS phase error at 19 GHz after trim lies between
-0.37 and 0.49 deg and the RMS gain error between 0.35 and 0.39 dB. The dc bench puts every HBT's VCE
-between 0.560 and 1.317 V over the corners, both supplies and both temperatures, and the core bench
-puts the sixteen core HBTs between 0.774 and 1.317 V. The smallest VDS less Vdsat of any current
-source or cascode is 0.057 V (fast process, 85 C, 2.625 V), in the reference cascode of the bias
-mirror. The core passes the kit's DRC deck with no error and matches its schematic in LVS, and it
-measures 12313 um².
-
-A state settles within 1 degree about 3.4 ns after the decoder's output edge, which the base nets
-(625 ohm and 0.3 pF, 0.19 ns) no longer set. The rest is the DAC, whose off cascodes keep
-conducting in weak inversion for a few nanoseconds, so the phase does not settle within 0.1 degree
-before the 7.5 ns that the function bench can measure (`doc/failures.rst`). Plan for the 1 degree
-figure when you switch states during reception.
-
-The NF is estimated from .noise, because ngspice has no periodic noise analysis, and is referred to
-290 K. The power bench takes the analog macro and its vddd drivers from a settled transient (27.4
-mW at typical) and adds the decoder's own power, which the co-simulated decoder does not draw. Its
-post script synthesises `rtl/pvs_decoder.sv` with Yosys to the kit's standard cells in its own run,
-builds a stand-in clock tree of the flow's clock buffer (fanout 5 at the leaves and 8 above, 12 fF of
-wire a net, as the routed tree has), and runs OpenSTA power at 100 MHz with each state bit toggling
-with probability one half a clock, apply and rst_n high and the write port idle. OpenSTA adds a
-pin's unconditional internal-power table on top of its conditional ones, which would count 53 fJ of
-clock energy a cycle in the kit's reset flop where the conditional tables give 21 fJ, so the script
-reads a copy of the Liberty without those tables. This gives 4.63 mW, about half of it the clock
-energy of the 916 registers, which the table spends every cycle because it is not clock-gated. The
-macro then draws 32.07 mW at typical against the specification's 35 mW. The decoder's figure is an
-estimate from Liberty switching energies, not a simulation, and it is over the plan's 2 mW budget.
-Gating the table's clock with wr_en would remove most of the register part.
-
-The crossings of the specification's ranges outside the five corners are recorded in
-`doc/crossings.rst`. Every row holds there. The trim and kick crossings ran on commit fac354e,
-before the bias clamp was widened, and the dc crossings on commit c515e6b. The largest phase RMS
-after trim there is 1.03 deg (slow process, -40 C, 2.625 V) and the highest NF 11.81 dB (ff MOS
-with wcs passives and HBTs, 85 C).
-
-### Bench costs
-
-| Bench | Runs a corner | Time of one run in the CI run (one core each, eight at once) |
-|---|---|---|
-| dc | 4 (both supplies and temperatures) | 1.0 to 1.6 min |
-| kick | 1 (codes 0 and 63) | 1.3 to 1.7 min |
-| power (deck and post script) | 1, typical only | 0.5 min |
-| function | 1 | 8.2 to 10.2 min |
-| trim | 1, and 8 mismatch samples at typical | 6.0 to 13.4 min |
-| model | 1 | 7.1 to 13.8 min |
-| logic | once | under 0.1 min |
-| flow | once | 17.5 min |
-| core (signoff/pvs_core.toml) | 4 (both supplies and temperatures) | about 0.2 min |
-
-The whole CI run of commit e697785 took 85 minutes on 8 cores, nearly twice the 45 minutes that
-the project aims at. The main benches took 43 minutes and the planted faults 41 minutes. In the
-faults, the stability fault's oscillating circuit slows each of its five kick runs to 12 to 17
-minutes (ring growth 1.0007 to 1.161, caught at every corner), and the two faults aimed at
-`function_typ` take one function run each. The model bench (five runs of 7 to 14 minutes) and the
-flow (17.5 minutes) added about 14 minutes to the main benches. No bench was cut to meet the aim.
-
-## Layout
-
-The core is the only drawn block. `layout/core.py` places the sixteen npn13G2 devices from the kit's
-KLayout PCells (generated one at a time by `layout/pcells.py` under `$PYTHON_EXE`), the six bypass
-MIMs and the two decoupling MIMs, and draws the wires by coordinates. The I half mirrors the Q half
-about the output nets, each pair and quad row is common-centroid (ABBA within its half) with dummies
-at the row ends, and each X node is three Metal3 tracks joined by two symmetric Metal4 straps. The
-core measures 173.6 x 70.9 um. `make layout` writes `build/layout/pvs_core.gds`, and
-`make layout-plot` renders `doc/pvs_core_layout.png`.
-
-![Drawn core](doc/pvs_core_layout.png)
-
-`signoff/pvs_core.toml` judges the core alone: the kit's DRC deck, LVS against
-`analog/pvs_core.spice`, capacitance extraction, and the core bench (`benches/core.sp`), which
-prints the VCE of all sixteen HBTs in the four settled states of codes 0 and 63 with both signs,
-with the rest of the macro as schematic around the extracted core. In `signoff/pohvim.toml` the
-core has its layout key, so every macro bench simulates the extracted core. The extraction gives
-capacitance only. The wiring inductance that the stability bench needs is estimated in
-`analog/pvs_top.spice` at about 1 nH/mm: 0.3 nH on each base-net wire from the base networks to
-the core, 0.1 nH on the core's vdd and vss straps and 0.05 nH on the bypass return.
 
 ## Verification
 
@@ -323,45 +363,80 @@ You need ngspice 45, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts in
 OpenSTA, Python 3 with the packages in `requirements.txt`, KLayout with its Python module in
 `$PYTHON_EXE` (for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`
 (default `/opt/pdk`), and the `signoff` command, which the project needs for its sign-off. `signoff`
-judges every figure against the specification's limits in `signoff/pohvim.limits.toml` and
-`signoff/pvs_core.limits.toml`, and only a last line of SIGNOFF PASS is signed off. The test command is
+judges every figure against the specification's limits in `signoff/*.limits.toml`, and only a
+last line of SIGNOFF PASS is signed off. The test command is
 
     make test
 
-It builds the decoder and the drawn core, runs the unit tests of the measurement, trim, model and
-bench code, and then runs `signoff run` on every configuration in `signoff/`. `signoff/pvs_core.toml` runs
-DRC, LVS and extraction of the core and the core bench at the five corners, and
-`signoff/pohvim.toml` runs the macro benches in `benches/` and the model bench on the extracted core
-at the five corners and eight mismatch samples, the decoder's logic bench and flow once, and the
-planted faults in `tests/faults/`. A last line of SIGNOFF OPEN
+It builds the decoder and the drawn blocks, runs the unit tests of the measurement, trim, model,
+layout and bench code, and then runs `signoff run` on every configuration in `signoff/`. The three
+drawn blocks' configurations (`pvs_core`, `pvs_qaf`, `pvs_match`) run DRC, LVS and extraction and
+their own bench at the five corners, beside the macro's. `signoff/pohvim.toml` runs the macro
+benches in `benches/` and the trim and model benches on the extracted RF path at the five corners
+and eight mismatch samples, the decoder's logic bench and flow once, and the planted faults in
+`tests/faults/`. A last line of SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which `make test` prints at the
 end. `.ci/run` installs what is missing and runs `make test` with an empty home.
 
 | Planted fault | Aimed at | What it does |
 |---|---|---|
 | `tests/faults/dac_bit4_stuck.patch` | `function_typ` | holds bit 4 of both DACs at 0 |
-| `tests/faults/bypass_in_base.patch` | `stability` | puts the bypass caps back in the base networks behind the wiring, as in the first circuit |
+| `tests/faults/sign_chain_ring.patch` | `stability` | feeds the sign buffer's first stage from its own output, which closes a ring oscillator that switches I_sign on b_n |
 | `tests/faults/core_q_bases_swapped.patch` | `lvs` of the core | crosses the Q quad's two base nets in the layout |
+| `tests/faults/qaf_rppd_w_l_swapped.patch` | `lvs` of the filter | exchanges the filter resistors' width and length in the layout |
 | `tests/faults/q_dac_bit3_from_i.patch` | `function_typ` | feeds bit 3 of the Q DAC from the I code, which moves the model's phase RMS at typical from 0.54 to 5.50 deg |
 | `tests/faults/decoder_reads_state.patch` | `logic_bench` | makes the output register read the table at the state input in place of the taken state |
 
 `make crossings` runs the dc, kick and trim benches once at the crossings of the specification's
 ranges outside the five corners, from `crossings/pohvim.toml`, which CI does not run, and writes
-`doc/crossings.rst`. `make gain-law` prints the gain law's slope, the held-table drift and the
+`doc/crossings.rst`, and the match and filter benches at the same crossings from
+`crossings/pvs_match.toml` and `crossings/pvs_qaf.toml`. `make mismatch-ends` trims four mismatch
+samples at slow_hot and fast_cold, holds the table there and writes `doc/records/mismatch_ends.txt`.
+`make gain-law` prints the gain law's slope, the held-table drift and the
 full-scale Q-I angle of the slow process over temperature. `make model-records` writes the model's
 records (Model), `make flow` runs the decoder's flow alone, and `make datasheet-plots` runs the trim
 bench at the five corners and draws the plots of `doc/datasheet.rst`, the macro's datasheet.
 
+## Bench costs
+
+| Bench | Runs | Time of one run in the CI run of commit 053d606 (eight at once) | Sum |
+|---|---|---|---|
+| trim | 5 corners and 8 mismatch samples | 6.7 to 11.8 min | 120.3 min |
+| function | 5 | 7.4 to 9.7 min | 41.4 min |
+| model | 5 | 3.7 to 6.9 min | 28.2 min |
+| dc | 20 (both supplies and temperatures) | 1.0 to 1.3 min | 22.1 min |
+| flow | once (one core in that run) | 19.6 min | 19.6 min |
+| kick | 5 | 1.4 to 1.5 min | 7.6 min |
+| power (deck and post script) | 1 | 0.5 min | 0.5 min |
+| logic | once | under 0.1 min | 0.0 min |
+| faults of `signoff/pohvim.toml` | 2 function runs, 5 kick runs, logic | 1.9 to 9.0 min, 9.2 min for the phase | 28.3 min |
+| `signoff/pvs_core.toml` | DRC, LVS, pex, 20 core runs, LVS fault | 1.5 min for the configuration | 5.8 min |
+| `signoff/pvs_qaf.toml`, `signoff/pvs_match.toml` | DRC, LVS, pex, 20 and 5 runs, LVS fault | under a minute each | 3.2 min |
+
+That run took 58 minutes on 8 cores: 2 of build and unit tests, 46 of the macro's benches, 9 of its
+faults and 3.5 of the three small configurations, with 277 minutes of runs summed. Both are
+over the budget of 45 minutes and 200 minutes (Open items). The benches are scheduled in the
+order of the locked rows, so the flow started last and ran alone on one core for its last 14
+minutes. Since that run the flow uses every core, which gave the same slack in 7 minutes, the trim
+takes each refined state's phasor from its own search in place of measuring the whole table again
+(64 fewer operating points a run, the same figures), and `make test` runs the three small
+configurations beside the macro's.
+
 ## Open items
 
-`signoff/pending` is empty: every row of the specification is met at the five corners in the CI
-run of commit e697785, and every planted fault is caught. The following are left, and none of them is a row.
+`signoff/pending` holds one row, the CI budget: the clean run of commit 053d606 took 58 minutes on
+8 cores with 277 minutes of runs summed, against 45 and 200. Every operating point of the macro
+takes about 320 Newton iterations of gmin stepping, because the kit's HBT self-heating returns NaN
+on the first direct iteration, and the trim bench alone pays it about 400 times a run over 13 runs.
+The attempts so far are in `doc/failures.rst` (CI over its budget). Every row of the specification is
+met at the five corners, and every planted fault is caught. The following are left, and none of them
+is a row.
 
 - The phase does not settle within 0.1 degree in the 7.5 ns that the function bench sees (Results).
-- The model bench took 7 to 14 minutes a corner in CI with the 8 cores full, over the plan's 5
-  minutes (Model, and `doc/failures.rst`).
-- The decoder's estimated 4.63 mW is over the plan's 2 mW budget, because the 896 table registers
-  are clocked every cycle. Gating the table's clock with wr_en was not tried.
-- Only the core is drawn. The other blocks and the decoder's routed layout are not assembled into
-  one macro layout.
-- The whole CI run is longer than the 45 minutes that the project aims at (Bench costs).
+- The decoder's estimated 4.63 mW is over the plan's 2 mW budget, because the table registers are
+  clocked every cycle. Gating the table's clock with wr_en is planned with the modes.
+- The tail, base networks, DACs and bias are not drawn, and the blocks are not assembled with the
+  decoder's routed layout into one macro layout. Their wiring carries length estimates only.
+- The crossings in `doc/crossings.rst` ran on commits before the RF path was drawn.
+- The filter's I arm sits near resonance with the pair input, so the filter's error changes by 0.17
+  to 0.20 over the band; sub-band tables are planned with the modes.

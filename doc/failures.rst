@@ -416,3 +416,34 @@ trim --corner slow_cold`` on the sources after the filter was set again, then th
 hand). The state converged at typical with either start, where the saving was measured. The tester
 keeps the default start, and ``tests/test_tester.py`` checks that its decks do. The transient decks
 keep ``noopiter``, and the clean CI run covers them at every corner.
+
+CI over its budget
+------------------
+
+The budget is a clean ``.ci/run`` under 45 minutes on 8 cores, with the run times of every bench
+and fault summed under 200 minutes so that a machine of 2 cores still lands. The signed-off macro
+took 85 minutes with about 340 minutes summed. The attempts so far, with what each gave:
+
+1. The stability fault's oscillating first arrangement left the fault list for the sign-buffer ring
+   (17.3 to 1.7 minutes a kick run at typical), after holding the truncation control off stopped
+   Newton on it at two corners (entry above).
+2. ``noopiter`` cut each operating point from about 320 to 220 Newton iterations with the same
+   figures at typical, and stays in the transient decks. The tester left it again when a slow_cold
+   state failed to converge (entry above). Static gmin stepping, other gmin factors, ``itl2``,
+   KLU and node sets were slower or failed (entry above). ``reltol=1e-3`` in the tester gave the
+   same phasors to six digits but saved 2 % on a 36-state deck, and ``itl1`` of 10 or 25 saved
+   about 4 %, so neither was taken.
+3. The model bench measures every fourth code and code 63 and splines them over code: 184 to 220
+   operating points a corner in place of 372 to 408, 3.7 to 6.9 minutes a run in CI.
+4. The trim takes each refined state's phasor from its own search in place of measuring the whole
+   table again, 64 fewer operating points in each of its 13 runs with the same figures.
+5. The decoder's flow runs on every core (7 in place of 14 minutes alone, the same slack), and the
+   three small configurations run beside the macro's.
+
+The clean CI run of commit 053d606, which held items 1 to 3, took 58 minutes with 277 minutes of
+runs summed under full load: trim 120, function 41, model 28, dc 22, flow 20 (on one core), kick 8,
+the macro's faults 28 and the drawn blocks' configurations 9. The benches start in the order of the
+locked rows, so the flow started 26 minutes in and ran alone for its last 14 minutes. What is left
+is the operating point itself: the trim bench pays about 400 of them a run over 13 runs (five
+corners and the eight mismatch samples that the specification asks for), at about 1.3 s each, and
+neither a row, a corner, a sample nor a fault may be dropped to save them.

@@ -166,9 +166,10 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ngspice on transistors. Unless a row says otherwise they simulate the
-extracted core, which is the drawn core's extracted netlist (capacitance only) with every other block
-as its schematic, estimated wire loads and the estimated wiring inductance. The runs are the
-following.
+extracted RF path: the drawn match, filter and core from their extracted netlists (capacitance only),
+the wiring resistance, inductance and capacitance estimated from the layout scripts and the
+floorplan, the lumped spirals, and every other block as its schematic with estimated wire loads.
+The runs are the following.
 
 .. list-table::
    :header-rows: 1
@@ -179,26 +180,27 @@ following.
      - Commit
      - Netlist
    * - A
-     - ``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/pohvim.toml`` and
-       ``signoff run signoff/pvs_core.toml`` (85 minutes on 8 cores, SIGNOFF PASS on both)
-     - e697785
-     - extracted core, and for the flow and power rows the decoder's routed and synthesised
+     - ``bash .ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/pohvim.toml``,
+       ``pvs_core.toml``, ``pvs_qaf.toml`` and ``pvs_match.toml`` (58 minutes on 8 cores, SIGNOFF
+       PASS on all four)
+     - 053d606
+     - extracted RF path, and for the flow and power rows the decoder's routed and synthesised
        netlists
    * - B
      - ``make model-records``
      - 98b1ee3 with local changes, as the records' title lines say
-     - model, and the model's table on the extracted core
+     - model, and the model's table on the earlier circuit (core fed from one end of each row,
+       match and filter as schematics)
    * - C
-     - ``signoff sim signoff/pohvim.toml trim --samples 0 -j 4 --corner
-       slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet_runs``, and the same bench
-       with ``--corner typ --out build/datasheet_typ`` (``make datasheet-plots`` runs all five at once)
-     - 98b1ee3 with the trim bench's state file, which commit 97c6195 holds
-     - extracted core
+     - ``make datasheet-plots``, which runs ``signoff sim signoff/pohvim.toml trim --samples 0 -j 5``
+       at the five corners
+     - the commit named under each plot
+     - extracted RF path
 
-Runs A, B and C simulate the same circuits. Run C repeats run A's trim bench and writes every
-state, and its figures equal run A's. The trim is done
-at 27 C and 2.5 V at each corner's process, and the table is then held and verified at the corner's
-own supply and temperature.
+Runs A and C simulate the same circuits, and run C repeats run A's trim bench and writes every state.
+Run B simulated an earlier circuit and has not been made again. The trim is done at 27 C and 2.5 V at
+each corner's process, and the table is then held and verified at the corner's own supply and
+temperature.
 
 Typical is the tt corner at 2.5 V and 27 C. Min and max are taken over the five corners, and the
 corner that gives each extreme is named beside it.
@@ -216,87 +218,87 @@ corner that gives each extreme is named beside it.
      - Source
    * - RMS phase error at 19 GHz after trim, common offset removed
      - at most 3.5 (stretch 2)
-     - 0.49 (typ)
-     - 0.49
-     - 0.97 (slow_hot)
+     - 0.45 (typ)
+     - 0.45
+     - 0.97 (slow_cold)
      - deg
      - A, trim bench
    * - RMS phase error at 17.8 GHz with the 19 GHz table
      - at most 5
-     - 1.66 (fast_hot)
-     - 2.17
-     - 3.07 (slow_cold)
+     - 2.80 (fast_hot)
+     - 3.46
+     - 4.11 (slow_cold)
      - deg
      - A, trim bench
    * - RMS phase error at 20.2 GHz with the 19 GHz table
      - at most 5
-     - 1.35 (fast_cold)
-     - 2.22
-     - 2.96 (slow_hot)
+     - 2.37 (fast_cold)
+     - 3.19
+     - 3.97 (slow_hot)
      - deg
      - A, trim bench
    * - RMS gain error after trim, mean gain removed, worst of 17.8, 19 and 20.2 GHz
      - at most 0.8
-     - 0.38 (fast_hot)
-     - 0.38
-     - 0.51 (slow_cold)
+     - 0.53 (fast_hot)
+     - 0.55
+     - 0.71 (slow_cold)
      - dB
      - A, trim bench
    * - Mean S21 over the 64 states, lowest of 17.8, 19 and 20.2 GHz
      - at least -4
-     - 1.26 (slow_cold)
-     - 2.46
-     - 4.17 (fast_cold)
+     - 2.47 (typ)
+     - 2.47
+     - 5.10 (fast_cold)
      - dB
      - A, trim bench
    * - Differential S11, highest over the band in every state
      - at most -8
-     - -13.79 (slow_hot)
-     - -12.72
-     - -11.55 (fast_hot)
+     - -14.17 (fast_cold)
+     - -13.76
+     - -13.40 (slow_cold)
      - dB
      - A, trim bench
    * - NF at 19 GHz referred to 290 K, worst state, noiseless load
      - at most 13
-     - 9.42 (fast_cold)
-     - 10.95
-     - 12.20 (slow_hot)
+     - 9.18 (fast_cold)
+     - 11.07
+     - 11.61 (slow_hot)
      - dB
      - A, trim bench
    * - RMS phase error at 19 GHz after trim, 8 mismatch samples at typical
      - at most 3.5
-     - 0.37
+     - 0.36
      -
-     - 0.49
-     - deg
+     -
+     - 0.54
      - A, trim bench
    * - RMS gain error after trim, 8 mismatch samples at typical
      - at most 0.8
-     - 0.35
+     - 0.54
      -
-     - 0.39
-     - dB
+     -
+     - 0.58
      - A, trim bench
    * - RMS phase error at 19 GHz with the reset table, no trim
      - at most 8 (stretch)
-     - 1.21 (fast_hot)
-     - 1.29
-     - 2.34 (slow_hot)
+     - 1.21 (typ)
+     - 1.21
+     - 2.29 (slow_hot)
      - deg
      - A, trim bench
    * - Largest phase error of eight states through the decoder, reset table, transient
      - at most 5.625 at typical, 11.25 at every corner
-     - 1.71 (fast_cold)
-     - 2.07
-     - 4.50 (slow_hot)
+     - 2.26 (fast_cold)
+     - 2.29
+     - 4.48 (slow_hot)
      - deg
      - A, function bench
    * - Settling within 1 degree after the decoder's output edge
      -
      - 3.25 (fast)
-     - 3.40
-     - 3.50 (slow)
-     - ns
+     - 3.25 (fast_hot)
+     - 3.35
+     - 3.45 (slow_cold)
      - A, function bench
    * - Lowest and highest VCE of every HBT in the macro, both supplies and temperatures
      - at least 0.5, at most 1.5
@@ -342,9 +344,9 @@ corner that gives each extreme is named beside it.
      - A, power bench
    * - Model against transistors, RMS phase error at 19 GHz after trim
      - at most 1
-     - 0.02 (typ)
-     - 0.02
-     - 0.14 (slow_cold)
+     - 0.02 (fast_hot)
+     - 0.07
+     - 0.17 (slow_cold)
      - deg
      - A, model bench
 
@@ -512,15 +514,25 @@ of clk, and rst_n to be released at least 2.95 ns before one. They require the c
 Layout
 ------
 
-The core is the only drawn block. It holds the sixteen HBTs of the pairs, quads and steal devices,
-the six base bypass capacitors and 1.9 pF of decoupling, and it measures 173.6 x 70.9 um
-(12313 um²). In run A it passes the kit's DRC deck with no error, matches its schematic in LVS (24
-devices and 19 ports), and its extraction gives 372.1 fF of wiring capacitance.
+The match, the filter and the core are drawn, and the spirals are lumped outside them. The core
+holds the sixteen HBTs of the pairs, quads and steal devices, the six base bypass capacitors and
+1.9 pF of decoupling, and measures 165.6 x 79.9 um (13238 um²). The filter holds its four resistors,
+two 28 um Q caps and the 35 um vbp bypass in 110.5 x 59.2 um (6543 um²), and the match its two 26 um
+series caps in 56.4 x 32.6 um (1839 um²). In run A each passes the kit's DRC deck with no error and
+matches its schematic in LVS. The wiring resistance left in each drawn block, and the resistance,
+inductance and capacitance of the wiring between them, are estimated from the layout scripts and
+the floorplan (README, Layout).
 
 .. figure:: pvs_core_layout.png
    :width: 100%
 
    The drawn core, rendered by ``make layout-plot`` (``layout/plot.py``) from ``make layout``.
+
+.. figure:: floorplan.png
+   :width: 80%
+
+   The floorplan of the RF path from which the wiring between blocks is estimated
+   (``layout/floorplan.py``).
 
 Plots
 -----
@@ -534,32 +546,33 @@ offset removed against the ideal angles k x 5.625 deg.
    :width: 60%
 
    The 64 trimmed states at 19 GHz at typical, with the states of the reset table for comparison.
-   Run C, extracted core.
+   Run C, extracted RF path.
 
 .. figure:: datasheet/band_errors.png
    :width: 100%
 
    RMS phase and gain error over the band at the five corners with the table trimmed at 19 GHz
-   (run C, extracted core). The dashed line is the model's fine sweep at typical (run B, model),
-   which scores the model's own table, so it sits a little apart from the trim bench's.
+   (run C, extracted RF path). The dashed line is the model's fine sweep at typical (run B, model
+   of the earlier circuit), which scores the model's own table of that circuit.
 
 .. figure:: datasheet/nf_states.png
    :width: 80%
 
    NF at 19 GHz of every trimmed state at the five corners, estimated from .noise and referred to
-   290 K. Run C, extracted core.
+   290 K. Run C, extracted RF path.
 
 .. figure:: datasheet/s11_band.png
    :width: 80%
 
    Worst S11 over the 64 trimmed states at each frequency, at the five corners. The cold and hot
-   corners of each process lie almost on top of each other. Run C, extracted core.
+   corners of each process lie almost on top of each other. Run C, extracted RF path.
 
 .. figure:: datasheet/model_check.png
    :width: 100%
 
-   The model against the transistors at every corner (run B). The lines are the model of the
-   corner's own branch vectors, and the dots are the same table simulated on the extracted core.
+   The model against the transistors at every corner (run B, the earlier circuit). The lines are the
+   model of the corner's own branch vectors, and the dots are the same table simulated on that
+   circuit's extracted core.
    On the right, the NF of states 8, 24, 40 and 56 from the model and from the extracted core.
 
 Limitations
@@ -573,9 +586,10 @@ The following is not covered by the figures above.
   function bench can measure. The DAC's off cascodes keep conducting in weak inversion for a few
   nanoseconds (Design failures, section "Code steps settled slowly through the DAC's cascodes").
   Plan for the 1-degree figure when you switch states during reception.
-- Only the core is drawn. Every other block is simulated as its schematic with estimated wire
-  loads, and the wiring inductance is estimated at about 1 nH/mm. The extraction gives capacitance
-  only, and the density and antenna rules of the kit were not run on the core.
+- Only the match, filter and core are drawn. Every other block is simulated as its schematic with
+  estimated wire loads, and the wiring inductance is estimated at 1 nH/mm. The extraction gives
+  capacitance only, the wiring resistance is estimated from the layout scripts, and the density
+  and antenna rules of the kit were not run on the drawn blocks.
 - The function bench drives the decoder's state path on the reset table only. The write port and
   rd_data are not exercised on transistors, and the trim bench drives the decoder's output nets
   from sources, because ngspice can't run .ac or .noise through a clocked register file.
@@ -584,6 +598,5 @@ The following is not covered by the figures above.
 - The model's agreement row compares two RMS figures, so a fault that raises both alike passes it (Design failures, section
   "Model fault hidden by the difference of two RMS errors").
 - Mismatch was simulated at typical only, with eight samples.
-- Run A ended in SIGNOFF PASS on both configurations, with every row met at the five corners and
-  every planted fault caught. It took 85 minutes, nearly twice the 45 minutes that the project
-  aims at.
+- Run A ended in SIGNOFF PASS on all four configurations, with every row met at the five corners
+  and every planted fault caught. It took 58 minutes, over the 45 minutes that the project aims at.

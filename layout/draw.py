@@ -1,6 +1,7 @@
 # Drawing primitives of the layout scripts
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -22,7 +23,12 @@ def pcell(name, *params):
     if not path.exists() or path.stat().st_mtime < generator.stat().st_mtime:
         PCELL_DIR.mkdir(parents=True, exist_ok=True)
         python = os.environ.get("PYTHON_EXE", "python3")
-        subprocess.run([python, str(generator), str(path), name, *params], check=True)
+
+        # Give each export a temporary folder of its own, because the kit's PCell library writes
+        # fixed file names there and two layout builds at once remove each other's files.
+        with tempfile.TemporaryDirectory(prefix="pcell_") as scratch:
+            subprocess.run([python, str(generator), str(path), name, *params], check=True,
+                           env={**os.environ, "TMPDIR": scratch})
     return gdstk.read_gds(str(path)).cells[0]
 
 

@@ -20,7 +20,7 @@ JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
-.PHONY: all build rtl tables trim test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends
+.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends
 
 all: build
 
@@ -55,9 +55,18 @@ tables: $(SPICEINIT)
 	  $(PYTHON) tools/tables.py $$deck build/tables/$$(basename $$deck .sp).log tables || exit 1; \
 	done
 
+# Trim the extracted RF path at typical through signoff, as CI runs it, and print the table
+TRIM_RUNS := build/trim
 trim: build
-	mkdir -p build/trim
-	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) -m pohvim.trim_bench --print-table --table build/trim/table.hex
+	signoff sim signoff/pohvim.toml trim --corner typ --samples 0 --out $(TRIM_RUNS)
+	@echo "trim: table of the extracted RF path at typical, $(TRIM_RUNS)/spec/trim/typ/table.hex"
+	$(PYTHON) -m pohvim.trim --show $(TRIM_RUNS)/spec/trim/typ/table.hex
+
+# Trim the schematics of the match, filter and core instead, for comparison only
+trim-schematic: build
+	signoff sim signoff/pohvim.toml trim --corner typ --samples 0 --schematic --out build/trim_schematic
+	@echo "trim: table of the schematic RF path at typical, not the datasheet's circuit"
+	$(PYTHON) -m pohvim.trim --show build/trim_schematic/spec/trim/typ/table.hex
 
 gain-law: build
 	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/gain_law.py --process ss

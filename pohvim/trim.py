@@ -1,6 +1,8 @@
 """Production trim of the phase-state table"""
+import argparse
 import cmath
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -239,3 +241,26 @@ def read_table(path):
         return [codes.unpack(int(word, 16)) for word in words]
     except ValueError as error:
         raise TrimError(f"{path}: {error}") from None
+
+
+def show_table(path):
+    """Print a table file one state a line, with its word decoded."""
+    for state, entry in enumerate(read_table(path)):
+        print(f"state {state:2d}: {codes.pack(*entry):04x}  sign_i {entry[0]} code_i {entry[1]:2d}"
+              f"  sign_q {entry[2]} code_q {entry[3]:2d}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Work with the trimmed phase-state table.")
+    parser.add_argument("--show", metavar="TABLE", required=True, help="print this table, one state a line")
+    options = parser.parse_args()
+    try:
+        show_table(options.show)
+    except (OSError, TrimError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

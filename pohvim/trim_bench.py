@@ -1,5 +1,4 @@
 """Trim bench"""
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -52,11 +51,6 @@ def write_states(path, table, results, untrimmed, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Trim the macro at 27 C and 2.5 V and verify every state at the corner.")
-    parser.add_argument("--table", help="write the trimmed table here as well")
-    parser.add_argument("--print-table", action="store_true", help="print the table, one entry a line")
-    options = parser.parse_args()
-
     header, netlist, folder = bench_inputs("pohvim_trim_")
     print(f"trim bench: working in {folder}", file=sys.stderr, flush=True)
 
@@ -64,8 +58,6 @@ def main():
         trim_tester = SpiceTester(trim_header(header), netlist, folder, "trim")
         table, angles, measured = trim.run(trim_tester)
         trim.write_table(folder / "table.hex", table)
-        if options.table:
-            trim.write_table(options.table, table)
         print(f"trim: trimmed phase error at the trim conditions {measure.phase_rms_deg(measured, angles):.3f} deg RMS",
               file=sys.stderr, flush=True)
 
@@ -80,9 +72,6 @@ def main():
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
 
-    if options.print_table:
-        for state, entry in enumerate(table):
-            print(f"# state {state:2d}: {codes.pack(*entry):04x}  sign_i {entry[0]} code_i {entry[1]:2d}  sign_q {entry[2]} code_q {entry[3]:2d}")
     measure.print_figures(values)
     return 0
 

@@ -121,6 +121,25 @@ def test_table_file_round_trip(tmp_path):
         trim.read_table(garbled)
 
 
+def test_show_table_decodes_every_state(tmp_path, capsys):
+    table = codes.ideal_table()
+    table[5] = (1, 17, 0, 42)
+    path = tmp_path / "table.hex"
+    trim.write_table(path, table)
+    trim.show_table(path)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 64
+    assert lines[5] == f"state  5: {codes.pack(1, 17, 0, 42):04x}  sign_i 1 code_i 17  sign_q 0 code_q 42"
+
+
+def test_show_table_fails_on_a_missing_or_garbled_table(tmp_path, monkeypatch):
+    garbled = tmp_path / "garbled.hex"
+    garbled.write_text("zz\n" * 64)
+    for path in (tmp_path / "missing.hex", garbled):
+        monkeypatch.setattr("sys.argv", ["trim", "--show", str(path)])
+        assert trim.main() == 1
+
+
 def test_ideal_codes_follow_the_gain_law():
     assert codes.ideal_entry(0) == (0, 63, 0, 0)
     assert codes.ideal_entry(16) == (0, 0, 0, 63)

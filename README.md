@@ -81,9 +81,14 @@ band. The crossings of `doc/crossings.rst` were run on earlier commits and not o
 
 ## Trim and test
 
-To trim the macro's schematic at typical and print the table with its verified figures, run
+To trim the macro at typical and print the table with its verified figures, run
 
     make trim
+
+It runs the trim bench through `signoff sim` on the extracted match, filter and core with the
+wiring estimates, the circuit of Results, and prints the table from `build/trim`. It takes about
+5 minutes on one core. `make trim-schematic` trims the schematics of those three blocks instead,
+which is not the circuit that this README describes.
 
 To build everything and run the whole sign-off, as CI does, run
 
@@ -259,7 +264,7 @@ The table is written as 64 lines of four hex digits, state 0 first. On silicon y
 the write port and read it back on rd_data. A die takes 100 S21 measurements at one frequency when
 no state needs refining, and at most 36 + 64 + 64·24 = 1636.
 
-To trim the schematic at typical and print the table with its verified figures, run
+To trim the extracted RF path at typical and print the table with its verified figures, run
 
     make trim
 

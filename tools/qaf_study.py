@@ -2,6 +2,7 @@
 import argparse
 import datetime
 import hashlib
+import math
 import os
 import shutil
 import subprocess
@@ -42,9 +43,12 @@ def read_figures(path, names):
         words = line.split(" = ")
         if len(words) == 2 and words[0].strip() in names:
             try:
-                found[words[0].strip()] = float(words[1])
+                value = float(words[1])
             except ValueError:
-                raise StudyError(f"garbled line '{line.strip()}' in {path}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise StudyError(f"garbled line '{line.strip()}' in {path}")
+            found[words[0].strip()] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise StudyError(f"{path} lacks {', '.join(missing)}")

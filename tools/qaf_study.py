@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 VARIANTS = {"today": None, "first_order": "tools/qaf_first_order.patch"}
 RECORD = ROOT / "doc" / "records" / "qaf_study.txt"
+DESIGN = ("analog", "layout", "benches", "pohvim", "signoff", "tables", "Makefile")
 
 # The first-order filter is kept only under these bounds at every corner
 PHASE_EDGE_MAX_DEG = 3.0
@@ -102,9 +103,10 @@ def prepare(variant, work, commit):
     """A copy of the tree at the commit with the variant's patch, and its layouts built."""
     tree = work / variant / "tree"
     patch = VARIANTS[variant]
-    stamp = commit + (" " + hashlib.sha1((ROOT / patch).read_bytes()).hexdigest() if patch else "")
-
-    # Reuse a copy of the same commit and patch, since other runs may still be reading it
+    # Reuse a copy of the same design and patch, since other runs may still be reading it
+    design = subprocess.run(["git", "rev-parse", *(f"{commit}:{folder}" for folder in DESIGN)], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.split()
+    stamp = " ".join(design) + (" " + hashlib.sha1((ROOT / patch).read_bytes()).hexdigest() if patch else "")
     if (tree / "build" / "study.stamp").is_file() and (tree / "build" / "study.stamp").read_text() == stamp:
         log(f"{variant}: reusing the copy at {commit}")
         return tree

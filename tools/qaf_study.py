@@ -119,9 +119,16 @@ def prepare(variant, work, commit):
 
     if patch:
         log(f"{variant}: applying {patch}")
-        result = subprocess.run(["git", "apply", "--verbose", str(ROOT / patch)], cwd=tree, capture_output=True, text=True)
+        # Apply with patch, since git apply inside the project's own build folder skips every file silently
+        touched = [line[6:].strip() for line in (ROOT / patch).read_text().splitlines() if line.startswith("+++ b/")]
+        before = {name: (tree / name).read_bytes() for name in touched}
+        result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / patch)], cwd=tree,
+                                capture_output=True, text=True)
         if result.returncode:
-            raise StudyError(f"{patch} does not apply: {result.stderr.strip()}")
+            raise StudyError(f"{patch} does not apply: {result.stdout.strip()} {result.stderr.strip()}")
+        unchanged = [name for name in touched if (tree / name).read_bytes() == before[name]]
+        if not touched or unchanged:
+            raise StudyError(f"{patch} left {', '.join(unchanged) or 'every file'} unchanged")
 
     # Share the project's environment, so that the copy installs nothing
     (tree / "build").mkdir()

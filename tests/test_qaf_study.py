@@ -58,6 +58,13 @@ def test_missing_figure_fails(tmp_path):
         qaf_study.trim_figures(tmp_path)
 
 
+def test_bench_failure_is_kept(tmp_path):
+    print("a trim log that ends in the bench's own failure")
+    write_run(tmp_path, "trim", "typ", "trim: measuring\ntrim bench failed: no code pair lies within 0.5 degrees\n")
+    with pytest.raises(qaf_study.StudyError, match="no code pair"):
+        qaf_study.trim_figures(tmp_path)
+
+
 @pytest.mark.parametrize("garbled", ["0.4 dB", "nan"])
 def test_garbled_figure_fails(tmp_path, garbled):
     print(f"a trim log with gain RMS '{garbled}'")

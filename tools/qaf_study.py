@@ -38,7 +38,7 @@ def read_figures(path, names):
     """The 'name = value' lines of one bench log, every name present and a number."""
     path = Path(path)
     if not path.is_file():
-        raise StudyError(f"{path} is missing")
+        raise StudyError(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} is missing")
     found = {}
     for line in path.read_text().splitlines():
         words = line.split(" = ")
@@ -52,15 +52,18 @@ def read_figures(path, names):
             found[words[0].strip()] = value
     missing = [name for name in names if name not in found]
     if missing:
-        raise StudyError(f"{path} lacks {', '.join(missing)}")
+        told = [line.strip() for line in path.read_text().splitlines() if "failed:" in line]
+        where = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        raise StudyError(told[-1] if told else f"{where} lacks {', '.join(missing)}")
     return found
 
 
 def bench_logs(out, bench):
     """Every command log a signoff sim run left for one bench, one a crossing."""
+    out = Path(out)
     logs = sorted(Path(out, "spec", bench).glob("*/command.log"))
     if not logs:
-        raise StudyError(f"no {bench} log under {out}")
+        raise StudyError(f"no {bench} log under {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
     return logs
 
 
@@ -260,7 +263,8 @@ def main():
     results = {variant: collect(work, variant, corners) for variant in VARIANTS}
     command = " ".join(["tools/qaf_study.py", *sys.argv[1:]])
     kept = write_record(options.record, results, commit, corners, command)
-    log(f"wrote {options.record}: {'first-order filter kept' if kept else 'today filter stays'}")
+    outcome = "the first-order filter is kept" if kept else "today's filter stays"
+    log(f"wrote {options.record}: {outcome}")
     return 0
 
 

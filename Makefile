@@ -20,7 +20,7 @@ JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
-.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends
+.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends qaf-study
 
 all: build
 
@@ -86,6 +86,10 @@ model-records: build
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py sweep $(MODEL_RUNS) doc/records/model_sweep.txt
 	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/model_records.py mismatch $(MODEL_RUNS) doc/records/model_mismatch.txt --jobs $(JOBS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_records.py table $(MODEL_RUNS) tests/cases/logic_table.hex
+
+# Compare today's filter with the first-order variant at the five corners and keep the record
+qaf-study: build
+	$(PYTHON) tools/qaf_study.py -j 4
 
 # Trim mismatch samples at slow_hot and fast_cold, hold the table there and keep what they gave, failures too
 mismatch-ends: build

@@ -447,3 +447,24 @@ locked rows, so the flow started 26 minutes in and ran alone for its last 14 min
 is the operating point itself: the trim bench pays about 400 of them a run over 13 runs (five
 corners and the eight mismatch samples that the specification asks for), at about 1.3 s each, and
 neither a row, a corner, a sample nor a fault may be dropped to save them.
+
+First-order quadrature filter lost the filter study
+---------------------------------------------------
+
+The filter's quadrature is series-resonant, so its I/Q error e moves by 0.17 to 0.20 over the band
+and the band edges read up to 4.11 degrees and 0.71 dB with the 19 GHz table. A first-order variant
+(``tools/qaf_first_order.patch``) replaced the 1.2 pF Q coupling cap with C = 1/(w0·R) = 84 fF and cut
+the I arm's spiral to 0.14 nH for 90 degrees at 19 GHz. ``make qaf-study`` (``tools/qaf_study.py``)
+ran it against today's filter at all five corners on the extracted match, filter and core with the
+wiring estimates, and wrote ``doc/records/qaf_study.txt`` (runs of commits 9283281 and 384989c, whose
+design files are the same). The band change of e fell to 0.04 to 0.05, and typical met the phase and
+gain bounds (2.69 degrees, 0.44 dB), but the slow corners still read 3.38 and 3.51 degrees. The pair
+base loads each output with about 100 fF, so w0·R·Cp is above 1 at R = 100 ohm or more. The RL arm
+stays second order and the quadrature phase still turns about 8 degrees either side over the band,
+and only the amplitude flattens. A sweep at typical of the Q cap from 7 to 28 um, the spiral from
+0.05 to 0.35 nH and R_Q of 150 ohm kept the same phase swing. The small cap left Q 10.5 dB below I,
+so the NF rose to 15.2 to 17.4 dB, the mean gain fell to -4.7 to -7.4 dB, and the trim found no code
+pair for one target at the fast corners. By the rule of the filter study (band-edge phase at most
+3.0 degrees, gain RMS at most 0.5 dB and NF at most 12.2 dB at every corner) today's filter stays,
+and sub-band tables take the band edges. A second-order Q arm that copies the I arm's resonance was
+not tried.

@@ -4,17 +4,30 @@
 
 * Mirror iref into vbn and vbc
 * Five units at 4.8u carry the 51 uA that reaches iref: the 50 uA reference and about 1 uA more
-* through the bench's 1 Mohm from vdd to the 1.54 V input, which makes iref follow vdd by about
+* through the bench's 1 Mohm from vdd to the 1.63 V input, which makes iref follow vdd by about
 * 0.5 %. Each stays near the unit's 2 uA/um (VGS 0.81 V, gm/ID 9.3, vdsat 0.19 V).
-* The 16 kohm drop lifts vbc so that the reference sink drain sits near 0.5 V. The npn across
-* it clamps that drop when hot. At Nx = 10 its VBE sits 60 mV below one finger's, which keeps
-* the reference cascode saturated with ff MOS and wcs HBTs at 85 C, where Vth is lowest and VBE
-* highest.
-xrin iref vbc vss rppd w=1u l=3u
-xrcas vbc vbn vss rppd w=1u l=62u
-xqclamp vbc vbc vbn vss npn13G2 Nx=10
-xmcin vbn vbc zin vss sg13_hv_nmos w=4.8u l=1u ng=1 m=5 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+* The 16 kohm string lifts vbc 0.57 to 0.69 V above vbn, so that the cascoded sinks' drains sit
+* near 0.5 V. The npn across it clamps that drop when hot. At Nx = 10 its VBE sits 60 mV below
+* one finger's.
+xrin iref vbc vss rppd w=1u l=14u
+xrcas vbc vbi vss rppd w=1u l=20u
+xrtap vbi vbn vss rppd w=1u l=42u
+
+* Clamp the drop
+* The collector goes to iref rather than vbc, because a diode-connected npn would sit at a VCE
+* equal to the drop, 0.56 V at ff and -40 C. The 3.7 kohm feed adds 0.13 to 0.16 V to it.
+xqclamp iref vbc vbn vss npn13G2 Nx=10
+
+* Cascode the reference sink
+* The cascode takes its gate from the tap two thirds of the way up the string and runs 40 units
+* wide (0.27 uA/um). Its vdsat falls to about 0.17 V, and the reference drain stays near the
+* 0.5 V of the tail drains, so it keeps 0.13 V out of triode with ff MOS at 85 C.
+xmcin vbn vbi zin vss sg13_hv_nmos w=4.8u l=1u ng=1 m=40 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 xmsin zin vbn vss vss sg13_hv_nmos w=4.8u l=1u ng=1 m=5 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+
+* Note that the base networks' sign sinks keep only 61 mV above vdsat at ss MOS, 85 C and vddd
+* 1.08 V. Their drain is the source of a steering device driven from vddd, and vbn sets their
+* vdsat, so neither vbc nor the string here can lift them.
 
 * Decouple the bias gates
 * About 1 pF each (25 um square) holds the shared gates against the code and sign steps that

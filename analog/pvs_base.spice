@@ -22,7 +22,9 @@ xmonn onn vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 m=24 ad=1.7p as=1.7p pd=10.7u 
 xmsg sg vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 m=52 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 
 * Steer I_sign into the unselected net
-* 1.1 uA/um keeps the steering VGS low, so the sink keeps 50 mV above its Vdsat at vddd 1.08 V and 85 C
+* 1.1 uA/um keeps the steering VGS low, so the sink keeps 61 mV above its Vdsat at vddd 1.08 V and 85 C,
+* short of the 0.1 V of the other sources. A wider device gains only 25 mV a doubling in weak inversion
+* and loads the quad nets, and the gates see only vddd.
 xmsp b_p sign_buf sg vss sg13_hv_nmos w=480u l=0.45u ng=48 ad=109p as=109p pd=621u ps=621u
 xmsn b_n sign_inv sg vss sg13_hv_nmos w=480u l=0.45u ng=48 ad=109p as=109p pd=621u ps=621u
 

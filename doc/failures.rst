@@ -468,3 +468,19 @@ pair for one target at the fast corners. By the rule of the filter study (band-e
 3.0 degrees, gain RMS at most 0.5 dB and NF at most 12.2 dB at every corner) today's filter stays,
 and sub-band tables take the band edges. A second-order Q arm that copies the I arm's resonance was
 not tried.
+
+Bias clamp and input cascode short of headroom
+----------------------------------------------
+
+The bias block's clamp npn was diode-connected across the 16 kohm string from vbc to vbn, so its VCE
+equalled the string's drop. Where the clamp is off (bcs passives at -40 C) that drop is the PTAT
+reference times the low-corner resistance, and the clamp sat at 0.557 V, the lowest VCE of the
+macro. The same drop set the headroom of the input cascode xmcin, which fell to 36 mV above its
+Vdsat with ff MOS and wcs passives at 85 C (dc bench at the five corners and the eight crossings,
+commit 9283281). The clamp's collector now goes to the iref pin above a 3.7 kohm feed, which adds
+0.13 to 0.16 V to its VCE without moving vbc or vbn. The input cascode takes its gate from a tap two
+thirds of the way up the string and is 40 units wide, so its Vdsat is lower while the reference
+drain stays near 0.5 V. The clamp now has at least 0.689 V and the cascode at least 133 mV over the
+five corners and eight crossings (the same runs on commit c115a86). The base networks' sign sinks
+keep 61 mV at ss MOS, 85 C and vddd 1.08 V, before and after, because their drain sits one steering
+VGS below the vddd gate drive and vbn sets their Vdsat. That is left as it is (pvs_base).

@@ -11,6 +11,11 @@ PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/pvs_decoder.sv
 export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
+
+# Place the row clock gates through the platform's OPENROAD_CLKGATE, which passes the
+# clock through ungated unless this is defined. The platform lists sg13g2_lgcp_1 as
+# do-not-use, so the gate is not otherwise reachable.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Repair at both timing corners

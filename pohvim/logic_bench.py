@@ -14,7 +14,7 @@ from pohvim import codes, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = Path("tests/cases/logic_table.hex")
-RTL = ("rtl/pvs_decoder.sv",)
+RTL = ("rtl/pvs_decoder.sv", "rtl/clock_gate_model.sv")
 BENCH = "tests/logic/pvs_decoder_tb.sv"
 RESET_BENCH = "tests/logic/pvs_decoder_reset_tb.sv"
 SEED = 19
@@ -37,15 +37,17 @@ class Decoder:
     def reset(self):
         self.table = [codes.pack(*entry) for entry in codes.ideal_table()]
         self.state = 0
+        self.taken = False
         self.entry = self.table[0]
 
     def edge(self, vector):
         if not vector.rst_n:
             return
 
-        # The output takes the entry as it stood before this edge, so a write to the
-        # applied state's own entry shows one edge later.
-        entry = self.table[self.state]
+        # The output takes the entry of a state taken at the previous edge, as the entry
+        # stood before this edge, and otherwise holds through writes.
+        entry = self.table[self.state] if self.taken else self.entry
+        self.taken = bool(vector.apply)
         if vector.apply:
             self.state = vector.state
         if vector.wr_en:
@@ -101,6 +103,15 @@ def stimulus(trimmed, rng):
         state = rng.randrange(codes.STATES)
         vectors += idle(rng, 1, state=state, apply=1)
         vectors += idle(rng, 2, wr_en=1, wr_addr=state)
+
+    # Reload the whole table under a held state, then apply the state again
+    state = rng.randrange(codes.STATES)
+    vectors += idle(rng, 1, state=state, apply=1)
+    vectors += idle(rng, 2)
+    vectors += [idle(rng, 1, wr_en=1, wr_addr=address)[0] for address in rng.sample(states, len(states))]
+    vectors += idle(rng, 3)
+    vectors += idle(rng, 1, state=state, apply=1)
+    vectors += idle(rng, 2)
 
     # Reset in the middle, then read back and step the ideal table
     vectors += idle(rng, 2, rst_n=0, wr_en=1, apply=1)

@@ -18,36 +18,91 @@ module pvs_decoder (
 
   `include "pvs_reset_table.svh"
 
-  logic [13:0] table_q [64];
-  logic [5:0]  state_q;
-  logic [13:0] entry_q;
+  logic [13:0]       word_q;
+  logic [63:0][13:0] stored;
+  logic [63:0]       read_select;
+  logic [63:0]       entry_select;
+  logic [13:0]       entry_word;
+  logic [5:0]        state_q;
+  logic              taken_q;
+  logic [13:0]       entry_q;
 
-  // Table, loaded with the ideal codes at reset
+  // Write word, registered on the free clock
+  // A row gate stays open for the high half cycle after its write edge, and wr_data
+  // changes 1 ns into it, so the latches take the word from this register instead.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int index = 0; index < 64; index++)
-        table_q[index] <= reset_entry(6'(index));
-    end else if (wr_en) begin
-      table_q[wr_addr] <= wr_data;
-    end
+    if (!rst_n)
+      word_q <= '0;
+    else
+      word_q <= wr_data;
   end
 
-  assign rd_data = table_q[wr_addr];
+  for (genvar row = 0; row < 64; row++) begin : rows
+    logic        row_clock;
+    logic [13:0] latch_q;
+
+    // Row clock gate
+    OPENROAD_CLKGATE gate (.CK(clk), .E(wr_en && wr_addr == 6'(row)), .GCK(row_clock));
+
+    // Row latches
+    // The latches reset only to 0, so each row holds the ones of its ideal entry inverted.
+    // Synthesis reads a reset latch as a plain latch behind reset logic, so the kit's
+    // reset latch is placed by name there.
+`ifdef SYNTHESIS
+    for (genvar index = 0; index < 14; index++) begin : bits
+      sg13g2_dlhrq_1 latch (
+        .D       (word_q[index] ^ reset_entry(6'(row))[index]),
+        .GATE    (row_clock),
+        .RESET_B (rst_n),
+        .Q       (latch_q[index])
+      );
+    end
+`else
+    always_latch begin
+      if (!rst_n)
+        latch_q <= '0;
+      else if (row_clock)
+        latch_q <= word_q ^ reset_entry(6'(row));
+    end
+`endif
+
+    assign stored[row] = latch_q;
+  end
+
+  // Read ports
+  // One-hot selects into AND-OR trees take about half the area of multiplexer trees.
+  always_comb begin
+    rd_data = '0;
+    entry_word = '0;
+    for (int row = 0; row < 64; row++) begin
+      read_select[row] = wr_addr == 6'(row);
+      entry_select[row] = state_q == 6'(row);
+      rd_data |= stored[row] & {14{read_select[row]}};
+      entry_word |= stored[row] & {14{entry_select[row]}};
+    end
+    rd_data ^= reset_entry(wr_addr);
+    entry_word ^= reset_entry(state_q);
+  end
 
   // State register
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       state_q <= 6'd0;
-    else if (apply)
-      state_q <= state;
+      taken_q <= 1'b0;
+    end else begin
+      taken_q <= apply;
+      if (apply)
+        state_q <= state;
+    end
   end
 
-  // Output register, one edge after the state
+  // Output register, one edge after a taken state
+  // A write or a reload of the table leaves the outputs alone until the next apply.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       entry_q <= reset_entry(6'd0);
-    else
-      entry_q <= table_q[state_q];
+    else if (taken_q)
+      entry_q <= entry_word;
   end
 
   assign {sign_i, code_i, sign_q, code_q} = entry_q;

@@ -18,6 +18,10 @@ export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
+# Drop the mapper's buffers and let placement buffer the table's wide nets, because the
+# mapper sized them for an unplaced netlist at 10 to 20 times the area needed.
+export REMOVE_ABC_BUFFERS = 1
+
 # Repair at both timing corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -7,9 +7,9 @@ link_design pvs_decoder
 read_sdc $::env(POWER_SDC)
 
 # Stand in for the clock tree
-# The flow's routed tree drives 916 registers from 180 leaf buffers, five each, with
-# upper buffers of up to eight, and carries 12 fF of wire a net. The same is built here
-# from the flow's clock buffer.
+# The free clock reaches the 35 registers and the 64 row gates. It is built here as the
+# flow builds it, from the flow's clock buffer with five sinks a leaf, upper buffers of up
+# to eight and 12 fF of wire a net. The rows' gated clocks are left as the netlist has them.
 set buffer_cell [get_lib_cells */$::env(POWER_CLOCK_BUFFER)]
 set sinks [get_pins -of_objects [get_nets clk] -filter "direction == input"]
 set fanout 5
@@ -40,8 +40,8 @@ set_propagated_clock [all_clocks]
 # A new state every cycle toggles each state bit with probability 1/2, hence 0.5
 # transitions a clock at 50 % duty. Apply and the reset are held high, and the write
 # port is idle (wr_en, wr_addr and wr_data low). OpenSTA propagates these through the
-# logic and the registers, so the table holds still and the output register follows
-# the read of the table.
+# logic, the registers and the row gates, so the gated clocks and the table hold still
+# and the output register follows the read of the table.
 set_power_activity -input_ports [get_ports {state[*]}] -activity 0.5 -duty 0.5
 set_power_activity -input_ports [get_ports {apply rst_n}] -activity 0 -duty 1
 set_power_activity -input_ports [get_ports {wr_en wr_addr[*] wr_data[*]}] -activity 0 -duty 0

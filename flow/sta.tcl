@@ -18,6 +18,12 @@ check_setup -verbose
 puts "check_setup end"
 report_checks -path_delay max -format full_clock -fields {slew capacitance fanout}
 report_checks -path_delay min -format full_clock -fields {slew capacitance fanout}
+
+# Report hold from the table to the output register
+# A row written at an edge changes its latches on that edge's gated clock, which the
+# output register must not take until the next.
+set latch_outputs [get_pins -of_objects [get_cells -filter "ref_name == sg13g2_dlhrq_1"] -filter "direction == output"]
+report_checks -path_delay min -through $latch_outputs -format full_clock -fields {slew capacitance fanout}
 report_tns
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 

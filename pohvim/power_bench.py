@@ -106,11 +106,23 @@ def run(command, log_path, what, environment=None):
     return result.stdout
 
 
+def clock_gate_map():
+    """The flow platform's OPENROAD_CLKGATE, which places the row gates."""
+    if "FLOW_HOME" not in os.environ:
+        raise BenchError("FLOW_HOME is not set, so the flow's clock-gate mapping can't be found")
+    path = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/cells_clkgate.v"
+    if not path.is_file():
+        raise BenchError(f"no clock-gate mapping at {path}")
+    return path
+
+
 def synthesise(liberty, work):
     netlist = work / "pvs_decoder.v"
     dont_use = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
+    sources = f"{ROOT / 'rtl' / 'pvs_decoder.sv'} {clock_gate_map()}"
     script = [
-        f"read_slang -I {ROOT / 'rtl'} --top pvs_decoder {ROOT / 'rtl' / 'pvs_decoder.sv'}",
+        f"read_liberty -lib {liberty}",
+        f"read_slang -D SYNTHESIS -D OPENROAD_CLKGATE -I {ROOT / 'rtl'} --top pvs_decoder {sources}",
         "synth -top pvs_decoder -flatten",
         f"dfflibmap -liberty {liberty} {dont_use}",
         "opt_clean",
@@ -132,16 +144,8 @@ def synthesise(liberty, work):
     return netlist
 
 
-def decoder_power_mw(process, vddd, work):
-    if process not in LIBERTY:
-        raise BenchError(f"no Liberty for process {process!r}")
-    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / LIBERTY[process]
-    text, dropped = drop_default_input_power(source.read_text())
-    liberty = work / source.name
-    liberty.write_text(text)
-    log(f"{source.name} copied with {dropped} unconditional input power groups left out")
-
-    netlist = synthesise(liberty, work)
+def estimate_mw(liberty, netlist, text, process, vddd, work, reading):
+    """OpenSTA's power of the synthesised decoder with one Liberty file."""
     environment = dict(
         os.environ,
         POWER_LIBERTY=str(liberty),
@@ -150,9 +154,9 @@ def decoder_power_mw(process, vddd, work):
         POWER_CLOCK_BUFFER=CLOCK_BUFFER,
         POWER_CLOCK_WIRE_PF=str(CLOCK_WIRE_PF),
     )
-    log_path = work / "power.log"
+    log_path = work / f"power_{reading}.log"
     output = run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/decoder_power.tcl")],
-                 log_path, f"estimating the power at {process}", environment)
+                 log_path, f"estimating the power at {process} with the {reading} Liberty", environment)
     power = read_figure(output, "decoder_power_w", log_path) * 1e3
 
     # Scale to the corner's supply when the Liberty was characterised at another
@@ -161,6 +165,23 @@ def decoder_power_mw(process, vddd, work):
         log(f"scaling from the Liberty's {nominal} V to {vddd} V")
         power *= (vddd / nominal) ** 2
     return power
+
+
+def decoder_power_mw(process, vddd, work):
+    """Decoder power with the corrected Liberty and with the Liberty as the kit ships it."""
+    if process not in LIBERTY:
+        raise BenchError(f"no Liberty for process {process!r}")
+    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / LIBERTY[process]
+    shipped = source.read_text()
+    text, dropped = drop_default_input_power(shipped)
+    liberty = work / source.name
+    liberty.write_text(text)
+    log(f"{source.name} copied with {dropped} unconditional input power groups left out")
+
+    netlist = synthesise(liberty, work)
+    corrected = estimate_mw(liberty, netlist, text, process, vddd, work, "corrected")
+    as_shipped = estimate_mw(source, netlist, shipped, process, vddd, work, "shipped")
+    return corrected, as_shipped
 
 
 def main():
@@ -174,13 +195,14 @@ def main():
         analog = read_figure((folder / "run.log").read_text(), "analog_power_mw", folder / "run.log")
         work = folder / "decoder"
         work.mkdir(exist_ok=True)
-        decoder = decoder_power_mw(process, vddd, work)
+        decoder, decoder_shipped = decoder_power_mw(process, vddd, work)
     except (BenchError, OSError, ValueError) as error:
         log(f"failed: {error}")
         return 1
 
     print(f"analog_power_mw = {analog:.4f}")
     print(f"decoder_power_mw = {decoder:.4f}")
+    print(f"decoder_power_shipped_mw = {decoder_shipped:.4f}")
     print(f"power_mw = {analog + decoder:.4f}")
     return 0
 

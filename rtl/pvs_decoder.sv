@@ -20,8 +20,6 @@ module pvs_decoder (
 
   logic [13:0]       word_q;
   logic [63:0][13:0] stored;
-  logic [63:0]       read_select;
-  logic [63:0]       entry_select;
   logic [13:0]       entry_word;
   logic [5:0]        state_q;
   logic              taken_q;
@@ -70,18 +68,56 @@ module pvs_decoder (
   end
 
   // Read ports
-  // One-hot selects into AND-OR trees take about half the area of multiplexer trees.
+  // Each port is an AND-OR tree on one-hot selects, about half the area of a multiplexer
+  // tree. The flow's mapper turns a described tree back into larger NAND and NOR trees,
+  // so its first level is placed by name there.
+  logic [63:0]       read_select;
+  logic [63:0]       entry_select;
+  logic [31:0][13:0] read_pair_n;
+  logic [31:0][13:0] entry_pair_n;
+
   always_comb begin
-    rd_data = '0;
-    entry_word = '0;
     for (int row = 0; row < 64; row++) begin
       read_select[row] = wr_addr == 6'(row);
       entry_select[row] = state_q == 6'(row);
-      rd_data |= stored[row] & {14{read_select[row]}};
-      entry_word |= stored[row] & {14{entry_select[row]}};
     end
-    rd_data ^= reset_entry(wr_addr);
-    entry_word ^= reset_entry(state_q);
+  end
+
+  for (genvar pair = 0; pair < 32; pair++) begin : pairs
+`ifdef SYNTHESIS
+    for (genvar index = 0; index < 14; index++) begin : bits
+      sg13g2_a22oi_1 read (
+        .A1 (stored[2 * pair][index]),
+        .A2 (read_select[2 * pair]),
+        .B1 (stored[2 * pair + 1][index]),
+        .B2 (read_select[2 * pair + 1]),
+        .Y  (read_pair_n[pair][index])
+      );
+      sg13g2_a22oi_1 entry (
+        .A1 (stored[2 * pair][index]),
+        .A2 (entry_select[2 * pair]),
+        .B1 (stored[2 * pair + 1][index]),
+        .B2 (entry_select[2 * pair + 1]),
+        .Y  (entry_pair_n[pair][index])
+      );
+    end
+`else
+    assign read_pair_n[pair] = ~(stored[2 * pair] & {14{read_select[2 * pair]}} |
+                                 stored[2 * pair + 1] & {14{read_select[2 * pair + 1]}});
+    assign entry_pair_n[pair] = ~(stored[2 * pair] & {14{entry_select[2 * pair]}} |
+                                  stored[2 * pair + 1] & {14{entry_select[2 * pair + 1]}});
+`endif
+  end
+
+  always_comb begin
+    rd_data = '1;
+    entry_word = '1;
+    for (int pair = 0; pair < 32; pair++) begin
+      rd_data &= read_pair_n[pair];
+      entry_word &= entry_pair_n[pair];
+    end
+    rd_data = ~rd_data ^ reset_entry(wr_addr);
+    entry_word = ~entry_word ^ reset_entry(state_q);
   end
 
   // State register

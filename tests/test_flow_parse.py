@@ -57,3 +57,22 @@ def test_analog_power_from_the_deck_log():
     assert power_bench.read_figure(log, "analog_power_mw", "run.log") == pytest.approx(27.3015)
     with pytest.raises(power_bench.BenchError):
         power_bench.read_figure("power_mw = 27.3\n", "analog_power_mw", "run.log")
+
+
+def test_clock_gate_map_needs_the_flow(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(power_bench.BenchError, match="FLOW_HOME"):
+        power_bench.clock_gate_map()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(power_bench.BenchError, match="no clock-gate mapping"):
+        power_bench.clock_gate_map()
+
+
+def test_both_power_readings(tmp_path):
+    print("synthesising the decoder and estimating its power with both Liberty files")
+    corrected, shipped = power_bench.decoder_power_mw("tt", 1.2, tmp_path)
+    print(f"corrected {corrected:.3f} mW, as shipped {shipped:.3f} mW")
+    # The shipped Liberty adds the unconditional clock energy, so it must read higher
+    assert 0.1 < corrected < shipped < 10
+    with pytest.raises(power_bench.BenchError, match="no Liberty"):
+        power_bench.decoder_power_mw("xx", 1.2, tmp_path)

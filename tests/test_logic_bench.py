@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from pohvim import codes, logic_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 FAULT = Path("tests/faults/decoder_reads_state.patch")
 TABLE = ROOT / "tests/cases/logic_table.hex"
@@ -45,13 +47,46 @@ def test_fault_gives_mismatches(tmp_path):
         done = subprocess.run(["patch", "-p1", *extra, "-i", str(ROOT / FAULT)], cwd=project,
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
-    assert "table_q[state];" in (project / "rtl/pvs_decoder.sv").read_text()
+    assert "entry_select[row] = state == 6'(row);" in (project / "rtl/pvs_decoder.sv").read_text()
 
     print("running the logic bench on the faulty copy")
     done, figures = run_bench(project, tmp_path / "run")
     assert done.returncode == 0, done.stderr
     assert figures["mismatches"] > 0
     assert figures["unknown_after_reset"] == 0
+
+
+def step(decoder, **fields):
+    values = dict(rst_n=1, wr_en=0, wr_addr=0, wr_data=0, state=0, apply=0)
+    values.update(fields)
+    decoder.edge(logic_bench.Vector(**values))
+
+
+def test_reference_takes_a_state_one_edge_late():
+    print("stepping the reference decoder through two states")
+    decoder = logic_bench.Decoder()
+    step(decoder, state=5, apply=1)
+    assert decoder.entry == decoder.table[0]
+    step(decoder, state=9, apply=1)
+    assert decoder.entry == decoder.table[5]
+    step(decoder)
+    assert decoder.entry == decoder.table[9]
+
+
+def test_reference_holds_through_a_reload():
+    print("reloading the reference decoder's table under a held state")
+    decoder = logic_bench.Decoder()
+    ideal = list(decoder.table)
+    step(decoder, state=5, apply=1)
+    step(decoder)
+    for address in range(codes.STATES):
+        step(decoder, wr_en=1, wr_addr=address, wr_data=0x3FFF - ideal[address])
+    step(decoder)
+    assert decoder.entry == ideal[5]
+    step(decoder, state=5, apply=1)
+    assert decoder.entry == ideal[5]
+    step(decoder)
+    assert decoder.entry == 0x3FFF - ideal[5]
 
 
 BAD_LAST_WORDS = {"not hex": ["1g80"], "prefixed": ["0x1f"], "too wide": ["7fff"], "missing": [], "doubled": ["1f80", "1f80"]}

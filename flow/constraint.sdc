@@ -21,6 +21,12 @@ set_input_delay -clock clk -min 1.0 $sync_inputs
 set_input_delay -clock clk -max 7.05 [get_ports rst_n]
 set_input_delay -clock clk -min 7.0 [get_ports rst_n]
 
+# Time the reset release at the table latches
+# A latch closes at the fall of its row clock, 5 ns after a write edge, so the release
+# at 7 ns is timed against the fall a cycle later, the first close that can follow it.
+# Removal stays at the fall 2 ns before the release.
+set_multicycle_path -setup 2 -from [get_ports rst_n] -fall_to [get_clocks clk]
+
 # Time the switch codes
 # The function bench takes each state's phase over the last 3 ns before the next edge, and
 # the macro settles to 1 degree 3.4 ns after its codes change, so the codes must be valid

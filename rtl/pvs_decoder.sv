@@ -68,9 +68,9 @@ module pvs_decoder (
   end
 
   // Read ports
-  // Each port is an AND-OR tree on one-hot selects, about half the area of a multiplexer
-  // tree. The flow's mapper turns a described tree back into larger NAND and NOR trees,
-  // so its first level is placed by name there.
+  // Each port is an AND-OR tree on one-hot selects, about 60 % of the area of a tree of
+  // sg13g2_mux4_1. The flow's mapper turns a described tree into larger NAND and NOR
+  // trees, so the first level is placed by name.
   logic [63:0]       read_select;
   logic [63:0]       entry_select;
   logic [31:0][13:0] read_pair_n;

@@ -18,8 +18,8 @@ export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# Drop the mapper's buffers and let placement buffer the table's wide nets, because the
-# mapper sized them for an unplaced netlist at 10 to 20 times the area needed.
+# Drop the mapper's buffers and let placement buffer the table's wide nets from their
+# placed loads
 export REMOVE_ABC_BUFFERS = 1
 
 # Repair at both timing corners

@@ -11,14 +11,27 @@ PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/pvs_decoder.sv
 export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
+
+# Place the row clock gates through the platform's OPENROAD_CLKGATE, which passes the
+# clock through ungated unless this is defined. The platform lists sg13g2_lgcp_1 as
+# do-not-use, so the gate is not otherwise reachable.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Drop the mapper's buffers and let placement buffer the table's wide nets from their
+# placed loads
+export REMOVE_ABC_BUFFERS = 1
 
 # Repair at both timing corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.2
+
+# Repair setup to zero slack. A table latch opens on its row clock as the write word
+# register changes, so every latch input borrows a few hundred ps and reads exactly 0
+# slack, which any margin would have repair chase at all 896 latches without end.
+export SETUP_SLACK_MARGIN = 0
 
 # Floorplan and placement
 export CORE_UTILIZATION = 50

@@ -28,9 +28,9 @@ build: rtl $(SPICEINIT) $(PYDEPS) layout
 
 rtl: build/rtl/pvs_decoder.vvp
 
-build/rtl/pvs_decoder.vvp: rtl/pvs_decoder.sv rtl/pvs_reset_table.svh
+build/rtl/pvs_decoder.vvp: rtl/pvs_decoder.sv rtl/clock_gate_model.sv rtl/pvs_reset_table.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -I rtl -o $@ rtl/pvs_decoder.sv
+	iverilog -g2012 -I rtl -o $@ rtl/pvs_decoder.sv rtl/clock_gate_model.sv
 
 rtl/pvs_reset_table.svh: pohvim/codes.py | $(PYDEPS)
 	$(PYTHON) -m pohvim.codes > $@

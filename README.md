@@ -79,6 +79,18 @@ smaller arm spirals. The band-edge phase error rose from 3.07 to 4.11 deg at wor
 from 0.51 to 0.71 dB, since the larger caps and longer leads widen the filter's change of e over the
 band. The crossings of `doc/crossings.rst` were run on earlier commits and not on this path.
 
+The filter's quadrature is series-resonant. Its Q arm's 1.2 pF is a coupling capacitor, and the I
+arm's spiral resonates with the pair's input near 19 GHz, which gives the I arm 2 to 3 dB of voltage
+gain and holds the NF. `make qaf-study` compares it with a first-order filter (RC and RL arms of
+equal time constant, 84 fF and 0.14 nH with the pair's capacitance in place, from
+`tools/qaf_first_order.patch`) at the five corners on the extracted path and writes
+`doc/records/qaf_study.txt`. The first-order filter cut the band change of e from 0.17 to 0.20 down
+to 0.04 to 0.05, but the pair's 100 fF keeps its RL arm second order, so the band edges still read
+3.38 and 3.51 deg at the slow corners. Its Q arm stood 10.5 dB below I, so the NF rose to 15.2 to
+17.4 dB and the trim found no table at the fast corners. The first-order filter would have been kept
+only with band edges of at most 3.0 deg, gain RMS of at most 0.5 dB and NF of at most 12.2 dB at
+every corner, so today's filter stays.
+
 ## Trim and test
 
 To trim the macro at typical and print the table with its verified figures, run
@@ -124,7 +136,7 @@ a 10 ohm damping resistor.
 | tail | `analog/pvs_tail.spice` | 5 ohm emitter resistors and hv-nmos tail sinks, 1.75 mA a pair device |
 | DAC | `analog/pvs_dac.spice` | 6-bit binary steal DAC of 7.6 uA cells, cascoded, with vddd drivers |
 | base | `analog/pvs_base.spice` | quad and steal base resistors (625 ohm rppd), I_on and I_sign sinks, sign steering and its drivers |
-| bias | `analog/pvs_bias.spice` | low-voltage cascode mirror from iref, pair base bias |
+| bias | `analog/pvs_bias.spice` | low-voltage cascode mirror from iref with its cascode gate on a tap of the level string, an npn clamp on that string fed from iref, pair base bias |
 | top | `analog/pvs_top.spice` | the macro: every block, the lumped spirals, the wiring resistance, inductance and capacitance from the layout scripts and the floorplan, the bypass damping resistor and 9.6 pF of vdd decoupling |
 | decoder | `rtl/pvs_decoder.sv` | 64 x 14-bit table, state register and registered outputs |
 

@@ -38,5 +38,5 @@ for corner in slow fast; do
   STA_LIBERTY=$liberty STA_NETLIST=$results/6_final.v STA_SPEF=$results/6_final.spef \
     STA_SDC=$flow_dir/constraint.sdc \
     sta -no_init -no_splash -exit "$flow_dir/sta.tcl" > "$work/sta_$corner.log" 2>&1
-  grep -E '^(setup|hold)_slack_ns = ' "$work/sta_$corner.log" | sed "s/^/flow: $corner /" >&2
+  grep -E '^(opensta_setup|hold)_slack_ns = ' "$work/sta_$corner.log" | sed "s/^/flow: $corner /" >&2
 done

@@ -27,7 +27,46 @@ report_checks -path_delay min -through $latch_outputs -format full_clock -fields
 report_tns
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# List the setup check at every endpoint
+# OpenSTA gives a latch that borrows a slack of exactly 0, and every table latch borrows,
+# because the write word register and the row clock switch on the same edge. Each latch
+# check is listed with its max and actual time borrow, so the flow bench can take the
+# margin at the closing edge instead.
+set endpoints {}
+foreach path_end [find_timing_paths -path_delay max -group_path_count 1000000 -endpoint_path_count 1 \
+                    -unique_paths_to_endpoint] {
+  lappend endpoints [list [$path_end pin] [$path_end check_role] [sta::format_time [$path_end slack] 4] \
+                       [$path_end is_latch_check]]
+}
+
+# Report each latch after the list is taken, because a new report frees the paths it holds.
+# Both edges of a latch input give a slack of 0 when they borrow, so each is reported on
+# its own to find the one that borrows the most.
+puts "setup_endpoints begin"
+foreach endpoint $endpoints {
+  lassign $endpoint pin role slack is_latch
+  set name [get_full_name $pin]
+  if {!$is_latch} {
+    puts "$name - $slack - - $role"
+    continue
+  }
+  foreach transition {rise fall} {
+    sta::redirect_string_begin
+    report_checks -path_delay max -${transition}_to $pin -format full -digits 4
+    set text [sta::redirect_string_end]
+    if {![regexp -line {^\s*(\S+)\s+slack \(} $text -> slack]} {
+      continue
+    }
+    set max_borrow -
+    set borrow -
+    regexp -line {^\s*(?:user )?max time borrow\s+(\S+)$} $text -> max_borrow
+    regexp -line {^\s*actual time borrow\s+(\S+)$} $text -> borrow
+    puts "$name $transition $slack $max_borrow $borrow $role"
+  }
+}
+puts "setup_endpoints end"
+
 # Print the figures
 puts "clock_period_ns = [get_property [get_clocks clk] period]"
-puts "setup_slack_ns = [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "opensta_setup_slack_ns = [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold_slack_ns = [sta::format_time [sta::worst_slack_cmd min] 4]"

@@ -29,13 +29,60 @@ def read_figure(text, name, where):
     found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.MULTILINE)
     if len(found) != 1:
         raise FlowError(f"{where} prints {name} {len(found)} times")
+    return number(found[0], name, where)
+
+
+def number(text, what, where):
     try:
-        value = float(found[0])
+        value = float(text)
     except ValueError:
         value = None
     if value is None or not math.isfinite(value):
-        raise FlowError(f"{where}: {name} = {found[0]} is not a number")
+        raise FlowError(f"{where}: {what} = {text} is not a number")
     return value
+
+
+def setup_figures(text, where):
+    """Worst setup margin over every endpoint and the largest latch borrow, in ns."""
+    section = re.search(r"^setup_endpoints begin\n(.*?)^setup_endpoints end$", text, re.MULTILINE | re.DOTALL)
+    if not section:
+        raise FlowError(f"{where} has no setup_endpoints section")
+    lines = section.group(1).splitlines()
+    if not lines:
+        raise FlowError(f"{where} lists no setup endpoints")
+
+    worst = math.inf
+    worst_slack = math.inf
+    largest_borrow = 0.0
+    for line in lines:
+        fields = line.split(maxsplit=5)
+        if len(fields) != 6:
+            raise FlowError(f"{where}: can't read the endpoint line '{line}'")
+        pin, _, slack, max_borrow, borrow, role = fields
+        slack = number(slack, f"the slack of {pin}", where)
+        worst_slack = min(worst_slack, slack)
+        if not role.startswith("latch"):
+            if (max_borrow, borrow) != ("-", "-"):
+                raise FlowError(f"{where}: {pin} is no latch but has a time borrow")
+            worst = min(worst, slack)
+            continue
+
+        # Count a borrowing latch at its closing edge
+        # OpenSTA gives a latch within its allowance a slack of 0 however much it borrows,
+        # so its margin is the allowance left over. A latch over its allowance borrows all
+        # of it and keeps its negative slack, which the sum passes on.
+        max_borrow = number(max_borrow, f"the max time borrow of {pin}", where)
+        borrow = number(borrow, f"the actual time borrow of {pin}", where)
+        if not 0 <= borrow <= max_borrow:
+            raise FlowError(f"{where}: {pin} borrows {borrow} ns of {max_borrow} ns")
+        worst = min(worst, slack + max_borrow - borrow if borrow > 0 else slack)
+        largest_borrow = max(largest_borrow, borrow)
+
+    # Check the list against OpenSTA's own worst slack
+    reported = read_figure(text, "opensta_setup_slack_ns", where)
+    if abs(worst_slack - reported) > 1e-4:
+        raise FlowError(f"{where}: the endpoint list's worst slack {worst_slack} ns is not OpenSTA's {reported} ns")
+    return worst, largest_borrow
 
 
 def read_metric(path, key):
@@ -59,8 +106,9 @@ def corner_figures(text, where):
         raise FlowError(f"{where} has no check_setup section")
     if section.group(1).strip():
         raise FlowError(f"{where}: check_setup reports {section.group(1).splitlines()[0]}")
-    return {name: read_figure(text, name, where)
-            for name in ("clock_period_ns", "setup_slack_ns", "hold_slack_ns")}
+    values = {name: read_figure(text, name, where) for name in ("clock_period_ns", "hold_slack_ns")}
+    values["setup_slack_ns"], values["latch_borrow_ns"] = setup_figures(text, where)
+    return values
 
 
 def figures(work):
@@ -77,6 +125,7 @@ def figures(work):
         timing = corner_figures(text, path)
         periods.append(timing["clock_period_ns"])
         values[f"setup_slack_{corner}_ns"] = timing["setup_slack_ns"]
+        values[f"latch_borrow_{corner}_ns"] = timing["latch_borrow_ns"]
         values[f"hold_slack_{corner}_ns"] = timing["hold_slack_ns"]
     if len(set(periods)) != 1:
         raise FlowError(f"the corners are timed at different periods: {periods}")
@@ -112,9 +161,9 @@ def main():
         log(f"failed: {error}")
         return 1
 
-    order = ("route_violations", "clock_period_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
-             "setup_slack_fast_ns", "hold_slack_fast_ns", "decoder_area_um2", "decoder_cells",
-             "decoder_die_area_um2")
+    order = ("route_violations", "clock_period_ns", "setup_slack_slow_ns", "latch_borrow_slow_ns",
+             "hold_slack_slow_ns", "setup_slack_fast_ns", "latch_borrow_fast_ns", "hold_slack_fast_ns",
+             "decoder_area_um2", "decoder_cells", "decoder_die_area_um2")
     measure.print_figures({name: values[name] for name in order})
     return 0
 

@@ -40,6 +40,10 @@ class Decoder:
         self.taken = False
         self.entry = self.table[0]
 
+    def read(self, address):
+        """Read-back word, which is the taken state's entry for the cycle after an apply."""
+        return self.table[self.state] if self.taken else self.table[address]
+
     def edge(self, vector):
         if not vector.rst_n:
             return
@@ -88,7 +92,10 @@ def stimulus(trimmed, rng):
     vectors += [idle(rng, 1, wr_en=1, wr_addr=address, wr_data=trimmed[address], apply=rng.randrange(2))[0]
                 for address in order]
 
-    # Read back every entry with a new state at every edge
+    # Read back the trimmed table with apply low
+    vectors += [idle(rng, 1, wr_addr=address)[0] for address in rng.sample(states, len(states))]
+
+    # Read back while a new state is taken at every edge
     order = rng.sample(states, len(states))
     vectors += [idle(rng, 1, wr_addr=address, state=state, apply=1)[0] for address, state in zip(states, order)]
 
@@ -104,18 +111,19 @@ def stimulus(trimmed, rng):
         vectors += idle(rng, 1, state=state, apply=1)
         vectors += idle(rng, 2, wr_en=1, wr_addr=state)
 
-    # Reload the whole table under a held state, then apply the state again
+    # Reload the whole table under a held state, read it back and apply the state again
     state = rng.randrange(codes.STATES)
     vectors += idle(rng, 1, state=state, apply=1)
     vectors += idle(rng, 2)
     vectors += [idle(rng, 1, wr_en=1, wr_addr=address)[0] for address in rng.sample(states, len(states))]
-    vectors += idle(rng, 3)
+    vectors += [idle(rng, 1, wr_addr=address)[0] for address in states]
     vectors += idle(rng, 1, state=state, apply=1)
     vectors += idle(rng, 2)
 
     # Reset in the middle, then read back and step the ideal table
     vectors += idle(rng, 2, rst_n=0, wr_en=1, apply=1)
     vectors += idle(rng, 2)
+    vectors += [idle(rng, 1, wr_addr=address)[0] for address in states]
     order = rng.sample(states, len(states))
     vectors += [idle(rng, 1, wr_addr=address, state=state, apply=1)[0] for address, state in zip(states, order)]
 
@@ -131,7 +139,7 @@ def expected(vectors):
     for vector in vectors:
         if not vector.rst_n:
             decoder.reset()
-        results.append((decoder.table[vector.wr_addr], decoder.entry))
+        results.append((decoder.read(vector.wr_addr), decoder.entry))
         decoder.edge(vector)
     return results
 

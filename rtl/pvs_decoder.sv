@@ -67,20 +67,22 @@ module pvs_decoder (
     assign stored[row] = latch_q;
   end
 
-  // Read ports
-  // Each port is an AND-OR tree on one-hot selects, about 60 % of the area of a tree of
-  // sg13g2_mux4_1. The flow's mapper turns a described tree into larger NAND and NOR
-  // trees, so the first level is placed by name.
+  // Read port
+  // One tree serves the read-back and the output register. It reads at the taken state in
+  // the cycle after an apply, which is the only cycle the output register loads, and at
+  // wr_addr in every other, so rd_data shows the applied entry for that one cycle.
+  // Each level of the tree is an AND-OR on one-hot selects, about 60 % of the area of a
+  // tree of sg13g2_mux4_1. The flow's mapper turns a described tree into larger NAND and
+  // NOR trees, so the first level is placed by name.
+  logic [5:0]        read_address;
   logic [63:0]       read_select;
-  logic [63:0]       entry_select;
   logic [31:0][13:0] read_pair_n;
-  logic [31:0][13:0] entry_pair_n;
+
+  assign read_address = taken_q ? state_q : wr_addr;
 
   always_comb begin
-    for (int row = 0; row < 64; row++) begin
-      read_select[row] = wr_addr == 6'(row);
-      entry_select[row] = state_q == 6'(row);
-    end
+    for (int row = 0; row < 64; row++)
+      read_select[row] = read_address == 6'(row);
   end
 
   for (genvar pair = 0; pair < 32; pair++) begin : pairs
@@ -93,32 +95,21 @@ module pvs_decoder (
         .B2 (read_select[2 * pair + 1]),
         .Y  (read_pair_n[pair][index])
       );
-      sg13g2_a22oi_1 entry (
-        .A1 (stored[2 * pair][index]),
-        .A2 (entry_select[2 * pair]),
-        .B1 (stored[2 * pair + 1][index]),
-        .B2 (entry_select[2 * pair + 1]),
-        .Y  (entry_pair_n[pair][index])
-      );
     end
 `else
     assign read_pair_n[pair] = ~(stored[2 * pair] & {14{read_select[2 * pair]}} |
                                  stored[2 * pair + 1] & {14{read_select[2 * pair + 1]}});
-    assign entry_pair_n[pair] = ~(stored[2 * pair] & {14{entry_select[2 * pair]}} |
-                                  stored[2 * pair + 1] & {14{entry_select[2 * pair + 1]}});
 `endif
   end
 
   always_comb begin
-    rd_data = '1;
     entry_word = '1;
-    for (int pair = 0; pair < 32; pair++) begin
-      rd_data &= read_pair_n[pair];
-      entry_word &= entry_pair_n[pair];
-    end
-    rd_data = ~rd_data ^ reset_entry(wr_addr);
-    entry_word = ~entry_word ^ reset_entry(state_q);
+    for (int pair = 0; pair < 32; pair++)
+      entry_word &= read_pair_n[pair];
+    entry_word = ~entry_word ^ reset_entry(read_address);
   end
+
+  assign rd_data = entry_word;
 
   // State register
   always_ff @(posedge clk or negedge rst_n) begin

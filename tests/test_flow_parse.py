@@ -1,4 +1,5 @@
 """Flow and power bench parsers on made-up reports"""
+import re
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,53 @@ def test_clean_corner_log():
     text = (CASES / "flow_sta_clean.log").read_text()
     values = flow_bench.corner_figures(text, "clean")
     print(values)
-    assert values == {"clock_period_ns": 10.0, "setup_slack_ns": 2.314, "hold_slack_ns": 0.1873}
+    assert values == pytest.approx({"clock_period_ns": 10.0, "setup_slack_ns": 2.314, "latch_borrow_ns": 0.9286,
+                                    "hold_slack_ns": 0.1873})
+
+
+def test_borrowing_latch_counts_at_its_closing_edge():
+    text = (CASES / "flow_sta_borrow.log").read_text()
+    values = flow_bench.corner_figures(text, "borrow")
+    print(values)
+    # The worst margin is 4.0 - 2.0 at rows[7], below the flop's 2.314 and the 2.2 left at rows[12]
+    assert values["setup_slack_ns"] == pytest.approx(2.0)
+    assert values["latch_borrow_ns"] == pytest.approx(2.7)
+
+    # Count a latch that does not borrow at its own slack
+    early = text.replace("rise 2.9000 4.8575 0.0000", "rise 1.5000 4.8575 0.0000")
+    assert flow_bench.corner_figures(early, "early")["setup_slack_ns"] == pytest.approx(1.5)
+
+
+def test_latch_over_its_allowance_is_negative():
+    text = (CASES / "flow_sta_over_allowance.log").read_text()
+    values = flow_bench.corner_figures(text, "over allowance")
+    print(values)
+    assert values["setup_slack_ns"] == pytest.approx(-0.4286)
+    assert values["latch_borrow_ns"] == pytest.approx(0.9286)
+
+
+def test_latch_without_its_borrow_fails():
+    text = (CASES / "flow_sta_no_borrow.log").read_text()
+    with pytest.raises(flow_bench.FlowError, match="max time borrow of rows.2..bits.8..latch/D"):
+        flow_bench.corner_figures(text, "no borrow")
+
+
+def test_bad_endpoint_list_fails():
+    text = (CASES / "flow_sta_borrow.log").read_text()
+    cases = {
+        "no setup_endpoints section": text.replace("setup_endpoints begin\n", ""),
+        "lists no setup endpoints": text[:text.index("setup_endpoints begin")] + "setup_endpoints begin\nsetup_endpoints end\n"
+                                    + text[text.index("clock_period_ns"):],
+        "can't read the endpoint line": text.replace("rows[40].gate.latch/E - 4.1200 - - setup", "rows[40].gate.latch/E 4.1200"),
+        "is no latch but has a time borrow": text.replace("rows[40].gate.latch/E - 4.1200 - -", "rows[40].gate.latch/E - 4.1200 1.0 0.5"),
+        "borrows 5.0 ns of 4.0 ns": text.replace("fall 0.0000 4.0000 2.0000", "fall 0.0000 4.0000 5.0000"),
+        "not OpenSTA's": text.replace("opensta_setup_slack_ns = 0.0000", "opensta_setup_slack_ns = -0.1000"),
+        "opensta_setup_slack_ns 0 times": text.replace("opensta_setup_slack_ns = 0.0000\n", ""),
+    }
+    for message, garbled in cases.items():
+        print(f"checking that a log whose endpoint list is bad fails with '{message}'")
+        with pytest.raises(flow_bench.FlowError, match=re.escape(message)):
+            flow_bench.corner_figures(garbled, "garbled")
 
 
 def test_unconstrained_endpoints_fail():

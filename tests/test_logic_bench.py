@@ -47,7 +47,7 @@ def test_fault_gives_mismatches(tmp_path):
         done = subprocess.run(["patch", "-p1", *extra, "-i", str(ROOT / FAULT)], cwd=project,
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
-    assert "entry_select[row] = state == 6'(row);" in (project / "rtl/pvs_decoder.sv").read_text()
+    assert "read_address = taken_q ? state : wr_addr;" in (project / "rtl/pvs_decoder.sv").read_text()
 
     print("running the logic bench on the faulty copy")
     done, figures = run_bench(project, tmp_path / "run")
@@ -71,6 +71,22 @@ def test_reference_takes_a_state_one_edge_late():
     assert decoder.entry == decoder.table[5]
     step(decoder)
     assert decoder.entry == decoder.table[9]
+
+
+def test_reference_reads_the_taken_state_for_one_cycle():
+    print("reading the reference decoder back around an apply")
+    decoder = logic_bench.Decoder()
+    step(decoder, wr_en=1, wr_addr=3, wr_data=0x1234)
+    step(decoder, wr_en=1, wr_addr=7, wr_data=0x0567)
+    assert decoder.read(3) == 0x1234
+    step(decoder, state=7, apply=1)
+    assert decoder.read(3) == 0x0567
+    step(decoder, state=9, apply=0)
+    assert decoder.read(3) == 0x1234
+    assert decoder.entry == 0x0567
+    step(decoder, rst_n=0)
+    decoder.reset()
+    assert decoder.read(3) == decoder.table[3] != 0x1234
 
 
 def test_reference_holds_through_a_reload():

@@ -29,7 +29,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Repair setup to zero slack. A table latch opens on its row clock as the write word
-# register changes, so every latch input borrows a few hundred ps and reads exactly 0
+# register changes, so every latch input borrows (up to 2 ns at the slow corner) and reads 0
 # slack, which any margin would have repair chase at all 896 latches without end.
 export SETUP_SLACK_MARGIN = 0
 

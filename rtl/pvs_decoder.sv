@@ -71,8 +71,8 @@ module pvs_decoder (
   // One tree serves the read-back and the output register. It reads at the taken state in
   // the cycle after an apply, which is the only cycle the output register loads, and at
   // wr_addr in every other, so rd_data shows the applied entry for that one cycle.
-  // Each level of the tree is an AND-OR on one-hot selects, about 60 % of the area of a
-  // tree of sg13g2_mux4_1. The flow's mapper turns a described tree into larger NAND and
+  // The tree is an AND-OR on one-hot selects, about 60 % of the area of a tree of
+  // sg13g2_mux4_1. The flow's mapper turns a described tree into larger NAND and
   // NOR trees, so the first level is placed by name.
   logic [5:0]        read_address;
   logic [63:0]       read_select;

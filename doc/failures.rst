@@ -484,3 +484,28 @@ drain stays near 0.5 V. The clamp now has at least 0.689 V and the cascode at le
 five corners and eight crossings (the same runs on commit c115a86). The base networks' sign sinks
 keep 61 mV at ss MOS, 85 C and vddd 1.08 V, before and after, because their drain sits one steering
 VGS below the vddd gate drive and vbn sets their Vdsat. That is left as it is (pvs_base).
+
+Latch table over its area budget
+--------------------------------
+
+The table was made latches behind one clock gate a row, which cut the decoder's power from 4.63 to
+0.78 mW (0.90 mW with the kit's Liberty as shipped). The first routed latch table still measured
+53,955 um² of cells against the 48,369 um² that half the flip-flop table's area allows (flow bench,
+commit 198c9af), because it kept two full 14-bit 64:1 read trees, one for rd_data and one for the
+output register, and the flow added 8,640 um² of buffers for the Liberty's fanout limit of 8. The
+output register loads only in the cycle after a state is taken, so one tree now reads at the taken
+state in that cycle and at wr_addr in every other. The routed decoder is 45,472 um² in 2713 cells
+(flow bench, commit c1354d4). rd_data shows the applied entry in the cycle after an apply, and the
+table is read back with apply low.
+
+Setup slack read 0 at every borrowing latch
+-------------------------------------------
+
+With the latch table the flow bench read a setup slack of exactly 0.000 ns at both corners. The
+write word register and the row gates switch on the same edge, so every latch input arrives after
+its latch opens and borrows, up to 2.26 ns at the slow corner against an allowance of 4.6 ns, and
+OpenSTA gives a borrowing latch a slack of 0 by convention. The flow bench now lists every setup
+endpoint with OpenSTA's borrow figures and counts a borrowing latch at its closing edge, its slack
+plus the largest borrow it may take less the borrow it takes, which stays negative for a latch over
+its allowance. The worst setup slack is then 1.60 ns at the slow corner and 2.75 ns at the fast one,
+at the code outputs (flow bench, commit c1354d4).

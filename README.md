@@ -138,7 +138,7 @@ a 10 ohm damping resistor.
 | base | `analog/pvs_base.spice` | quad and steal base resistors (625 ohm rppd), I_on and I_sign sinks, sign steering and its drivers |
 | bias | `analog/pvs_bias.spice` | low-voltage cascode mirror from iref with its cascode gate on a tap of the level string, an npn clamp on that string fed from iref, pair base bias |
 | top | `analog/pvs_top.spice` | the macro: every block, the lumped spirals, the wiring resistance, inductance and capacitance from the layout scripts and the floorplan, the bypass damping resistor and 9.6 pF of vdd decoupling |
-| decoder | `rtl/pvs_decoder.sv` | 64 x 14-bit table, state register and registered outputs |
+| decoder | `rtl/pvs_decoder.sv`, `rtl/clock_gate_model.sv` | 64 x 14-bit latch table behind one clock gate a row, state register and registered outputs |
 
 Each device carries the reason for its size, taken from the gm/IC and gm/ID tables in `tables/`.
 `make tables` remakes those tables from `benches/char_hbt.sp` and `benches/char_mos.sp`.
@@ -154,7 +154,7 @@ Each device carries the reason for its size, taken from the gm/IC and gm/ID tabl
 | iref | in | 50 uA PTAT bias current (at 27 C) |
 | clk, rst_n | in | decoder clock (100 MHz at most) and asynchronous active-low reset |
 | wr_en, wr_addr[5:0], wr_data[13:0] | in | table write port |
-| rd_data[13:0] | out | table entry at wr_addr, for read-back |
+| rd_data[13:0] | out | table entry at wr_addr, for read-back (the entry being applied in the cycle after a state is taken) |
 | state[5:0], apply | in | phase state, taken at a rising clk edge while apply is high |
 
 A table entry is `{sign_i, code_i[5:0], sign_q, code_q[5:0]}`. The decoder's outputs are registered,
@@ -343,22 +343,46 @@ again on the present RF path.
 ## Decoder
 
 `rtl/pvs_decoder.sv` holds the 64-entry table of 14-bit words {sign_i, code_i, sign_q, code_q}, a
-state register and an output register. Reset loads the ideal codes of `pohvim/codes.py` (through
-`rtl/pvs_reset_table.svh`, which `make` regenerates from it), and the outputs take the entry of
-state 0. A state taken at one rising edge reaches the outputs at the next, and with apply held high
-a new state can be taken at every edge. rd_data shows the entry at wr_addr without a clock, so the
-tester reads the table back through the write address.
+state register and an output register. The table is 896 latches (sg13g2_dlhrq_1) in 64 rows of 14,
+and each row sits behind its own clock gate, so the table draws clock power only when it is written.
+
+| Register | Clock | Loads |
+|---|---|---|
+| write word (14 flip-flops) | clk | wr_data at every edge |
+| table row (14 latches) | the row's gate, open for the high half cycle after an edge with wr_en high and wr_addr at the row | the write word |
+| state (6 flip-flops) and taken flag | clk | state while apply is high, and apply |
+| output register (14 flip-flops) | clk | the table entry at the state, at the edge after a state is taken |
+
+A write takes wr_data into the write word at its edge, and the addressed row's gate opens the row's
+latches for the high half of that cycle, while the registered word is stable. The latches reset only
+to 0, so each row holds the ones of its ideal entry inverted, and the read tree inverts them back.
+Reset therefore loads the ideal codes of `pohvim/codes.py` (through `rtl/pvs_reset_table.svh`,
+which `make` regenerates from it), and the outputs take the entry of state 0. A state taken at one
+rising edge reaches the outputs at the next, and with apply held high a new state can be taken at
+every edge. The output register loads only at the edge after a state is taken, so a write or a
+reload of the whole table changes nothing until the next apply.
+
+One read tree serves both the output register and rd_data. rd_data shows the entry at wr_addr
+without a clock, except in the cycle after a state is taken (apply high at the previous edge), when
+it shows the entry that the output register is about to load. Read the table back with apply low.
+
+The platform lists sg13g2_lgcp_1 as do-not-use, so the RTL instantiates OPENROAD_CLKGATE, which the
+flow maps to that cell (`-D OPENROAD_CLKGATE` in `flow/config.mk`), and `rtl/clock_gate_model.sv`
+models it for Icarus. In synthesis the reset latches and the first level of the read tree
+(sg13g2_a22oi_1) are placed by name, because Yosys reads a reset latch as a plain latch behind reset
+logic and the flow's mapper turns a described AND-OR tree into a larger one.
 
 `python3 -m pohvim.logic_bench` checks the RTL in Icarus against a reference decoder written in
-Python on the same `pohvim/codes.py` and table reader that the trim uses. It writes 383 clock
+Python on the same `pohvim/codes.py` and table reader that the trim uses. It writes 645 clock
 cycles of stimulus and expected values (fixed seed): reset held against writes, the ideal table
 read back and stepped, the model's typical table (`tests/cases/logic_table.hex`) written in random
-order while states come and go, every entry read back with a new state at every edge, apply dropped
-at random, entries overwritten while their own state is applied, and a reset in the middle after
-which the ideal table and state 0 must return. Each output is checked one edge after its state.
-A second bench drives state, apply and wr_data unknown through a reset and counts every unknown
-output and rd_data sample over the 64 states that follow. The bench prints `mismatches` (0) and
-`unknown_after_reset` (0 of 360 samples) and takes under a second.
+order while states come and go and read back with apply low, read-back while a new state is taken at
+every edge, apply dropped at random, entries overwritten while their own state is applied, the
+whole table reloaded under a held state and then applied, and a reset in the middle after which the
+ideal table and state 0 must return. Every output and rd_data are checked at every cycle. A second
+bench drives state, apply and wr_data unknown through a reset and counts every unknown output and
+rd_data sample over the 64 states that follow. The bench prints `mismatches` (0) and
+`unknown_after_reset` (0 of 360 samples) and takes a few seconds.
 
 `flow/run.sh` takes the decoder through the stock OpenROAD flow in `$FLOW_HOME` on ihp-sg13g2
 (`flow/config.mk`, `flow/constraint.sdc`), one stage at a time on every core, into `build/flow` or the
@@ -367,12 +391,15 @@ of the cell library. The constraints give a 10 ns clock, take state, apply and t
 1.05 ns after a rising edge (as the function bench drives them), require the codes 3.6 ns after
 their edge (10 ns less the 3 ns window and the 3.4 ns settling), and load each code output with the
 gates of its vddd inverters and 100 um of wire. After the flow, OpenSTA reads the routed netlist and
-its parasitics with one corner's Liberty at a time and a 5 % derate (`flow/sta.tcl`). The flow
-bench (`python3 -m pohvim.flow_bench`) took 19.6 min on one core in the CI run of commit 053d606,
-and `flow/run.sh` gave the same figures in 7 min on 8 cores, as it now runs: no
-detailed-route violation, setup slack 1.62 ns and hold slack 0.16 ns at the slow corner, 2.63 and
-0.18 ns at the fast corner, 5408 cells and 96738 um² of cell area on a 221890 um² die. `make flow`
-runs the same script. The flow's own `make lvs` fails as installed and is not used.
+its parasitics with one corner's Liberty at a time and a 5 % derate (`flow/sta.tcl`).
+
+Every table latch borrows time, because its row gate opens on the edge at which the write word
+changes, and OpenSTA gives a borrowing latch a slack of exactly 0. The flow bench
+(`python3 -m pohvim.flow_bench`) therefore takes the setup slack over every endpoint with each
+borrowing latch counted at its closing edge (its slack plus the largest borrow it may take less the
+borrow it takes), so a latch over its allowance still gives a negative figure, and it prints the
+largest borrow beside it. FLOW_FIGURES
+`make flow` runs the same script. The flow's own `make lvs` fails as installed and is not used.
 
 ## Verification
 

@@ -8,7 +8,11 @@ operating points and .noise contributions (findings 15 to 21), and the plan's ch
 were read once more with a few small ngspice decks (findings 22 to 26). The signed-off macro was
 reviewed from its netlists, layout script, sign-off logs and short runs on copies of its decks
 (findings 27 to 34 and 40), and the plan for its wiring resistance and drawn RF path from the
-kit's model cards and extraction files (findings 35 to 39). Each finding below names
+kit's model cards and extraction files (findings 35 to 39). The drawn RF path was reviewed from
+its netlists, layout scripts and the logs of a clean CI run (findings 41 to 46), and the plan for
+the modes, the decoder's latch table and the filter study from the trim, model and decoder sources
+and the flow's platform files (findings 47 to 51, of which 47, 48 and 50 come with the modes and are
+not listed yet). Each finding below names
 its failing case, its severity, the fix that the design carries, and the run that covers it as the
 project stands now. Anything still unmet is listed in ``signoff/pending``.
 
@@ -299,5 +303,84 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - The power row rests on a correction of the decoder's power estimate (7.92 mW with the
        kit's Liberty as shipped, 35.36 mW for the macro).
      - Minor
-     - Not fixed here. Gating the table's clocks by their write enables comes with the modes.
-     - ``power`` row.
+     - The latch table of finding 45 draws 0.82 mW, and 0.94 mW with the Liberty as shipped, so the
+       correction moves the macro's power by 0.12 mW.
+     - ``power`` row and the power bench's two readings.
+   * - 41
+     - The filter's quadrature is series-resonant: its I/Q error e moves by 0.17 to 0.20 over the
+       band, and the band edges read up to 4.11 deg (17.8 GHz, slow_cold) and 3.97 deg (20.2 GHz,
+       slow_hot) with gain RMS up to 0.71 dB, where a first-order pair would move e by 0.063.
+     - Moderate
+     - A first-order filter was set on the extracted path and compared at all five corners. It moved
+       e by 0.04 to 0.05 but kept about 8 degrees of phase swing, since the pair's 100 fF makes the
+       RL arm second order at any R of 100 ohm or more, and its NF reached 15.2 to 17.4 dB. By the
+       plan's rule today's filter stays. The band edges are left to sub-band tables, which come with
+       the modes.
+     - ``make qaf-study``, ``doc/records/qaf_study.txt``, the failure entry "First-order quadrature
+       filter lost the filter study"; ``phase_rms_17p8``, ``phase_rms_20p2`` and ``gain_rms`` rows.
+   * - 42
+     - The open CI budget row read a busy machine: 58 minutes with 277 summed, where a clean clone
+       alone ran in 25 minutes with 124 CPU-minutes.
+     - Minor
+     - CI is timed on a clean clone with nothing else running, and the README says so beside the
+       figure. The budget row leaves ``signoff/pending`` when that run is under 45 minutes with the
+       run times summed under 200.
+     - The clean CI run quoted in the README (Bench costs).
+   * - 43
+     - The model records (commit 98b1ee3) and ``doc/crossings.rst`` (earlier commits) were made on
+       another circuit, and ``doc/records/mismatch_ends.txt`` was never written.
+     - Moderate
+     - Not fixed yet. The records are made again on the final circuit once the modes are built,
+       and the README names the commits they were made on until then.
+     - ``make model-records``, ``make crossings``, ``make mismatch-ends``.
+   * - 44
+     - The bias clamp npn sat at 0.5598 V of VCE (fast, -40 C, 2.375 V), the macro's lowest, and
+       the same drop left the input cascode xmcin 36 mV above its Vdsat at the ff-MOS,
+       slow-passives crossing at 85 C.
+     - Moderate
+     - The clamp's collector is fed from iref above 3.7 kohm, and xmcin takes its gate from a tap of
+       the string at 40 units wide. The clamp has at least 0.689 V and xmcin 133 mV at the five
+       corners and eight crossings. The sign sinks keep 61 mV, because their drain sits one
+       steering VGS below vddd (reason in pvs_bias and pvs_base).
+     - ``hbt_vce_min`` row of the dc bench and its ``source_margin_v`` list, at the five
+       corners and the crossings of ``crossings/pohvim.toml``.
+   * - 45
+     - The decoder's 896 flip-flops were clocked at every cycle: 96,738 um² of cells and 4.63 mW at
+       100 MHz (7.92 mW with the kit's Liberty as shipped), for a table that changes only when it is
+       written.
+     - Moderate
+     - The table is 896 latches behind one clock gate a row, and one read tree serves the output
+       register and rd_data. The routed decoder has 45,472 um² of cells in 2713 cells, and draws
+       0.82 mW (0.94 mW with the Liberty as shipped).
+     - ``power`` row and the power bench's two readings, ``flow_*`` rows, ``logic_bench`` and
+       ``logic_reset`` rows, the planted fault ``tests/faults/decoder_reads_state.patch``.
+   * - 46
+     - ``make trim`` trimmed the schematic, which read 9.8 deg untrimmed and S11 -16.8 dB on a fresh
+       clone, not the datasheet's circuit.
+     - Minor
+     - ``make trim`` runs the trim bench through ``signoff sim`` at typical on the extracted match,
+       filter and core with the wiring estimates, as CI does, and says so. ``make trim-schematic`` is
+       the schematic trim, and says that it is not the datasheet's circuit.
+     - ``make trim`` (4.5 minutes, the figures of the trim rows at typical), ``tests/test_trim.py``
+       for the table printer.
+   * - 49
+     - A latch on the clock gate's output would close on the next write word, since wr_data changes
+       1.0 to 1.05 ns after the write edge and the gate stays open for half a cycle. Gated
+       flip-flops could not meet half the area. A reload of the table moved the outputs of the
+       applied state at once.
+     - Serious
+     - wr_data is registered on the free clock and the row gate is enabled from the decoded write
+       address, so a latch is open only while its word is stable. The latches reset to 0 with the
+       ideal table's ones stored inverted. The gate is placed through the flow's clock-gate map. The
+       output register loads only at the edge after a state is taken. Hold from the table to the
+       output register is reported apart (0.80 ns slow, 0.33 ns fast in the first routed run).
+     - ``logic_bench`` (writes, a whole-table reload under a held state, read-back, reset),
+       ``logic_reset``, ``flow_hold_slow`` and ``flow_hold_fast``, ``function_typ`` with the
+       co-simulated latch table.
+   * - 51
+     - The plan ran the filter study and the mode records at some corners only, where the worst
+       band edge, gain error and base-current drift are at slow_cold.
+     - Moderate
+     - The filter study ran at all five corners. The mode records are run at all five corners
+       with the modes.
+     - ``doc/records/qaf_study.txt``.

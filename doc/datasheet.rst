@@ -71,7 +71,8 @@ Ports
      - Table write port
    * - rd_data[13:0]
      - out
-     - Table entry at wr_addr, for read-back on the tester
+     - Table entry at wr_addr, for read-back on the tester (the entry being applied in the cycle
+       after a state is taken)
    * - state[5:0], apply
      - in
      - Phase state, taken at a rising clk edge while apply is high
@@ -139,11 +140,16 @@ Loading and reading the table
 
 A table word is ``{sign_i, code_i[5:0], sign_q, code_q[5:0]}``, and entry k holds the codes of
 state k. To write an entry, set wr_addr and wr_data and hold wr_en high at a rising edge of clk.
-rd_data shows the entry at wr_addr without a clock, so you can read the table back by stepping
-wr_addr with wr_en low.
+The entry is stored in the half cycle after that edge. A host writes a whole table in 64 cycles
+(0.64 us at 100 MHz).
 
-Note that the output register reloads from the table at every edge, whether apply is high or not.
-When you write the entry of the state in use, the new codes reach the analog one edge later.
+A write never moves the outputs. The output register loads the table only at the edge after a state
+is taken. After you write the entry of the state in use, or reload the whole table, apply the state
+again to bring the new codes to the analog.
+
+rd_data shows the entry at wr_addr without a clock, except in the cycle after a state is taken
+(apply high at the previous edge), when it shows the entry being applied, because one read tree
+serves both. Read the table back by stepping wr_addr with apply low.
 
 Reset
 ~~~~~
@@ -459,7 +465,9 @@ Decoder timing and area
 
 The decoder is placed and routed in the stock OpenROAD flow with the kit's standard cells, and timed
 at a slow corner (1.08 V, 125 C) and a fast corner (1.32 V, -40 C) of the cell library with a 5 %
-derate. Its power at 100 MHz comes from OpenSTA and is added to the power bench's figure.
+derate. Its table is 896 latches behind one clock gate a row. Every table latch borrows time from
+its write edge, so the setup slack counts each borrowing latch at its closing edge. Its power at
+100 MHz comes from OpenSTA and is added to the power bench's figure.
 
 The constraints take state, apply and the write port to change 1.0 to 1.05 ns after a rising edge
 of clk, and rst_n to be released at least 2.95 ns before one. They require the codes to be valid

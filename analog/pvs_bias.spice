@@ -9,14 +9,17 @@
 * The 16 kohm string lifts vbc 0.57 to 0.69 V above vbn, so that the cascoded sinks' drains sit
 * near 0.5 V. The npn across it clamps that drop when hot. At Nx = 10 its VBE sits 60 mV below
 * one finger's.
-xrin iref vbc vss rppd w=1u l=14u
+xrin iref clamp vss rppd w=1u l=4u
+xrfeed clamp vbc vss rppd w=1u l=10u
 xrcas vbc vbi vss rppd w=1u l=20u
 xrtap vbi vbn vss rppd w=1u l=42u
 
 * Clamp the drop
-* The collector goes to iref rather than vbc, because a diode-connected npn would sit at a VCE
-* equal to the drop, 0.56 V at ff and -40 C. The 3.7 kohm feed adds 0.13 to 0.16 V to it.
-xqclamp iref vbc vbn vss npn13G2 Nx=10
+* The collector sits on a tap of the input feed rather than on vbc, because a diode-connected
+* npn would sit at a VCE equal to the drop, 0.56 V at ff and -40 C. The 2.7 kohm below the tap
+* adds about 0.1 V to it. With the collector on the iref pin itself, the operating point of the
+* qaf bench's state at ff, 27 C hit a singular matrix during gmin stepping.
+xqclamp clamp vbc vbn vss npn13G2 Nx=10
 
 * Cascode the reference sink
 * The cascode takes its gate from the tap two thirds of the way up the string and runs 40 units

@@ -22,7 +22,7 @@ vsign sign 0 pwl(0 0 40n 0 40.05n {vddd} 60n {vddd} 60.05n 0 80n 0 80.05n {vddd}
 vcode code 0 pwl(0 0 60n 0 60.05n {vddd})
 xdrive sign_i ci5 ci4 ci3 ci2 ci1 ci0 sign_q cq5 cq4 cq3 cq2 cq1 cq0 sign code pvs_drive
 
-.save v(vdd) v(iref) v(xtop.vdd_core) v(xtop.out_p) v(xtop.out_n)
+.save v(vdd) v(xtop.xbias.clamp) v(xtop.vdd_core) v(xtop.out_p) v(xtop.out_n)
 + v(xtop.xcore.xi_p) v(xtop.xcore.xi_n) v(xtop.xcore.xq_p) v(xtop.xcore.xq_n)
 + v(xtop.ei_p) v(xtop.ei_n) v(xtop.eq_p) v(xtop.eq_n)
 + v(xtop.xtail.tail_i) v(xtop.xtail.tail_q)
@@ -77,7 +77,7 @@ let vce_qq3 = v(xtop.out_n) - v(xtop.xcore.xq_n)
 let vce_qq4 = v(xtop.out_p) - v(xtop.xcore.xq_n)
 let vce_qqs1 = v(xtop.vdd_core) - v(xtop.xcore.xq_p)
 let vce_qqs2 = v(xtop.vdd_core) - v(xtop.xcore.xq_n)
-let vce_qclamp = v(iref) - v(xtop.vbn)
+let vce_qclamp = v(xtop.xbias.clamp) - v(xtop.vbn)
 let vce_qrep = v(xtop.xbias.rep) - v(xtop.xbias.tail)
 let vce_qbe = v(xtop.xbias.vbe)
 

@@ -34,8 +34,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
 # Floorplan and placement
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.6
+# The latch table's read tree crowds Metal2 and Metal3. At 50 % utilization and 0.6 density
+# detailed routing took 1934 CPU-seconds, and at 35 % and 0.45 it took 793 with the same
+# cell area, which matters because signoff gives the flow one core.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.45
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # Pad every cell by one site on each side, so pin access need not check neighbours

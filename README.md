@@ -136,7 +136,7 @@ a 10 ohm damping resistor.
 | tail | `analog/pvs_tail.spice` | 5 ohm emitter resistors and hv-nmos tail sinks, 1.75 mA a pair device |
 | DAC | `analog/pvs_dac.spice` | 6-bit binary steal DAC of 7.6 uA cells, cascoded, with vddd drivers |
 | base | `analog/pvs_base.spice` | quad and steal base resistors (625 ohm rppd), I_on and I_sign sinks, sign steering and its drivers |
-| bias | `analog/pvs_bias.spice` | low-voltage cascode mirror from iref with its cascode gate on a tap of the level string, an npn clamp on that string fed from iref, pair base bias |
+| bias | `analog/pvs_bias.spice` | low-voltage cascode mirror from iref with its cascode gate on a tap of the level string, an npn clamp across that string with its collector on a tap of the input feed, pair base bias |
 | top | `analog/pvs_top.spice` | the macro: every block, the lumped spirals, the wiring resistance, inductance and capacitance from the layout scripts and the floorplan, the bypass damping resistor and 9.6 pF of vdd decoupling |
 | decoder | `rtl/pvs_decoder.sv`, `rtl/clock_gate_model.sv` | 64 x 14-bit latch table behind one clock gate a row, state register and registered outputs |
 

@@ -477,11 +477,15 @@ equalled the string's drop. Where the clamp is off (bcs passives at -40 C) that 
 reference times the low-corner resistance, and the clamp sat at 0.557 V, the lowest VCE of the
 macro. The same drop set the headroom of the input cascode xmcin, which fell to 36 mV above its
 Vdsat with ff MOS and wcs passives at 85 C (dc bench at the five corners and the eight crossings,
-commit 9283281). The clamp's collector now goes to the iref pin above a 3.7 kohm feed, which adds
-0.13 to 0.16 V to its VCE without moving vbc or vbn. The input cascode takes its gate from a tap two
-thirds of the way up the string and is 40 units wide, so its Vdsat is lower while the reference
-drain stays near 0.5 V. The clamp now has at least 0.689 V and the cascode at least 133 mV over the
-five corners and eight crossings (the same runs on commit c115a86). The base networks' sign sinks
+commit 9283281). The input cascode now takes its gate from a tap two thirds of the way up the
+string and is 40 units wide, so its Vdsat is lower while the reference drain stays near 0.5 V. It
+keeps at least 133 mV over the five corners and eight crossings (the same runs on commit c115a86).
+The clamp's collector first went to the iref pin above a 3.7 kohm feed, which gave it at least
+0.689 V, but with the collector there the qaf bench's operating point at ff, 27 C and 2.5 V met a
+singular matrix during gmin stepping, and the bench stopped at 8 of its 20 runs (clean CI run of
+commit d9394ca). The collector now sits on a tap of the feed, 2.7 kohm above vbc, which gives it
+0.653 V at fast_cold and at the ss-MOS, fast-passives crossing at -40 C, where it is lowest, and
+the qaf bench runs clean at all 20 (dc and qaf benches on commit 3525468). The base networks' sign sinks
 keep 61 mV at ss MOS, 85 C and vddd 1.08 V, before and after, because their drain sits one steering
 VGS below the vddd gate drive and vbn sets their Vdsat. That is left as it is (pvs_base).
 
@@ -509,3 +513,14 @@ endpoint with OpenSTA's borrow figures and counts a borrowing latch at its closi
 plus the largest borrow it may take less the borrow it takes, which stays negative for a latch over
 its allowance. The worst setup slack is then 1.60 ns at the slow corner and 2.75 ns at the fast one,
 at the code outputs (flow bench, commit c1354d4).
+
+Decoder routing too slow on one core
+------------------------------------
+
+signoff gives each command bench one core, so the flow's detailed router runs on one thread in CI.
+At the flip-flop table's 50 % utilization and 0.6 placement density the latch table routed with
+2019 violations after the first pass and took 1934 CPU-seconds to clear them, and the flow ran 21
+minutes of the clean CI run of commit d9394ca, the last 5 of them alone. Spread out to 35 % and 0.45
+the router took 793 CPU-seconds with the same cell area (45,502 um²) and slack at least 1.38 ns.
+Raising the Metal2 and Metal3 adjustments as well gave the same time, and 30 % or 40 % took longer
+(flow bench at FLOW_CORES=3, commit 3684e4e with the settings changed).

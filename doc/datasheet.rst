@@ -131,7 +131,7 @@ Selecting a state
 
 Put the state on state[5:0] and hold apply high. The decoder takes the state at a rising edge of clk
 and loads the state's table entry into its output register at the next edge, which then drives the
-DACs and sign drivers. The phase settles within 1 degree 3.25 to 3.50 ns after that edge over the five
+DACs and sign drivers. The phase settles within 1 degree 3.20 to 3.50 ns after that edge over the five
 corners (function bench, run A below). With apply held high you can take a new state at every edge.
 With apply low the decoder keeps its state.
 
@@ -157,7 +157,7 @@ Reset
 rst_n low loads every entry with the ideal codes of the gain law and selects state 0. The decoder has
 no non-volatile storage. You must keep each die's trimmed table in the system and write it again after
 every reset and power-up. An untrimmed macro already shifts phase, with an RMS phase error at 19 GHz
-of 1.21 to 2.34 deg over the corners against the 0.49 to 0.97 deg of a trimmed one.
+of 1.22 to 2.29 deg over the corners against the 0.49 to 1.00 deg of a trimmed one (run A).
 
 Output load
 ~~~~~~~~~~~
@@ -224,22 +224,22 @@ corner that gives each extreme is named beside it.
      - Source
    * - RMS phase error at 19 GHz after trim, common offset removed
      - at most 3.5 (stretch 2)
-     - 0.45 (typ)
-     - 0.45
-     - 0.97 (slow_cold)
+     - 0.49 (typ)
+     - 0.49
+     - 1.00 (slow_cold)
      - deg
      - A, trim bench
    * - RMS phase error at 17.8 GHz with the 19 GHz table
      - at most 5
-     - 2.80 (fast_hot)
-     - 3.46
-     - 4.11 (slow_cold)
+     - 2.82 (fast_hot)
+     - 3.50
+     - 4.12 (slow_cold)
      - deg
      - A, trim bench
    * - RMS phase error at 20.2 GHz with the 19 GHz table
      - at most 5
-     - 2.37 (fast_cold)
-     - 3.19
+     - 2.35 (fast_cold)
+     - 3.08
      - 3.97 (slow_hot)
      - deg
      - A, trim bench
@@ -252,70 +252,70 @@ corner that gives each extreme is named beside it.
      - A, trim bench
    * - Mean S21 over the 64 states, lowest of 17.8, 19 and 20.2 GHz
      - at least -4
-     - 2.47 (typ)
-     - 2.47
-     - 5.10 (fast_cold)
+     - 3.07 (slow_hot)
+     - 3.82
+     - 5.13 (fast_cold)
      - dB
      - A, trim bench
    * - Differential S11, highest over the band in every state
      - at most -8
      - -14.17 (fast_cold)
-     - -13.76
+     - -13.77
      - -13.40 (slow_cold)
      - dB
      - A, trim bench
    * - NF at 19 GHz referred to 290 K, worst state, noiseless load
      - at most 13
-     - 9.18 (fast_cold)
-     - 11.07
-     - 11.61 (slow_hot)
+     - 9.17 (fast_cold)
+     - 10.60
+     - 11.62 (slow_hot)
      - dB
      - A, trim bench
    * - RMS phase error at 19 GHz after trim, 8 mismatch samples at typical
      - at most 3.5
-     - 0.36
+     - 0.43
      -
-     -
-     - 0.54
+     - 0.58
+     - deg
      - A, trim bench
    * - RMS gain error after trim, 8 mismatch samples at typical
      - at most 0.8
-     - 0.54
-     -
+     - 0.52
      -
      - 0.58
+     - dB
      - A, trim bench
    * - RMS phase error at 19 GHz with the reset table, no trim
      - at most 8 (stretch)
-     - 1.21 (typ)
-     - 1.21
+     - 1.22 (typ)
+     - 1.22
      - 2.29 (slow_hot)
      - deg
      - A, trim bench
    * - Largest phase error of eight states through the decoder, reset table, transient
      - at most 5.625 at typical, 11.25 at every corner
-     - 2.26 (fast_cold)
+     - 2.21 (fast_cold)
      - 2.29
-     - 4.48 (slow_hot)
+     - 4.47 (slow_hot)
      - deg
      - A, function bench
    * - Settling within 1 degree after the decoder's output edge
      -
-     - 3.25 (fast)
-     - 3.25 (fast_hot)
+     - 3.20 (fast_hot)
      - 3.35
-     - 3.45 (slow_cold)
+     - 3.50 (slow_cold)
+     - ns
      - A, function bench
    * - Lowest and highest VCE of every HBT in the macro, both supplies and temperatures
      - at least 0.5, at most 1.5
-     - 0.560 (fast, -40 C, 2.375 V)
+     - 0.655 (fast, -40 C, 2.375 V)
      -
      - 1.317 (fast, 85 C, 2.625 V)
      - V
      - A, dc bench
    * - VCE of the sixteen core HBTs, both supplies and temperatures
      - at least 0.5, at most 1.5
-     - 0.774
+     - 0.775
      -
      - 1.317 (fast_cold, 85 C, 2.625 V)
      - V
@@ -330,29 +330,29 @@ corner that gives each extreme is named beside it.
    * - Power from vdd and vddd, analog macro and drivers (settled transient)
      -
      -
-     - 27.4
+     - 27.5
      -
      - mW
      - A, power bench
-   * - Power of the decoder at 100 MHz, one state change a clock (OpenSTA)
+   * - Power of the decoder at 100 MHz, one state change a clock (OpenSTA, 0.94 mW with the kit's Liberty as shipped)
      -
      -
-     - 4.63
+     - 0.82
      -
      - mW
      - A, power bench
    * - Power, sum of the two
      - at most 35 at typical
      -
-     - 32.07
+     - 28.34
      -
      - mW
      - A, power bench
    * - Model against transistors, RMS phase error at 19 GHz after trim
      - at most 1
-     - 0.02 (fast_hot)
-     - 0.07
-     - 0.17 (slow_cold)
+     - 0.00 (fast_hot)
+     - 0.11
+     - 0.16 (slow_cold)
      - deg
      - A, model bench
 
@@ -486,17 +486,17 @@ of clk, and rst_n to be released at least 2.95 ns before one. They require the c
      - at most 10
      - 10.0
      - A
-   * - Setup slack, slow corner (ns)
+   * - Setup slack, slow corner, borrowing latches at their closing edge (ns)
      - at least 0
-     - 1.62
+     - 1.38
      - A
    * - Hold slack, slow corner (ns)
      - at least 0
-     - 0.16
+     - 0.09
      - A
-   * - Setup slack, fast corner (ns)
+   * - Setup slack, fast corner, borrowing latches at their closing edge (ns)
      - at least 0
-     - 2.63
+     - 2.71
      - A
    * - Hold slack, fast corner (ns)
      - at least 0
@@ -508,15 +508,15 @@ of clk, and rst_n to be released at least 2.95 ns before one. They require the c
      - A
    * - Standard-cell area (um²)
      -
-     - 96738 (die 221890)
+     - 45502 (die 132995)
      - A
    * - Standard cells
      -
-     - 5408
+     - 2711
      - A
    * - Decoder power at 100 MHz, typical (mW)
      - within the macro's 35 mW at typical
-     - 4.63
+     - 0.82 (0.94 with the kit's Liberty as shipped)
      - A
 
 Layout
@@ -601,7 +601,7 @@ The following is not covered by the figures above.
 - The function bench drives the decoder's state path on the reset table only. The write port and
   rd_data are not exercised on transistors, and the trim bench drives the decoder's output nets
   from sources, because ngspice can't run .ac or .noise through a clocked register file.
-- In run A the decoder's self-checking bench gave 0 mismatches over 383 clock cycles and its reset
+- In run A the decoder's self-checking bench gave 0 mismatches over 645 clock cycles and its reset
   test 0 unknown outputs over 360 samples after reset.
 - The model's agreement row compares two RMS figures, so a fault that raises both alike passes it (Design failures, section
   "Model fault hidden by the difference of two RMS errors").

@@ -27,38 +27,48 @@ iref (PTAT) --> bias --> tails, DACs, base nets, pair base bias
 ## Results
 
 Every figure below comes from ngspice on transistors, from `bash .ci/run` on a clean clone of
-commit 053d606 (58 minutes on 8 cores), which ran `make test`: 161 unit tests passed, and
-`signoff run` ended in SIGNOFF PASS on all four configurations. The figures are extracted: every
-macro bench simulates the match, the filter and the core from their extracted netlists (capacitance
-only), with the wiring resistance, inductance and capacitance estimated from the layout scripts and
-the floorplan (Layout), the lumped spirals, and every other block as its schematic with estimated
-wire loads. The trim is done at 27 C and 2.5 V at each corner's process, and the table is then held
-and verified at the corner's own supply and temperature.
+RUNREF, which ran `make test`: 187 unit tests passed, and `signoff run` ended in SIGNOFF PASS on all
+four configurations. The figures are extracted: every macro bench simulates the match, the filter
+and the core from their extracted netlists (capacitance only), with the wiring resistance,
+inductance and capacitance estimated from the layout scripts and the floorplan (Layout), the lumped
+spirals, and every other block as its schematic with estimated wire loads. The trim is done at 27 C
+and 2.5 V at each corner's process, and the table is then held and verified at the corner's own
+supply and temperature.
 
 | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot | Specification | Bench |
 |---|---|---|---|---|---|---|---|
-| RMS phase error at 19 GHz after trim (deg) | 0.45 | 0.97 | 0.89 | 0.88 | 0.64 | at most 3.5 | trim |
-| RMS phase error at 17.8 / 20.2 GHz (deg) | 3.46 / 3.19 | 4.11 / 2.90 | 3.08 / 3.97 | 3.73 / 2.37 | 2.80 / 3.30 | at most 5 | trim |
+| RMS phase error at 19 GHz after trim (deg) | 0.49 | 1.00 | 0.90 | 0.89 | 0.66 | at most 3.5 | trim |
+| RMS phase error at 17.8 / 20.2 GHz (deg) | 3.50 / 3.08 | 4.12 / 2.92 | 3.08 / 3.97 | 3.75 / 2.35 | 2.82 / 3.29 | at most 5 | trim |
 | RMS gain error, worst of 17.8, 19 and 20.2 GHz (dB) | 0.55 | 0.71 | 0.67 | 0.60 | 0.53 | at most 0.8 | trim |
-| mean gain, lowest of the three (dB) | 2.47 | 3.37 | 3.09 | 5.10 | 4.75 | at least -4 | trim |
+| mean gain, lowest of the three (dB) | 3.82 | 3.42 | 3.07 | 5.13 | 4.74 | at least -4 | trim |
 | S11, every state over the band (dB) | -13.8 | -13.4 | -13.4 | -14.2 | -14.1 | at most -8 | trim |
-| NF at 19 GHz, worst state (dB) | 11.07 (57) | 9.89 (57) | 11.61 (26) | 9.18 (26) | 11.06 (60) | at most 13 | trim |
-| RMS phase error with the reset table, no trim (deg) | 1.21 | 1.90 | 2.29 | 1.67 | 1.69 | at most 8 (stretch) | trim |
-| largest state error, function transient (deg) | 2.29 | 2.83 | 4.48 | 2.26 | 2.99 | at most 5.625 | function |
-| settling after an output edge to 1 deg (ns) | 3.35 | 3.45 | 3.35 | 3.35 | 3.25 | | function |
+| NF at 19 GHz, worst state (dB) | 10.60 (58) | 9.88 (57) | 11.62 (26) | 9.17 (26) | 11.06 (60) | at most 13 | trim |
+| RMS phase error with the reset table, no trim (deg) | 1.22 | 1.91 | 2.29 | 1.67 | 1.69 | at most 8 (stretch) | trim |
+| largest state error, function transient (deg) | 2.29 | 2.87 | 4.47 | 2.21 | 3.01 | at most 5.625 | function |
+| settling after an output edge to 1 deg (ns) | 3.35 | 3.50 | 3.35 | 3.35 | 3.20 | | function |
 | ring growth after a kick | 0 | 0 | 0 | 0 | 0 | at most 0.5 | kick |
-| model against transistors, phase RMS at 19 GHz (deg) | 0.07 | 0.17 | 0.07 | 0.13 | 0.02 | at most 1 | model |
+| model against transistors, phase RMS at 19 GHz (deg) | 0.11 | 0.16 | 0.07 | 0.13 | 0.00 | at most 1 | model |
 | I/Q drift at the pair bases, worst of the four ends | 0.035 | 0.040 | 0.040 | 0.032 | 0.032 | at most 0.05 | qaf |
 | S11 of the drawn match at codes 0 and 63 (dB) | -13.8 | -13.5 | -13.5 | -14.2 | -14.1 | at most -8 | match |
 
 Over the eight mismatch samples at typical the RMS phase error at 19 GHz after trim lies between
-0.36 and 0.54 deg and the RMS gain error between 0.54 and 0.58 dB. The dc bench puts every HBT's
-VCE between 0.560 and 1.317 V over the corners, both supplies and both temperatures, and the core
-bench puts the sixteen core HBTs between 0.774 and 1.317 V (limits 0.5 and 1.5 V). The macro draws
-27.44 mW from vdd and vddd at typical, and with the decoder's 4.63 mW (an OpenSTA estimate at
-100 MHz) 32.07 mW against the specification's 35 mW. The decoder's bench finds no mismatch in 383
-cycles and no unknown output after reset, and its flow routes with no violation, with setup and
-hold slack of 1.62 and 0.16 ns at the slow corner and 2.63 and 0.18 ns at the fast corner.
+0.43 and 0.58 deg and the RMS gain error between 0.52 and 0.58 dB. The dc bench puts every HBT's
+VCE between 0.655 and 1.317 V over the corners, both supplies and both temperatures, and the core
+bench puts the sixteen core HBTs between 0.775 and 1.317 V (limits 0.5 and 1.5 V). The lowest is
+the bias block's clamp at fast_cold, -40 C and 2.375 V. Every bias, DAC, base-network and tail
+current source stays at least 0.1 V above its Vdsat at the five corners except the base networks'
+sign sinks, which keep 61 mV at the slow corner, 85 C and vddd 1.08 V (Open items). The macro draws
+27.53 mW from vdd and vddd at typical, and with the decoder's 0.82 mW (an OpenSTA estimate at
+100 MHz, 0.94 mW with the kit's Liberty as shipped) 28.34 mW against the specification's 35 mW.
+The decoder's bench finds no mismatch in 645 cycles and no unknown output after reset, and its flow
+routes with no violation, with setup and hold slack of 1.38 and 0.09 ns at the slow corner and
+2.71 and 0.18 ns at the fast corner (Decoder).
+
+The typical trim's mean gain rose from 2.47 to 3.82 dB and its worst NF fell from 11.07 to 10.60 dB
+against the run of commit 053d606, although the bias block's change moved the branch vectors by only
+about 0.2 % (measured on its first form, commit c115a86). The trim's common radius is the smallest, over the 64 target angles, of the largest
+radius that a code pair reaches within 0.5 deg of the target, and on the 6-bit code grid that
+minimum can jump by a code when a vector moves a little. The rows hold either way.
 
 The slow corners' pvs_qaf rows are the same at -40 C and 85 C because the row runs at both ends of
 supply and temperature at every corner. With Q = j·I·(1 + e) at the pair bases, the static |e| at
@@ -313,13 +323,13 @@ transistors at five frequencies and the noise of states 8, 24, 40 and 56, and pr
 
 | Corner | Model phase RMS 19 GHz | Transistors | Agreement | Model gain RMS | Model NF (state) | NF check | Bench time |
 |---|---|---|---|---|---|---|---|
-| typ | 0.45 deg | 0.52 deg | 0.07 deg | 0.53 dB | 11.06 dB (58) | 0.05 dB | 3.7 min |
-| slow_cold | 0.83 deg | 1.00 deg | 0.17 deg | 0.67 dB | 9.89 dB (26) | 0.05 dB | 6.9 min |
-| slow_hot | 0.96 deg | 0.89 deg | 0.07 deg | 0.69 dB | 11.65 dB (26) | 0.03 dB | 6.5 min |
-| fast_cold | 0.76 deg | 0.88 deg | 0.13 deg | 0.57 dB | 9.19 dB (26) | 0.04 dB | 5.4 min |
-| fast_hot | 0.66 deg | 0.64 deg | 0.02 deg | 0.55 dB | 11.09 dB (60) | 0.03 dB | 5.7 min |
+| typ | 0.43 deg | 0.54 deg | 0.11 deg | 0.54 dB | 10.62 dB (58) | 0.04 dB | MT_typ |
+| slow_cold | 0.86 deg | 1.02 deg | 0.16 deg | 0.67 dB | 9.88 dB (26) | 0.05 dB | MT_slow_cold |
+| slow_hot | 0.97 deg | 0.90 deg | 0.07 deg | 0.69 dB | 11.65 dB (26) | 0.03 dB | MT_slow_hot |
+| fast_cold | 0.78 deg | 0.92 deg | 0.13 deg | 0.58 dB | 9.18 dB (26) | 0.04 dB | MT_fast_cold |
+| fast_hot | 0.68 deg | 0.67 deg | 0.00 deg | 0.55 dB | 11.09 dB (60) | 0.03 dB | MT_fast_hot |
 
-These figures and times come from the CI run of commit 053d606 (Results), with the 8 cores full.
+These figures and times come from the CI run of Results, with MODELLOAD.
 The NF check is the largest difference between the model's NF and the transistors' at states 8, 24,
 40 and 56. There the same-sign diagonals (8 and 40) read about 0.3 dB above the opposite-sign ones,
 which a sum of branch noise powers would miss. Each of the bench's 184 (typical) to 220 operating
@@ -398,7 +408,12 @@ changes, and OpenSTA gives a borrowing latch a slack of exactly 0. The flow benc
 (`python3 -m pohvim.flow_bench`) therefore takes the setup slack over every endpoint with each
 borrowing latch counted at its closing edge (its slack plus the largest borrow it may take less the
 borrow it takes), so a latch over its allowance still gives a negative figure, and it prints the
-largest borrow beside it. FLOW_FIGURES
+largest borrow beside it. In the CI run of Results the flow bench took 18.6 minutes on the one
+core that signoff gives it: no detailed-route violation, setup slack 1.38 ns at the slow corner and
+2.71 ns at the fast corner with the largest borrows 1.83 and 0.76 ns, hold slack 0.09 and 0.18 ns,
+and 2711 cells with 45,502 um² of cell area on a 132,995 um² die, under half the 96,738 um² of the
+flip-flop table. The power bench puts the decoder at 0.82 mW at 100 MHz with one state change a
+clock, and at 0.94 mW with the kit's Liberty as shipped.
 `make flow` runs the same script. The flow's own `make lvs` fails as installed and is not used.
 
 ## Verification
@@ -468,19 +483,20 @@ configurations beside the macro's.
 
 ## Open items
 
-`signoff/pending` holds one row, the CI budget: the clean run of commit 053d606 took 58 minutes on
-8 cores with 277 minutes of runs summed, against 45 and 200. Every operating point of the macro
-takes about 320 Newton iterations of gmin stepping, because the kit's HBT self-heating returns NaN
-on the first direct iteration, and the trim bench alone pays it about 400 times a run over 13 runs.
-The attempts so far are in `doc/failures.rst` (CI over its budget). Every row of the specification is
-met at the five corners, and every planted fault is caught. The following are left, and none of them
-is a row.
+OPENBUDGET Every row of the specification is met at the five corners, and every planted fault is
+caught. The following are left, and none of them is a row.
 
 - The phase does not settle within 0.1 degree in the 7.5 ns that the function bench sees (Results).
-- The decoder's estimated 4.63 mW is over the plan's 2 mW budget, because the table registers are
-  clocked every cycle. Gating the table's clock with wr_en is planned with the modes.
+- The base networks' sign sinks keep 61 mV above their Vdsat at the slow corner, 85 C and vddd
+  1.08 V, short of the 0.1 V that every other current source keeps. Their drain sits one steering
+  VGS below the vddd gate drive, and a wider steering device gains only about 25 mV a doubling
+  while it loads the quad base nets (`analog/pvs_base.spice`).
+- The filter's I arm sits near resonance with the pair input, so the filter's error changes by 0.17
+  to 0.20 over the band. A first-order filter lost the filter study (Results), and sub-band tables
+  are planned with the modes.
+- The model records (`doc/records/model_sweep.txt` and `model_mismatch.txt`, commit 98b1ee3) and
+  `doc/crossings.rst` (earlier commits) were made before the RF path was drawn, and
+  `doc/records/mismatch_ends.txt` has not been written. They are to be made again on the final
+  circuit with the modes.
 - The tail, base networks, DACs and bias are not drawn, and the blocks are not assembled with the
   decoder's routed layout into one macro layout. Their wiring carries length estimates only.
-- The crossings in `doc/crossings.rst` ran on commits before the RF path was drawn.
-- The filter's I arm sits near resonance with the pair input, so the filter's error changes by 0.17
-  to 0.20 over the band; sub-band tables are planned with the modes.

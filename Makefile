@@ -14,10 +14,9 @@ PYDEPS := build/python.stamp
 NGSPICE := SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b
 CHAR_DECKS := benches/char_hbt.sp benches/char_mos.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Run three signoff jobs for every four cores. The clean CI run of commit 3525468 at one job a
-# core took 45.6 minutes with 241 minutes of runs summed, each ngspice run about twice as slow as
-# alone, so fewer jobs at once are tried to cut the sum without lengthening the run.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n - n / 4 )))
+# Run one signoff job a core. Eight dc runs at once took 73 s on 8 cores where two waves of four took
+# 128 s, and twenty core-bench runs took 32 s at -j 8 against 48 s at -j 6.
+JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
@@ -107,7 +106,7 @@ pytest: $(PYDEPS)
 
 # Judge the drawn blocks' small configurations beside the macro's, which sets the length of the run
 BLOCK_CONFIGS := $(filter-out signoff/pohvim.toml,$(CONFIGS))
-BLOCK_JOBS ?= 1
+BLOCK_JOBS ?= 2
 
 signoff: build
 	mkdir -p build/signoff

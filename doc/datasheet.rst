@@ -187,9 +187,9 @@ The runs are the following.
      - Netlist
    * - A
      - ``bash .ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/pohvim.toml``,
-       ``pvs_core.toml``, ``pvs_qaf.toml`` and ``pvs_match.toml`` (58 minutes on 8 cores, SIGNOFF
-       PASS on all four)
-     - 053d606
+       ``pvs_core.toml``, ``pvs_qaf.toml`` and ``pvs_match.toml`` (45.6 minutes on 8 cores with
+       nothing else running, SIGNOFF PASS on all four)
+     - 3525468
      - extracted RF path, and for the flow and power rows the decoder's routed and synthesised
        netlists
    * - B
@@ -200,10 +200,13 @@ The runs are the following.
    * - C
      - ``make datasheet-plots``, which runs ``signoff sim signoff/pohvim.toml trim --samples 0 -j 5``
        at the five corners
-     - the commit named under each plot
+     - 2084eae, whose bias clamp had its collector on the iref pin
      - extracted RF path
 
-Runs A and C simulate the same circuits, and run C repeats run A's trim bench and writes every state.
+Run C repeats run A's trim bench and writes every state. Its bias clamp differs from run A's only in
+where its collector is fed, and its figures equal run A's within 0.01 deg and 0.01 dB except at
+typical, where the trim picked a common radius one code lower (0.45 deg at 19 GHz, 3.39 deg at the
+band edges, NF 10.67 dB).
 Run B simulated an earlier circuit and has not been made again. The trim is done at 27 C and 2.5 V at
 each corner's process, and the table is then held and verified at the corner's own supply and
 temperature.
@@ -607,4 +610,5 @@ The following is not covered by the figures above.
   "Model fault hidden by the difference of two RMS errors").
 - Mismatch was simulated at typical only, with eight samples.
 - Run A ended in SIGNOFF PASS on all four configurations, with every row met at the five corners
-  and every planted fault caught. It took 58 minutes, over the 45 minutes that the project aims at.
+  and every planted fault caught. It took 45.6 minutes, over the 45 minutes that the project aims
+  at.

@@ -324,8 +324,9 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - Minor
      - CI is timed on a clean clone with nothing else running, and the README says so beside the
        figure. The budget row leaves ``signoff/pending`` when that run is under 45 minutes with the
-       run times summed under 200.
-     - The clean CI run quoted in the README (Bench costs).
+       run times summed under 200. Not met yet: the clean run of commit 3525468 took 45.6 minutes
+       with 241 minutes summed.
+     - The clean CI run quoted in the README (Bench costs), ``ci_budget`` in ``signoff/pending``.
    * - 43
      - The model records (commit 98b1ee3) and ``doc/crossings.rst`` (earlier commits) were made on
        another circuit, and ``doc/records/mismatch_ends.txt`` was never written.

@@ -448,6 +448,17 @@ is the operating point itself: the trim bench pays about 400 of them a run over 
 corners and the eight mismatch samples that the specification asks for), at about 1.3 s each, and
 neither a row, a corner, a sample nor a fault may be dropped to save them.
 
+With the latch table the decoder's flow became the tail of the run, and two more attempts followed.
+
+6. The decoder's placement was spread (entry "Decoder routing too slow on one core"). The clean run
+   of commit d9394ca took 45.1 minutes (it failed on the clamp's operating point), and the clean
+   run of commit 3525468 took 45.6 minutes with the flow at 18.6 in place of 21 minutes, 241
+   minutes summed: trim 93, function 40, model 25, flow 19, dc 16, kick 7, faults 30 and the drawn
+   blocks' configurations 12. Each ngspice run took about 1.5 times as long as alone.
+7. Six jobs at once in place of eight (commit 69d0b16) gave the same trim times (94 minutes summed)
+   and 189 minutes of spec runs against 199, but the flow started 27 minutes in and the run took
+   about 53 minutes, so eight jobs stay.
+
 First-order quadrature filter lost the filter study
 ---------------------------------------------------
 

@@ -27,7 +27,7 @@ iref (PTAT) --> bias --> tails, DACs, base nets, pair base bias
 ## Results
 
 Every figure below comes from ngspice on transistors, from `bash .ci/run` on a clean clone of
-RUNREF, which ran `make test`: 187 unit tests passed, and `signoff run` ended in SIGNOFF PASS on all
+commit 3525468 with nothing else running on the 8-core machine (45.6 minutes), which ran `make test`: 187 unit tests passed, and `signoff run` ended in SIGNOFF PASS on all
 four configurations. The figures are extracted: every macro bench simulates the match, the filter
 and the core from their extracted netlists (capacitance only), with the wiring resistance,
 inductance and capacitance estimated from the layout scripts and the floorplan (Layout), the lumped
@@ -323,13 +323,13 @@ transistors at five frequencies and the noise of states 8, 24, 40 and 56, and pr
 
 | Corner | Model phase RMS 19 GHz | Transistors | Agreement | Model gain RMS | Model NF (state) | NF check | Bench time |
 |---|---|---|---|---|---|---|---|
-| typ | 0.43 deg | 0.54 deg | 0.11 deg | 0.54 dB | 10.62 dB (58) | 0.04 dB | MT_typ |
-| slow_cold | 0.86 deg | 1.02 deg | 0.16 deg | 0.67 dB | 9.88 dB (26) | 0.05 dB | MT_slow_cold |
-| slow_hot | 0.97 deg | 0.90 deg | 0.07 deg | 0.69 dB | 11.65 dB (26) | 0.03 dB | MT_slow_hot |
-| fast_cold | 0.78 deg | 0.92 deg | 0.13 deg | 0.58 dB | 9.18 dB (26) | 0.04 dB | MT_fast_cold |
-| fast_hot | 0.68 deg | 0.67 deg | 0.00 deg | 0.55 dB | 11.09 dB (60) | 0.03 dB | MT_fast_hot |
+| typ | 0.43 deg | 0.54 deg | 0.11 deg | 0.54 dB | 10.62 dB (58) | 0.04 dB | 4.3 min |
+| slow_cold | 0.86 deg | 1.02 deg | 0.16 deg | 0.67 dB | 9.88 dB (26) | 0.05 dB | 6.9 min |
+| slow_hot | 0.97 deg | 0.90 deg | 0.07 deg | 0.69 dB | 11.65 dB (26) | 0.03 dB | 6.0 min |
+| fast_cold | 0.78 deg | 0.92 deg | 0.13 deg | 0.58 dB | 9.18 dB (26) | 0.04 dB | 3.6 min |
+| fast_hot | 0.68 deg | 0.67 deg | 0.00 deg | 0.55 dB | 11.09 dB (60) | 0.03 dB | 4.2 min |
 
-These figures and times come from the CI run of Results, with MODELLOAD.
+These figures and times come from the CI run of Results, with the 8 cores full.
 The NF check is the largest difference between the model's NF and the transistors' at states 8, 24,
 40 and 56. There the same-sign diagonals (8 and 40) read about 0.3 dB above the opposite-sign ones,
 which a sum of branch noise powers would miss. Each of the bench's 184 (typical) to 220 operating
@@ -458,32 +458,35 @@ bench at the five corners and draws the plots of `doc/datasheet.rst`, the macro'
 
 ## Bench costs
 
-| Bench | Runs | Time of one run in the CI run of commit 053d606 (eight at once) | Sum |
+| Bench | Runs | Time of one run in the clean CI run of commit 3525468 (eight at once) | Sum |
 |---|---|---|---|
-| trim | 5 corners and 8 mismatch samples | 6.7 to 11.8 min | 120.3 min |
-| function | 5 | 7.4 to 9.7 min | 41.4 min |
-| model | 5 | 3.7 to 6.9 min | 28.2 min |
-| dc | 20 (both supplies and temperatures) | 1.0 to 1.3 min | 22.1 min |
-| flow | once (one core in that run) | 19.6 min | 19.6 min |
-| kick | 5 | 1.4 to 1.5 min | 7.6 min |
-| power (deck and post script) | 1 | 0.5 min | 0.5 min |
+| trim | 5 corners and 8 mismatch samples | 4.8 to 8.9 min | 92.7 min |
+| function | 5 | 7.5 to 8.9 min | 39.6 min |
+| model | 5 | 3.6 to 6.9 min | 25.0 min |
+| flow | once, on one core | 18.6 min | 18.6 min |
+| dc | 20 (both supplies and temperatures) | 0.6 to 0.9 min | 15.8 min |
+| kick | 5 | 1.2 to 1.5 min | 6.8 min |
+| power (deck and post script) | 1 | 0.4 min | 0.4 min |
 | logic | once | under 0.1 min | 0.0 min |
-| faults of `signoff/pohvim.toml` | 2 function runs, 5 kick runs, logic | 1.9 to 9.0 min, 9.2 min for the phase | 28.3 min |
-| `signoff/pvs_core.toml` | DRC, LVS, pex, 20 core runs, LVS fault | 1.5 min for the configuration | 5.8 min |
-| `signoff/pvs_qaf.toml`, `signoff/pvs_match.toml` | DRC, LVS, pex, 20 and 5 runs, LVS fault | under a minute each | 3.2 min |
+| faults of `signoff/pohvim.toml` | 2 function runs, 5 kick runs, logic, with their builds | 5.0 min for the phase | 29.8 min |
+| `signoff/pvs_core.toml` | DRC, LVS, pex, 20 core runs, LVS fault | | 6.2 min |
+| `signoff/pvs_qaf.toml`, `signoff/pvs_match.toml` | DRC, LVS, pex, 20 and 5 runs, LVS fault | | 6.4 min |
 
-That run took 58 minutes on 8 cores: 2 of build and unit tests, 46 of the macro's benches, 9 of its
-faults and 3.5 of the three small configurations, with 277 minutes of runs summed. Both are
-over the budget of 45 minutes and 200 minutes (Open items). The benches are scheduled in the
-order of the locked rows, so the flow started last and ran alone on one core for its last 14
-minutes. Since that run the flow uses every core, which gave the same slack in 7 minutes, the trim
-takes each refined state's phasor from its own search in place of measuring the whole table again
-(64 fewer operating points a run, the same figures), and `make test` runs the three small
-configurations beside the macro's.
+That run took 45.6 minutes on 8 cores with nothing else running: 2 of build and unit tests, 40 of
+the macro's benches with the three small configurations beside them, and 5 of its faults, with 241
+minutes of runs summed. The benches start in the order of the locked rows, so the decoder's flow
+starts about 22 minutes in and runs alone for its last 12 minutes. `make qaf-study` (about 70
+minutes of runs) and `make trim` (4.5 minutes) are not part of CI.
 
 ## Open items
 
-OPENBUDGET Every row of the specification is met at the five corners, and every planted fault is
+`signoff/pending` holds one row, the CI budget. The clean run of commit 3525468, alone on an
+8-core machine, took 45.6 minutes with 241 minutes of bench, fault and block runs summed, against
+45 and 200 minutes. Each ngspice run in it took about 1.5 times as long as alone (a typical trim
+4.5 minutes alone, 4.8 to 8.9 minutes there), the decoder's flow starts last and runs 18.6
+minutes on the one core that signoff gives it, and six jobs at once in place of eight lengthened
+the run to about 53 minutes with 10 minutes fewer of spec runs summed. The attempts are in
+`doc/failures.rst` (CI over its budget).Every row of the specification is met at the five corners, and every planted fault is
 caught. The following are left, and none of them is a row.
 
 - The phase does not settle within 0.1 degree in the 7.5 ns that the function bench sees (Results).

@@ -205,7 +205,7 @@ The runs are the following.
 
 Run C repeats run A's trim bench and writes every state. Its bias clamp differs from run A's only in
 where its collector is fed, and its figures equal run A's within 0.01 deg and 0.01 dB except at
-typical, where the trim picked a common radius one code lower (0.45 deg at 19 GHz, 3.39 deg at the
+typical, where the trim picked another common radius (0.45 deg at 19 GHz, 3.39 deg at the
 band edges, NF 10.67 dB).
 Run B simulated an earlier circuit and has not been made again. The trim is done at 27 C and 2.5 V at
 each corner's process, and the table is then held and verified at the corner's own supply and

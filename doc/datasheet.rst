@@ -200,13 +200,10 @@ The runs are the following.
    * - C
      - ``make datasheet-plots``, which runs ``signoff sim signoff/pohvim.toml trim --samples 0 -j 5``
        at the five corners
-     - 2084eae, whose bias clamp had its collector on the iref pin
+     - 5c44337, whose circuits and benches are those of run A
      - extracted RF path
 
-Run C repeats run A's trim bench and writes every state. Its bias clamp differs from run A's only in
-where its collector is fed, and its figures equal run A's within 0.01 deg and 0.01 dB except at
-typical, where the trim picked another common radius (0.45 deg at 19 GHz, 3.39 deg at the
-band edges, NF 10.67 dB).
+Runs A and C simulate the same circuits, and run C repeats run A's trim bench and writes every state.
 Run B simulated an earlier circuit and has not been made again. The trim is done at 27 C and 2.5 V at
 each corner's process, and the table is then held and verified at the corner's own supply and
 temperature.

@@ -162,14 +162,18 @@ class Macro:
         return 10 * math.log10(1 + (total - source) / (source * T0_KELVIN / kelvin))
 
 
-def trim_table(trim_branches):
-    """The table that the trim writes from nine-code vectors, and its target angles."""
+def die_record(trim_branches):
+    """The die record that the trim would write from nine-code vectors."""
     if tuple(trim_branches.codes) != trim.TRIM_CODES:
         raise ModelError("the trim reads branch vectors at the trim codes")
-    column = trim_branches.at(trim.TRIM_FREQ)
-    samples = {(branch, sign): list(np.asarray(trim_branches.vectors[(branch, sign)])[:, column])
-               for branch in BRANCHES for sign in SIGNS}
-    return trim.first_table(trim.branch_vectors(samples))
+    return trim.DieRecord(freqs=list(trim_branches.freqs),
+                          readings={key: np.asarray(trim_branches.vectors[key], dtype=complex)
+                                    for key in ((branch, sign) for branch in BRANCHES for sign in SIGNS)})
+
+
+def trim_table(trim_branches):
+    """The table that the trim writes from nine-code vectors, and its target angles."""
+    return trim.first_table(die_record(trim_branches).vectors(trim.TRIM_FREQ))
 
 
 def score(macro, table, angles, freqs=None):

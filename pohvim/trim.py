@@ -12,6 +12,11 @@ from pohvim.measure import MeasurementError, phase_errors_deg, wrap_deg
 
 TRIM_FREQ = 19e9
 TRIM_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+RECORD_FREQS = tuple(17.8e9 + step * 0.1e9 for step in range(25))
+SUBBAND_CENTRES = (18.1e9, 18.7e9, 19.3e9, 19.9e9)
+SUBBAND_HALF_WIDTH = 0.3e9
+BACKOFF_STEP_DB = 0.5
+BACKOFF_MAX_DB = 15.5
 REFINE_LIMIT_DEG = 1.0
 REFINE_SPAN = 2
 RADIUS_MARGIN = 0.98
@@ -97,20 +102,100 @@ def branch_vectors(samples):
                          all_off=(off_i + off_q) / 2)
 
 
-def characterise(tester):
-    """Measure each branch and sign alone at the trim codes."""
+@dataclass
+class DieRecord:
+    """The trim's 36 branch readings over the band: readings[(branch, sign)][code row, frequency column]."""
+    freqs: list
+    readings: dict
+
+    def column(self, freq):
+        for index, found in enumerate(self.freqs):
+            if abs(found - freq) < 1e3:
+                return index
+        raise TrimError(f"the die record holds no reading at {freq / 1e9:g} GHz")
+
+    def samples(self, freq):
+        """Each branch's readings at the trim codes at one frequency."""
+        column = self.column(freq)
+        return {key: [complex(value) for value in rows[:, column]] for key, rows in self.readings.items()}
+
+    def vectors(self, freq):
+        return branch_vectors(self.samples(freq))
+
+
+def characterise(tester, freqs=RECORD_FREQS):
+    """Measure each branch and sign alone at the trim codes over the band, one sweep a state."""
     # Measure the whole plan in one run
     plan = branch_plan()
-    print(f"trim: measuring {len(plan)} branch vectors at {TRIM_FREQ / 1e9:g} GHz", flush=True)
-    results = tester.measure([state for *_, state in plan], [TRIM_FREQ])
+    freqs = sorted(freqs)
+    print(f"trim: measuring {len(plan)} branch vectors at {len(freqs)} frequencies"
+          f" from {freqs[0] / 1e9:g} to {freqs[-1] / 1e9:g} GHz", flush=True)
+    results = tester.measure([state for *_, state in plan], freqs)
     if len(results) != len(plan):
         raise TrimError(f"tester returned {len(results)} results for {len(plan)} states")
 
     # Sort the readings by branch and sign
-    samples = {(branch, sign): [] for branch in ("i", "q") for sign in (0, 1)}
+    rows = {(branch, sign): [] for branch in ("i", "q") for sign in (0, 1)}
     for (branch, sign, _, _), result in zip(plan, results):
-        samples[(branch, sign)].append(result.s21[TRIM_FREQ])
-    return branch_vectors(samples)
+        rows[(branch, sign)].append([result.s21[freq] for freq in freqs])
+    return DieRecord(freqs=list(freqs), readings={key: np.array(values, dtype=complex) for key, values in rows.items()})
+
+
+# Die record files
+
+def write_record(path, record, title="Die record of the trim's branch readings"):
+    """One reading a line: frequency, branch, sign, code and S21."""
+    lines = [f"# {title}, written by pohvim.trim", "# freq_ghz branch sign code s21_real s21_imag"]
+    for column, freq in enumerate(record.freqs):
+        for (branch, sign), rows in sorted(record.readings.items()):
+            for code, value in zip(TRIM_CODES, rows[:, column]):
+                lines.append(f"{freq / 1e9:.4f} {branch} {sign} {code:2d} {value.real:.9e} {value.imag:.9e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_record(path):
+    """A die record that write_record made; a garbled, repeated or missing reading stops with an error."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TrimError(f"cannot read the die record: {error}") from None
+
+    # Read every reading
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if len(words) != 6 or words[1] not in ("i", "q") or words[2] not in ("0", "1"):
+            raise TrimError(f"{where}: cannot read '{line.strip()}'")
+        try:
+            freq, code = round(float(words[0]) * 1e9, -3), int(words[3])
+            value = complex(float(words[4]), float(words[5]))
+        except ValueError:
+            raise TrimError(f"{where}: cannot read '{line.strip()}'") from None
+        if not (math.isfinite(freq) and math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise TrimError(f"{where}: a value is not finite")
+        if code not in TRIM_CODES:
+            raise TrimError(f"{where}: code {code} is not a trim code")
+        key = (freq, words[1], int(words[2]), code)
+        if key in found:
+            raise TrimError(f"{where}: a second reading of branch {words[1]} sign {words[2]} code {code}"
+                            f" at {words[0]} GHz")
+        found[key] = value
+
+    # Check that every branch, sign and code is there at every frequency
+    freqs = sorted({key[0] for key in found})
+    if not freqs:
+        raise TrimError(f"{path}: the die record holds no readings")
+    expected = len(freqs) * 4 * len(TRIM_CODES)
+    if len(found) != expected:
+        raise TrimError(f"{path}: {len(found)} readings where {len(freqs)} frequencies need {expected}")
+    readings = {(branch, sign): np.array([[found[(freq, branch, sign, code)] for freq in freqs] for code in TRIM_CODES])
+                for branch in ("i", "q") for sign in (0, 1)}
+    return DieRecord(freqs=freqs, readings=readings)
 
 
 def target_angles(vectors):
@@ -145,12 +230,56 @@ def search(vectors, target):
     return best[1]
 
 
+def table_at_radius(vectors, angles, radius):
+    return [search(vectors, radius * cmath.exp(1j * math.radians(angle))) for angle in angles]
+
+
 def first_table(vectors):
     """Table of the nearest predicted code pair to every target on the common radius, with the target angles."""
     angles = target_angles(vectors)
     radius = common_radius(vectors, angles)
     print(f"trim: common radius {20 * math.log10(radius):.2f} dB", flush=True)
-    return [search(vectors, radius * cmath.exp(1j * math.radians(angle))) for angle in angles], angles
+    return table_at_radius(vectors, angles, radius), angles
+
+
+# Mode tables, searched from a die record as the terminal's host would
+
+def subband_freq(band):
+    """Centre of sub-band 1 to 4."""
+    if band not in range(1, len(SUBBAND_CENTRES) + 1):
+        raise TrimError(f"sub-band {band} does not exist; the sub-bands are 1 to {len(SUBBAND_CENTRES)}")
+    return SUBBAND_CENTRES[band - 1]
+
+
+def backoffs():
+    """Every taper step in dB."""
+    return [step * BACKOFF_STEP_DB for step in range(round(BACKOFF_MAX_DB / BACKOFF_STEP_DB) + 1)]
+
+
+def check_backoff(backoff_db):
+    steps = backoff_db / BACKOFF_STEP_DB
+    if not 0.0 <= backoff_db <= BACKOFF_MAX_DB or abs(steps - round(steps)) > 1e-9:
+        raise TrimError(f"a backoff of {backoff_db:g} dB is not a taper step (0 to {BACKOFF_MAX_DB:g} dB"
+                        f" in {BACKOFF_STEP_DB:g} dB steps)")
+    return round(steps) * BACKOFF_STEP_DB
+
+
+def taper_radius(full_radius, backoff_db):
+    """Common radius of a taper step, backoff_db below the full table's in amplitude."""
+    return full_radius * 10 ** (-check_backoff(backoff_db) / 20)
+
+
+def mode_table(record, band=None, backoff_db=0.0):
+    """Table, target angles and radius of a mode: the 19 GHz table or a sub-band's, backed off by a taper step.
+
+    The table is searched at the frequency's own common radius without the local search, which needs a
+    measured state.
+    """
+    freq = TRIM_FREQ if band is None else subband_freq(band)
+    vectors = record.vectors(freq)
+    angles = target_angles(vectors)
+    radius = taper_radius(common_radius(vectors, angles), backoff_db)
+    return table_at_radius(vectors, angles, radius), angles, radius
 
 
 def verify(tester, table):
@@ -207,9 +336,11 @@ def refine(tester, table, measured, angles):
 
 
 def run(tester):
-    """Trim the table and return it with the target angles and the phasors measured at the trim conditions."""
+    """Trim the table and return it with the target angles, the phasors measured at the trim conditions and the
+    die record."""
     try:
-        table, angles = first_table(characterise(tester))
+        record = characterise(tester)
+        table, angles = first_table(record.vectors(TRIM_FREQ))
         print("trim: verifying 64 states", flush=True)
         measured = verify(tester, table)
 
@@ -219,7 +350,7 @@ def run(tester):
         table, measured = refine(tester, table, measured, angles)
     except MeasurementError as error:
         raise TrimError(f"measurement failed: {error}") from error
-    return table, angles, measured
+    return table, angles, measured, record
 
 
 def write_table(path, table):
@@ -250,12 +381,34 @@ def show_table(path):
               f"  sign_q {entry[2]} code_q {entry[3]:2d}")
 
 
+def write_mode_table(record_path, band, backoff_db, out):
+    """Search a mode's table from a die record and write it as a table file."""
+    record = read_record(record_path)
+    table, _, radius = mode_table(record, band, backoff_db)
+    where = "19 GHz" if band is None else f"sub-band {band} at {subband_freq(band) / 1e9:g} GHz"
+    lines = [f"# Table of {where}, {backoff_db:g} dB backoff, radius {20 * math.log10(radius):.2f} dB,"
+             f" searched from {record_path} by pohvim.trim"]
+    lines += [f"{codes.pack(*entry):04x}" for entry in table]
+    out.write("\n".join(lines) + "\n")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Work with the trimmed phase-state table.")
-    parser.add_argument("--show", metavar="TABLE", required=True, help="print this table, one state a line")
+    parser = argparse.ArgumentParser(description="Work with the trimmed phase-state table and the die record.")
+    action = parser.add_mutually_exclusive_group(required=True)
+    action.add_argument("--show", metavar="TABLE", help="print this table, one state a line")
+    action.add_argument("--record", metavar="RECORD", help="search a table from this die record")
+    parser.add_argument("--band", type=int, help="sub-band 1 to 4 (18.1, 18.7, 19.3, 19.9 GHz); the 19 GHz table without it")
+    parser.add_argument("--backoff", type=float, default=0.0, help="taper step in dB below the table's common radius")
+    parser.add_argument("--write", metavar="TABLE", help="table file to write; standard output without it")
     options = parser.parse_args()
     try:
-        show_table(options.show)
+        if options.show:
+            show_table(options.show)
+        elif options.write:
+            with open(options.write, "w") as handle:
+                write_mode_table(options.record, options.band, options.backoff, handle)
+        else:
+            write_mode_table(options.record, options.band, options.backoff, sys.stdout)
     except (OSError, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

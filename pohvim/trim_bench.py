@@ -56,8 +56,9 @@ def main():
 
     try:
         trim_tester = SpiceTester(trim_header(header), netlist, folder, "trim")
-        table, angles, measured = trim.run(trim_tester)
+        table, angles, measured, record = trim.run(trim_tester)
         trim.write_table(folder / "table.hex", table)
+        trim.write_record(folder / "die_record.txt", record)
         print(f"trim: trimmed phase error at the trim conditions {measure.phase_rms_deg(measured, angles):.3f} deg RMS",
               file=sys.stderr, flush=True)
 

@@ -49,7 +49,7 @@ class FakeMacro:
 
 def test_trim_meets_the_phase_target_on_an_imbalanced_macro():
     macro = FakeMacro()
-    table, angles, measured = trim.run(macro)
+    table, angles, measured, _ = trim.run(macro)
     phase_rms, gain_rms = measure.phase_rms_deg(measured, angles), measure.gain_rms_db(measured)
     print(f"trimmed: {phase_rms:.3f} deg RMS, {gain_rms:.3f} dB RMS")
     assert len(table) == codes.STATES
@@ -59,7 +59,7 @@ def test_trim_meets_the_phase_target_on_an_imbalanced_macro():
 
 def test_branch_grid_keeps_each_code_0_leak_once():
     macro = FakeMacro()
-    vectors = trim.characterise(macro)
+    vectors = trim.characterise(macro).vectors(trim.TRIM_FREQ)
     full = abs(macro.s21((0, codes.CODE_MAX, 0, 0)))
     worst = max(np.abs(vectors.grid(sign_i, sign_q) - [[macro.s21((sign_i, code_i, sign_q, code_q))
                                                          for code_q in range(codes.CODE_MAX + 1)]
@@ -79,7 +79,7 @@ def test_trim_is_bounded_in_measurements():
 
 def test_untrimmed_codes_are_worse_than_trimmed():
     macro = FakeMacro(q_gain=0.8, q_skew_deg=82.0)
-    table, angles, measured = trim.run(macro)
+    table, angles, measured, _ = trim.run(macro)
     ideal = [macro.s21(entry) for entry in codes.ideal_table()]
     assert measure.phase_rms_deg(ideal, angles) > 2 * measure.phase_rms_deg(measured, angles)
 
@@ -168,7 +168,7 @@ def test_reset_include_is_current():
 def test_refined_phasors_belong_to_the_refined_table():
     # Check that each refined state keeps its own search's phasor, not the first verification's
     macro = FakeMacro(q_gain=0.7, q_skew_deg=80.0)
-    table, angles, measured = trim.run(macro)
+    table, angles, measured, _ = trim.run(macro)
     fresh = [macro.s21(entry) for entry in table]
     print(f"largest difference from a fresh measurement: {max(abs(a - b) for a, b in zip(measured, fresh)):.2e}")
     assert measured == pytest.approx(fresh)

@@ -38,7 +38,7 @@ def main():
     for temp_c in sorted(set(options.temps) | {27.0}):
         print(f"gain law: characterising {options.process} at {temp_c:g} C", flush=True)
         tester = SpiceTester(standalone_header(options.process, temp_c), netlist, folder, f"t{temp_c:g}")
-        vectors[temp_c] = trim.characterise(tester)
+        vectors[temp_c] = trim.characterise(tester, [trim.TRIM_FREQ]).vectors(trim.TRIM_FREQ)
 
     # Trim at 27 C and hold the table
     held = vectors[27.0]

@@ -17,8 +17,9 @@ class FakeMacro:
     # whatever its sign. It is large enough that a grid which loses a leak term fails both the
     # phase test and the grid test.
     def __init__(self, q_gain=0.9, q_skew_deg=84.0, slope=5.0, leak_i=(0.06, 120.0), leak_q=(0.07, -65.0),
-                 fail_after=None, garble=False):
+                 fail_after=None, garble=False, skew_per_ghz=0.0):
         self.q_gain, self.q_skew, self.slope = q_gain, math.radians(q_skew_deg), slope
+        self.skew_per_ghz = math.radians(skew_per_ghz)
         self.leak_i, self.leak_q = leak_i, leak_q
         self.fail_after, self.garble = fail_after, garble
         self.calls = 0
@@ -30,10 +31,11 @@ class FakeMacro:
         return ((-1.0 if sign else 1.0) * gain * share * cmath.exp(1j * angle) * (1 + 0.05j * share)
                 + gain * size * cmath.exp(1j * (angle + math.radians(leak_deg))))
 
-    def s21(self, state):
+    def s21(self, state, freq=trim.TRIM_FREQ):
         sign_i, code_i, sign_q, code_q = state
+        skew = self.q_skew + self.skew_per_ghz * (freq - trim.TRIM_FREQ) / 1e9
         return 0.8 * (self.branch(code_i, sign_i, 1.0, 0.3, self.leak_i)
-                      + self.branch(code_q, sign_q, self.q_gain, 0.3 + self.q_skew, self.leak_q))
+                      + self.branch(code_q, sign_q, self.q_gain, 0.3 + skew, self.leak_q))
 
     def measure(self, states, freqs, noise=False):
         self.calls += 1
@@ -42,8 +44,7 @@ class FakeMacro:
             raise measure.MeasurementError("ngspice failed")
         results = []
         for state in states:
-            value = complex("nan") if self.garble else self.s21(state)
-            results.append(Result(s21={freq: value for freq in freqs}))
+            results.append(Result(s21={freq: complex("nan") if self.garble else self.s21(state, freq) for freq in freqs}))
         return results
 
 
@@ -172,3 +173,178 @@ def test_refined_phasors_belong_to_the_refined_table():
     fresh = [macro.s21(entry) for entry in table]
     print(f"largest difference from a fresh measurement: {max(abs(a - b) for a, b in zip(measured, fresh)):.2e}")
     assert measured == pytest.approx(fresh)
+
+
+# Die record and mode tables
+
+def predicted(record, freq, table):
+    vectors = record.vectors(freq)
+    return [vectors.grid(sign_i, sign_q)[code_i, code_q] for sign_i, code_i, sign_q, code_q in table]
+
+
+def test_die_record_round_trip(tmp_path):
+    record = trim.characterise(FakeMacro(skew_per_ghz=3.0))
+    assert len(record.freqs) == 25 and record.freqs[0] == pytest.approx(17.8e9) and record.freqs[-1] == pytest.approx(20.2e9)
+    path = tmp_path / "die_record.txt"
+    trim.write_record(path, record)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert len(lines) == 25 * 36
+    again = trim.read_record(path)
+    assert again.freqs == pytest.approx(record.freqs)
+    for key, rows in record.readings.items():
+        assert np.allclose(again.readings[key], rows, rtol=1e-8, atol=0)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "repeated", "not_finite", "bad_code", "empty"])
+def test_a_damaged_die_record_stops_the_search(tmp_path, damage):
+    path = tmp_path / "die_record.txt"
+    trim.write_record(path, trim.characterise(FakeMacro()))
+    lines = path.read_text().splitlines()
+    body = [number for number, line in enumerate(lines) if not line.startswith("#")]
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines[body[40]] = lines[body[40]].replace(" i ", " x ")
+    elif damage == "short":
+        del lines[body[100]]
+    elif damage == "repeated":
+        lines[body[101]] = lines[body[100]]
+    elif damage == "not_finite":
+        lines[body[7]] = " ".join(lines[body[7]].split()[:4] + ["nan", "0.0"])
+    elif damage == "bad_code":
+        words = lines[body[3]].split()
+        lines[body[3]] = " ".join(words[:3] + ["12"] + words[4:])
+    elif damage == "empty":
+        lines = [line for line in lines if line.startswith("#")]
+    if damage != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(trim.TrimError):
+        trim.read_record(path)
+
+
+def quantisation_deg(vectors, entry):
+    """Phase bound of a nearest-code search at this entry: the angle of half a code cell's diagonal."""
+    sign_i, code_i, sign_q, code_q = entry
+    grid = vectors.grid(sign_i, sign_q)
+    here = grid[code_i, code_q]
+    step_i = max(abs(grid[i, code_q] - here) for i in (code_i - 1, code_i + 1) if 0 <= i <= codes.CODE_MAX)
+    step_q = max(abs(grid[code_i, q] - here) for q in (code_q - 1, code_q + 1) if 0 <= q <= codes.CODE_MAX)
+    return math.degrees(math.asin(min(1.0, 0.5 * math.hypot(step_i, step_q) / abs(here))))
+
+
+def test_every_subband_table_meets_the_quantisation_bound_at_its_centre():
+    # Turn the Q branch by 4 degrees a GHz, so that the 19 GHz table misses the sub-band centres
+    record = trim.characterise(FakeMacro(skew_per_ghz=4.0))
+    full_table, full_angles, _ = trim.mode_table(record)
+    for band in range(1, 5):
+        centre = trim.subband_freq(band)
+        vectors = record.vectors(centre)
+        table, angles, _ = trim.mode_table(record, band)
+        phasors = predicted(record, centre, table)
+        errors = measure.phase_errors_deg(phasors, angles)
+        phase, gain = measure.rms(errors), measure.gain_rms_db(phasors)
+        held = measure.phase_rms_deg(predicted(record, centre, full_table), full_angles)
+        print(f"sub-band {band} at {centre / 1e9:g} GHz: {phase:.3f} deg, {gain:.3f} dB; 19 GHz table there {held:.3f} deg")
+        outside = [state for state, (entry, error) in enumerate(zip(table, errors)) if abs(error) > quantisation_deg(vectors, entry)]
+        assert not outside, f"sub-band {band}: states {outside} lie outside the quantisation bound"
+        assert phase < held
+
+
+def test_subbands_are_numbered_from_one():
+    assert [trim.subband_freq(band) for band in (1, 2, 3, 4)] == [18.1e9, 18.7e9, 19.3e9, 19.9e9]
+    for band in (0, 5):
+        with pytest.raises(trim.TrimError):
+            trim.subband_freq(band)
+
+
+def test_backoff_steps():
+    steps = trim.backoffs()
+    assert len(steps) == 32 and steps[0] == 0.0 and steps[-1] == 15.5
+    assert trim.taper_radius(2.0, 6.0) == pytest.approx(2.0 * 10 ** (-6 / 20))
+    for backoff in (-0.5, 0.3, 16.0):
+        with pytest.raises(trim.TrimError):
+            trim.taper_radius(1.0, backoff)
+
+
+def one_code_db(vectors, entry):
+    """Largest change of |S21| in dB that one code of either branch makes at this entry."""
+    sign_i, code_i, sign_q, code_q = entry
+    grid = vectors.grid(sign_i, sign_q)
+    here = 20 * math.log10(abs(grid[code_i, code_q]))
+    moves = [(code_i + step, code_q) for step in (-1, 1)] + [(code_i, code_q + step) for step in (-1, 1)]
+    return max(abs(20 * math.log10(abs(grid[i, q])) - here) for i, q in moves
+               if 0 <= i <= codes.CODE_MAX and 0 <= q <= codes.CODE_MAX)
+
+
+def test_each_taper_step_lands_at_its_radius_within_one_code():
+    record = trim.characterise(FakeMacro())
+    vectors = record.vectors(trim.TRIM_FREQ)
+    for backoff in trim.backoffs():
+        table, _, radius = trim.mode_table(record, None, backoff)
+        worst = max(abs(20 * math.log10(abs(value) / radius)) - one_code_db(vectors, entry)
+                    for entry, value in zip(table, predicted(record, trim.TRIM_FREQ, table)))
+        assert worst <= 0.0, f"step {backoff} dB: a state lies {worst:.3f} dB beyond one code from its radius"
+
+
+def step_errors(record, taper_radius):
+    """Step error of every taper step, mean gain against the 0 dB step, with the given radius rule."""
+    errors = {}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(trim, "taper_radius", taper_radius)
+        full = measure.mean_gain_db(predicted(record, trim.TRIM_FREQ, trim.mode_table(record)[0]))
+        for backoff in trim.backoffs():
+            table = trim.mode_table(record, None, backoff)[0]
+            errors[backoff] = measure.mean_gain_db(predicted(record, trim.TRIM_FREQ, table)) - full + backoff
+    return errors
+
+
+def test_a_backoff_applied_as_power_is_caught_by_the_step_error():
+    record = trim.characterise(FakeMacro())
+    right = step_errors(record, trim.taper_radius)
+    wrong = step_errors(record, lambda radius, backoff: radius * 10 ** (-trim.check_backoff(backoff) / 10))
+    print(f"step error to 9 dB: {max(abs(right[b]) for b in right if b <= 9):.3f} dB amplitude,"
+          f" {max(abs(wrong[b]) for b in wrong if b <= 9):.3f} dB as power")
+    assert max(abs(right[backoff]) for backoff in right if backoff <= 9.0) < 0.3
+    assert max(abs(wrong[backoff]) for backoff in wrong if backoff <= 9.0) > 4.0
+
+
+def test_mode_table_command_writes_a_table_from_a_record(tmp_path, monkeypatch, capsys):
+    record_path, table_path = tmp_path / "die_record.txt", tmp_path / "band2_6db.hex"
+    record = trim.characterise(FakeMacro(skew_per_ghz=2.0))
+    trim.write_record(record_path, record)
+    monkeypatch.setattr("sys.argv", ["trim", "--record", str(record_path), "--band", "2", "--backoff", "6",
+                                     "--write", str(table_path)])
+    assert trim.main() == 0
+    assert trim.read_table(table_path) == trim.mode_table(record, 2, 6.0)[0]
+
+    # Write to standard output without --write
+    capsys.readouterr()
+    monkeypatch.setattr("sys.argv", ["trim", "--record", str(record_path), "--backoff", "0.5"])
+    assert trim.main() == 0
+    words = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
+    assert [codes.unpack(int(word, 16)) for word in words] == trim.mode_table(record, None, 0.5)[0]
+
+
+def test_mode_table_command_fails_on_a_bad_record_band_or_backoff(tmp_path, monkeypatch):
+    record_path = tmp_path / "die_record.txt"
+    trim.write_record(record_path, trim.characterise(FakeMacro()))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(record_path.read_text().replace(" q ", " z ", 1))
+    for arguments in (["--record", str(tmp_path / "missing.txt")], ["--record", str(garbled)],
+                      ["--record", str(record_path), "--band", "5"], ["--record", str(record_path), "--backoff", "0.3"]):
+        monkeypatch.setattr("sys.argv", ["trim", *arguments])
+        assert trim.main() == 1
+
+
+def test_common_radius_follows_the_weaker_branch_in_either_order():
+    # Scale the I branch down in one macro and the Q branch in the other
+    radii = {}
+    for weaker, macro in (("q", FakeMacro(q_gain=0.6)), ("i", FakeMacro(q_gain=1.0 / 0.6))):
+        vectors = trim.characterise(macro).vectors(trim.TRIM_FREQ)
+        full_i = abs(vectors.i[0][codes.CODE_MAX] - vectors.all_off)
+        full_q = abs(vectors.q[0][codes.CODE_MAX] - vectors.all_off)
+        radius = trim.common_radius(vectors, trim.target_angles(vectors))
+        radii[weaker] = radius / min(full_i, full_q)
+        print(f"{weaker} weaker: radius {radius:.3f}, I {full_i:.3f}, Q {full_q:.3f}")
+        assert radius < min(full_i, full_q)
+    assert radii["i"] == pytest.approx(radii["q"], rel=0.1)

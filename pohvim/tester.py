@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +15,7 @@ BITS = ("5", "4", "3", "2", "1", "0")
 NOISE_FREQ = 19e9
 DRIVE_OHMS = 500
 SOURCE_EMF = 1.0
+FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix")
 
 
 @dataclass
@@ -95,7 +97,7 @@ class SpiceTester:
         self.temp_c = header_value(header, "temp")
         self.runs = 0
 
-    def _deck(self, states, freqs, noise):
+    def _deck(self, states, freqs, noise, direct=True):
         # Place the macro between the source and the fixture
         lines = [f"Pohvim tester run {self.name}", self.header,
                  f'.include "{self.netlist_path}"',
@@ -114,9 +116,7 @@ class SpiceTester:
             lines += [f"vd_{net} d_{net} 0 0", f"rd_{net} d_{net} {net} {DRIVE_OHMS}"]
 
         # Open the control block
-        # Keep the direct Newton start. Skipping it (noopiter) saves about a third of each operating
-        # point, but gmin and source stepping then fail on some states at slow_cold.
-        lines += [".option method=gear reltol=1e-4", ".control", "set numdgt=12"]
+        lines += [".option method=gear reltol=1e-4" + ("" if direct else " noopiter"), ".control", "set numdgt=12"]
         count, start, stop = len(freqs), min(freqs), max(freqs)
 
         # Set each state and echo its AC and noise results
@@ -147,7 +147,13 @@ class SpiceTester:
         return [self.vddd if bit else 0.0 for bit in bits]
 
     def measure(self, states, freqs, noise=False):
-        """Measure every state at every frequency (an evenly spaced list); return one Result a state."""
+        """Measure every state at every frequency (an evenly spaced list); return one Result a state.
+
+        The batch runs first without the direct Newton start (noopiter), which saves about a third of
+        each operating point. Gmin and source stepping alone left a slow_cold state unsolved, so a
+        batch whose run reports any failure or leaves any state unread runs again with the direct
+        start, and that run must be clean.
+        """
         if not states:
             return []
         freqs = sorted(freqs)
@@ -155,17 +161,35 @@ class SpiceTester:
             raise MeasurementError("frequencies must be evenly spaced")
         self.runs += 1
         stem = self.folder / f"{self.name}_{self.runs}"
-        stem.with_suffix(".sp").write_text(self._deck(states, freqs, noise))
-        done = subprocess.run(["ngspice", "-b", str(stem.with_suffix(".sp"))], cwd=self.folder,
+
+        # Run without the direct start and keep the results if every state solved
+        text, log = self._run(stem, states, freqs, noise, direct=False)
+        try:
+            return self._parse(text, len(states), freqs, noise, log)
+        except MeasurementError as error:
+            print(f"tester {self.name}: {error}; running the batch again with the direct Newton start",
+                  file=sys.stderr, flush=True)
+
+        # Run again with the direct start
+        text, log = self._run(stem.with_name(stem.name + "_direct"), states, freqs, noise, direct=True)
+        return self._parse(text, len(states), freqs, noise, log)
+
+    def _run(self, stem, states, freqs, noise, direct):
+        deck = stem.with_suffix(".sp")
+        deck.write_text(self._deck(states, freqs, noise, direct))
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
                               capture_output=True, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
-        stem.with_suffix(".log").write_text(done.stdout + done.stderr)
+        log = stem.with_suffix(".log")
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0 and direct:
+            raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode})")
         if done.returncode != 0:
-            raise MeasurementError(f"ngspice failed on {stem.with_suffix('.sp')} (exit {done.returncode})")
-        return self._parse(done.stdout + done.stderr, len(states), freqs, noise, stem.with_suffix(".log"))
+            return f"Error: ngspice exit {done.returncode}\n" + done.stdout + done.stderr, log
+        return done.stdout + done.stderr, log
 
     def _parse(self, text, count, freqs, noise, log):
         for line in text.splitlines():
-            if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", line):
+            if FAILURE.search(line):
                 raise MeasurementError(f"ngspice reported '{line.strip()}' in {log}")
         values = {}
         for line in text.splitlines():

@@ -16,7 +16,8 @@ def nearest(freqs, wanted):
 
 
 def figures(results, untrimmed, angles):
-    """Every figure of the trim bench from the verification results."""
+    """Every figure of the trim bench from the verification results; a sample without noise and untrimmed table
+    gives the phase, gain and S11 figures alone."""
     values = {}
     gain_rms, gain_mean = [], []
     for edge in EDGES:
@@ -28,6 +29,8 @@ def figures(results, untrimmed, angles):
     values["gain_rms_db"] = max(gain_rms)
     values["gain_mean_db"] = min(gain_mean)
     values["s11_max_db"] = max(measure.db20(value) for result in results for value in result.s11.values())
+    if untrimmed is None:
+        return values
     state, values["nf_max_db"] = measure.worst([result.nf_db for result in results])
     values["nf_worst_state"] = state
     key = nearest(BAND, 19e9)
@@ -37,6 +40,8 @@ def figures(results, untrimmed, angles):
 
 def write_states(path, table, results, untrimmed, corner):
     """Every verified state at the corner, for the datasheet's plots."""
+    if untrimmed is None:
+        return
     lines = [f"# Trim bench states at corner {corner}, written by pohvim.trim_bench",
              "# freqs_ghz " + " ".join(f"{freq / 1e9:.2f}" for freq in BAND),
              "# state word, S21 real and imaginary at each frequency, S11 in dB at each frequency, NF in dB,"
@@ -62,11 +67,18 @@ def main():
         print(f"trim: trimmed phase error at the trim conditions {measure.phase_rms_deg(measured, angles):.3f} deg RMS",
               file=sys.stderr, flush=True)
 
+        # Verify at the corner
+        # A mismatch sample's rows judge its phase and gain alone, so it skips the noise and the
+        # ideal-code table unless a record asks for every figure.
         corner = SpiceTester(header, netlist, folder, "verify")
-        print("trim bench: verifying 64 states at the corner over the band with noise", file=sys.stderr, flush=True)
-        results = corner.measure(table, BAND, noise=True)
-        print("trim bench: measuring the ideal-code table at the corner", file=sys.stderr, flush=True)
-        untrimmed = corner.measure(codes.ideal_table(), [19e9])
+        every = not os.environ.get("SIGNOFF_SEED") or os.environ.get("POHVIM_SAMPLE_FIGURES") == "all"
+        print(f"trim bench: verifying 64 states at the corner over the band{' with noise' if every else ''}",
+              file=sys.stderr, flush=True)
+        results = corner.measure(table, BAND, noise=every)
+        untrimmed = None
+        if every:
+            print("trim bench: measuring the ideal-code table at the corner", file=sys.stderr, flush=True)
+            untrimmed = corner.measure(codes.ideal_table(), [19e9])
         values = figures(results, untrimmed, angles)
         write_states(folder / "trim_states.txt", table, results, untrimmed, os.environ.get("SIGNOFF_CORNER", "standalone"))
     except (trim.TrimError, measure.MeasurementError) as error:

@@ -58,9 +58,46 @@ def test_codes_out_of_range_are_refused(tmp_path):
     assert make_tester(tmp_path)._levels((1, 1, 0, 32)) == [1.08] + [0.0] * 5 + [1.08] + [0.0] + [1.08] + [0.0] * 5
 
 
-def test_deck_keeps_the_direct_newton_start(tmp_path):
-    # Check that no state skips the direct start, which left state 17 of a slow_cold table unsolved
-    deck = make_tester(tmp_path)._deck([(0, 0, 1, 63)], [19e9], False)
-    options = [line for line in deck.splitlines() if line.startswith(".option")]
-    print(f"deck options: {options}")
-    assert options[-1].split() == [".option", "method=gear", "reltol=1e-4"]
+def test_deck_skips_the_direct_newton_start_only_when_asked(tmp_path):
+    tester = make_tester(tmp_path)
+    for direct, expected in ((True, [".option", "method=gear", "reltol=1e-4"]),
+                             (False, [".option", "method=gear", "reltol=1e-4", "noopiter"])):
+        options = [line for line in tester._deck([(0, 0, 1, 63)], [19e9], False, direct).splitlines()
+                   if line.startswith(".option")]
+        print(f"direct start {direct}: {options[-1]}")
+        assert options[-1].split() == expected
+
+
+class ScriptedTester(SpiceTester):
+    """A tester whose ngspice runs return scripted logs, one a run."""
+
+    def __init__(self, tmp_path, logs):
+        super().__init__(HEADER, tmp_path / "cells.spice", tmp_path, "scripted")
+        self.logs, self.starts = list(logs), []
+
+    def _run(self, stem, states, freqs, noise, direct):
+        self.starts.append(direct)
+        return self.logs.pop(0), stem.with_suffix(".log")
+
+
+def test_a_clean_run_without_the_direct_start_is_kept(tmp_path):
+    tester = ScriptedTester(tmp_path, [LOG])
+    results = tester.measure([(0, 0, 1, 63)], [18e9, 19e9], noise=True)
+    assert tester.starts == [False]
+    assert results[0].s21[19e9] == pytest.approx(0.5 - 0.5j)
+
+
+@pytest.mark.parametrize("failure", ["Error: no such vector v(rf_out_p)", "ac simulation(s) aborted", "missing"])
+def test_an_unsolved_state_runs_the_batch_again_with_the_direct_start(tmp_path, failure):
+    first = LOG.replace("meas 0 output_imag 0.0 -0.25\n", "") if failure == "missing" else failure + "\n" + LOG
+    tester = ScriptedTester(tmp_path, [first, LOG])
+    results = tester.measure([(0, 0, 1, 63)], [18e9, 19e9], noise=True)
+    assert tester.starts == [False, True]
+    assert results[0].s21[18e9] == pytest.approx(1.0)
+
+
+def test_a_failure_with_the_direct_start_stops_the_measurement(tmp_path):
+    tester = ScriptedTester(tmp_path, ["Error: singular matrix\n" + LOG, "Error: singular matrix\n" + LOG])
+    with pytest.raises(MeasurementError):
+        tester.measure([(0, 0, 1, 63)], [18e9, 19e9], noise=True)
+    assert tester.starts == [False, True]

@@ -1,4 +1,5 @@
 """Mismatch samples of the trim bench at the temperature ends"""
+import os
 import re
 import subprocess
 import sys
@@ -35,7 +36,8 @@ def run_corner(corner, jobs):
                "-j", str(jobs), "--out", str(out)]
     print(f"mismatch ends: {' '.join(command)}", flush=True)
     start = time.monotonic()
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # Ask the samples for every figure, the NF and ideal-code table too
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=os.environ | {"POHVIM_SAMPLE_FIGURES": "all"})
     minutes = (time.monotonic() - start) / 60
     runs = sorted(path for path in (out / "spec" / "trim").glob("*") if path.is_dir())
     table = out / "spec" / "table.md"

@@ -175,23 +175,46 @@ def taper_figures(hold):
             "nf_max_db": nf_max, "nf_state": state}
 
 
-def mark(value, limit):
-    return f"{value:.3f} {'ok' if abs(value) <= limit else 'over'}"
+SUBBAND_COLUMNS = (("band", 4), ("radius_db", 10), ("freq_ghz", 9), ("phase_rms_deg", 15), ("gain_rms_db", 14),
+                   ("gain_mean_db", 13), ("s11_max_db", 11))
+TAPER_COLUMNS = (("step_db", 7), ("radius_db", 10), ("phase_rms_deg", 15), ("gain_rms_db", 14), ("gain_mean_db", 13),
+                 ("step_error_db", 15), ("s11_max_db", 11), ("nf_max_db", 10), ("nf_state", 9))
+
+
+def row(columns, cells):
+    return "".join(f"{cell:>{width}}" for (_, width), cell in zip(columns, cells)).rstrip()
+
+
+def heading(columns):
+    return row(columns, [name for name, _ in columns])
+
+
+def mark(value, limit=None):
+    """A figure with ok or over beside it when it has a limit, padded so that the numbers line up."""
+    if limit is None:
+        return f"{value:.3f}     "
+    return f"{value:.3f} {'ok' if abs(value) <= limit else 'over':<4}"
+
+
+def failed_row(columns, first, error):
+    return f"{first:>{columns[0][1]}}  failed: {error}"
 
 
 def subband_lines(hold):
     """A sub-band table's rows of the record, or one line with its failure."""
     if hold.error is None:
         try:
-            rows = subband_figures(hold)
+            figures = subband_figures(hold)
         except (measure.MeasurementError, KeyError) as error:
             hold.error = f"no figures: {error}"
     if hold.error is not None:
-        return [f"{hold.band:<5} failed: {hold.error}"]
-    radius = 20 * math.log10(hold.radius)
-    return [f"{hold.band:<5} {radius:>9.2f} {row['freq'] / 1e9:>9.2f}  {mark(row['phase_rms_deg'], PHASE_RMS_MAX_DEG):<14}"
-            f"{mark(row['gain_rms_db'], GAIN_RMS_MAX_DB):<13}{row['gain_mean_db']:>12.3f} {row['s11_max_db']:>11.2f}"
-            for row in rows]
+        return [failed_row(SUBBAND_COLUMNS, hold.band, hold.error)]
+    radius = f"{20 * math.log10(hold.radius):.2f}"
+    return [row(SUBBAND_COLUMNS, [hold.band, radius, f"{values['freq'] / 1e9:.2f}",
+                                  mark(values["phase_rms_deg"], PHASE_RMS_MAX_DEG),
+                                  mark(values["gain_rms_db"], GAIN_RMS_MAX_DB), f"{values['gain_mean_db']:.3f}",
+                                  f"{values['s11_max_db']:.2f}"])
+            for values in figures]
 
 
 def taper_lines(holds):
@@ -207,21 +230,21 @@ def taper_lines(holds):
     for hold in holds:
         step = hold.backoff_db
         if hold.error is not None:
-            lines.append(f"{step:<8g} failed: {hold.error}")
+            lines.append(failed_row(TAPER_COLUMNS, f"{step:g}", hold.error))
             continue
         values = figures[step]
         limited = step <= LIMITED_STEP_MAX_DB
         if 0.0 in figures:
-            error_db = values["gain_mean_db"] - figures[0.0]["gain_mean_db"] + step
-            step_error = mark(error_db, STEP_ERROR_MAX_DB) if limited else f"{error_db:.3f}"
+            step_error = mark(values["gain_mean_db"] - figures[0.0]["gain_mean_db"] + step,
+                              STEP_ERROR_MAX_DB if limited else None)
         else:
-            hold.error = "no step error: step 0 failed"
-            step_error = "failed, step 0 failed"
-        phase = mark(values["phase_rms_deg"], PHASE_RMS_MAX_DEG) if limited else f"{values['phase_rms_deg']:.3f}"
-        gain = mark(values["gain_rms_db"], GAIN_RMS_MAX_DB) if limited else f"{values['gain_rms_db']:.3f}"
-        lines.append(f"{step:<8g} {20 * math.log10(hold.radius):>9.2f}  {phase:<14}{gain:<13}"
-                     f"{values['gain_mean_db']:>12.3f}  {step_error:<15}{values['s11_max_db']:>10.2f}"
-                     f"{values['nf_max_db']:>10.2f} {values['nf_state']:>8d}")
+            hold.error = "no step error, because step 0 failed"
+            step_error = "failed     "
+        lines.append(row(TAPER_COLUMNS, [f"{step:g}", f"{20 * math.log10(hold.radius):.2f}",
+                                         mark(values["phase_rms_deg"], PHASE_RMS_MAX_DEG if limited else None),
+                                         mark(values["gain_rms_db"], GAIN_RMS_MAX_DB if limited else None),
+                                         f"{values['gain_mean_db']:.3f}", step_error, f"{values['s11_max_db']:.2f}",
+                                         f"{values['nf_max_db']:.2f}", values["nf_state"]]))
     return lines
 
 
@@ -252,14 +275,10 @@ def corner_lines(corner):
 
     subbands = [hold for hold in corner.holds if hold.band is not None]
     tapers = [hold for hold in corner.holds if hold.band is None]
-    lines += ["", "Sub-band tables, each held at its centre and 0.3 GHz either side",
-              f"{'band':<5} {'radius_db':>9} {'freq_ghz':>9}  {'phase_rms_deg':<14}{'gain_rms_db':<13}"
-              f"{'gain_mean_db':>12} {'s11_max_db':>11}"]
+    lines += ["", "Sub-band tables, each held at its centre and 0.3 GHz either side", heading(SUBBAND_COLUMNS)]
     for hold in subbands:
         lines += subband_lines(hold)
-    lines += ["", "Taper steps at 19 GHz, held with noise",
-              f"{'step_db':<8} {'radius_db':>9}  {'phase_rms_deg':<14}{'gain_rms_db':<13}{'gain_mean_db':>12}  "
-              f"{'step_error_db':<15}{'s11_max_db':>10}{'nf_max_db':>10} {'nf_state':>8}"]
+    lines += ["", "Taper steps at 19 GHz, held with noise", heading(TAPER_COLUMNS)]
     lines += taper_lines(tapers)
     return lines
 
@@ -277,19 +296,19 @@ def write_record(path, corners, command):
     today = datetime.date.today().isoformat()
     lines = [f"# Generated by tools/modes.py ({command}) on {today} at commit {source_commit()}; do not edit",
              "",
-             "Mode tables of the extracted RF path (match, filter and core drawn) simulated on transistors.",
+             "Mode tables of the extracted RF path (match, filter and core drawn), simulated on transistors.",
              "At each corner the trim bench of `signoff sim` writes the die record at the corner's process,",
-             "27 C and 2.5 V. The four sub-band tables and the taper steps at 19 GHz are searched from it",
-             "with pohvim.trim.mode_table and held at the corner's own supply and temperature, one ngspice",
-             "run a table, with the run's header.spice and cells.spice.",
+             "27 C and 2.5 V. The four sub-band tables and the taper steps at 19 GHz are searched from that",
+             "record by pohvim.trim.mode_table and held at the corner's own supply and temperature, one",
+             "ngspice run a table, with the trim run's header.spice and cells.spice.",
              "",
-             f"A limited figure is followed by ok or over. The phase RMS is at most {PHASE_RMS_MAX_DEG:g} deg and the",
-             f"gain RMS at most {GAIN_RMS_MAX_DB:g} dB for every sub-band table at every frequency and for the taper",
-             f"steps up to {LIMITED_STEP_MAX_DB:g} dB, whose step error is at most {STEP_ERROR_MAX_DB:g} dB in magnitude. The",
-             "step error is the step's mean gain less that of step 0, plus the step. Steps above",
-             f"{LIMITED_STEP_MAX_DB:g} dB and every NF are recorded without a limit. The phase RMS has its",
-             "common offset removed and the gain RMS its mean. S11 is the highest over the 64 states at",
-             "the frequency of its row, or at 19 GHz for a taper step."]
+             "Each limited figure is followed by ok or over. The limits are a phase RMS of at most",
+             f"{PHASE_RMS_MAX_DEG:g} deg and a gain RMS of at most {GAIN_RMS_MAX_DB:g} dB for every sub-band table at each",
+             f"frequency and for the taper steps up to {LIMITED_STEP_MAX_DB:g} dB, and a step error of at most {STEP_ERROR_MAX_DB:g} dB",
+             "in magnitude for those steps. The step error is the step's mean gain less that of step 0,",
+             "plus the step. The deeper steps and every noise figure are recorded without a limit. The",
+             "phase RMS has its common offset removed and the gain RMS its mean. S11 is the highest over",
+             "the 64 states at the row's frequency, or at 19 GHz for a taper step."]
     body = []
     for corner in corners:
         body += ["", f"## {corner.name}"] + corner_lines(corner)

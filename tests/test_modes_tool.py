@@ -114,6 +114,17 @@ def test_a_failed_signoff_run_without_a_log_fails(tmp_path):
     assert "exit 2" in modes.trim_failure(tmp_path / "missing", 2)
 
 
+def test_a_trim_run_without_figures_fails(tmp_path):
+    print("a trim run with every file but no figures in its log")
+    folder = trim_run(tmp_path / "typ", log="trim bench: working\ntrim: verifying 64 states\n")
+    assert "figures" in modes.trim_failure(folder, 0)
+
+
+def test_a_missed_trim_row_keeps_the_die_record(tmp_path):
+    print("signoff sim exits 1 on a trim row while the run left its figures and files")
+    assert modes.trim_failure(trim_run(tmp_path / "slow_cold"), 1) is None
+
+
 def test_every_table_is_searched_from_the_record():
     print("searching the sub-band tables and taper steps of an ideal die record")
     holds = modes.plan_holds("typ", die_record())

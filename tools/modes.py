@@ -73,6 +73,7 @@ class Corner:
     reused: bool = False
     error: str | None = None
     holds: list = field(default_factory=list)
+    hold_folder: Path | None = None
     started: float = 0.0
     finished: float = 0.0
 
@@ -84,16 +85,22 @@ def trim_folder(work, corner):
 
 
 def trim_failure(folder, exit_code):
-    """Why a trim run left no usable die record, or None when it did."""
+    """Why a trim run left no usable die record, or None when it did.
+
+    A run that printed its figures and left every file is taken even when signoff sim exits non-zero,
+    because that exit can come from a trim row that missed its limit while the die record stands.
+    """
     folder = Path(folder)
     text = (folder / "command.log").read_text(errors="replace") if (folder / "command.log").is_file() else ""
     told = [line.strip() for line in text.splitlines() if "failed:" in line or "Traceback" in line]
     missing = [name for name in TRIM_FILES if not (folder / name).is_file()]
-    if exit_code:
-        reason = told[-1] if told else f"signoff sim ended with exit {exit_code}"
-        return reason + (f" (no {', '.join(missing)})" if missing else "")
+    ended = f"signoff sim ended with exit {exit_code}" if exit_code else "the trim run ended"
+    if told:
+        return told[-1] + (f" (no {', '.join(missing)})" if missing else "")
     if missing:
-        return f"the trim run left no {', '.join(missing)} in {where(folder)}"
+        return f"{ended} without {', '.join(missing)} in {where(folder)}"
+    if not any(line.startswith("phase_rms_19_deg = ") for line in text.splitlines()):
+        return f"{ended} without the trim bench's figures in {where(folder / 'command.log')}"
     return None
 
 
@@ -270,7 +277,8 @@ def corner_lines(corner):
     if corner.error is not None:
         return lines + [f"failed: {corner.error}"]
     held = [hold for hold in corner.holds if hold.seconds]
-    lines.append(f"holds: {len(held)} ngspice runs, {sum(hold.seconds for hold in held) / 60:.1f} min summed, "
+    lines.append(f"holds: {len(held)} ngspice runs in {where(corner.hold_folder)}, "
+                 f"{sum(hold.seconds for hold in held) / 60:.1f} min summed, "
                  f"{(corner.finished - corner.started) / 60:.1f} min from the trim's end to the last hold")
 
     subbands = [hold for hold in corner.holds if hold.band is not None]
@@ -351,12 +359,12 @@ def run(corners, work, jobs, keep):
                     owner.error = f"the die record cannot be read: {error}"
                     continue
                 owner.holds = plan_holds(owner.name, record)
-                hold_work = Path(work) / owner.name / "holds"
-                hold_work.mkdir(parents=True, exist_ok=True)
+                owner.hold_folder = Path(work) / owner.name / "holds"
+                owner.hold_folder.mkdir(parents=True, exist_ok=True)
                 log(f"{owner.name}: holding {sum(hold.error is None for hold in owner.holds)} tables")
                 for hold in owner.holds:
                     if hold.error is None:
-                        pending[pool.submit(run_hold, hold, folder, hold_work)] = (owner, hold)
+                        pending[pool.submit(run_hold, hold, folder, owner.hold_folder)] = (owner, hold)
 
 
 def main():

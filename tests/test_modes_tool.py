@@ -235,3 +235,12 @@ def test_the_record_keeps_failed_corners_and_tables(tmp_path, monkeypatch):
     rows = [line.split() for line in text.splitlines() if "##" not in line and "failed" not in line]
     assert sum(len(words) == 9 and words[0] in ("1", "2", "4") for words in rows) == 9
     assert sum(len(words) in (9, 12) and words[0] in ("0", "6", "9", "12", "15.5") for words in rows) == 5
+
+
+def test_a_kept_trim_run_is_not_run_again(tmp_path, monkeypatch):
+    print("keeping a complete trim run, so signoff sim must not start")
+    trim_run(modes.trim_folder(tmp_path, "typ"))
+    monkeypatch.setattr(modes.subprocess, "run", lambda *args, **kwargs: pytest.fail("signoff sim started"))
+    corner = modes.run_trim(modes.Corner("typ"), tmp_path, True)
+    assert corner.reused and corner.error is None
+    assert modes.corner_lines(corner)[0].startswith("trim: kept from an earlier run of `signoff sim")

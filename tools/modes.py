@@ -378,6 +378,7 @@ def main():
                         help="take a corner's trim run already in --work when it holds every file")
     options = parser.parse_args()
 
+    # Check the corners and jobs
     names = [name for name in options.corners.split(",") if name]
     unknown = [name for name in names if name not in CORNERS]
     if unknown or not names:
@@ -385,6 +386,7 @@ def main():
     if options.jobs < 1:
         parser.error("at least one job is needed")
 
+    # Run every corner, then write the record and name each failure
     start = time.monotonic()
     corners = [Corner(name) for name in names]
     run(corners, Path(options.work).resolve(), options.jobs, options.keep_trims)

@@ -243,4 +243,5 @@ def test_a_kept_trim_run_is_not_run_again(tmp_path, monkeypatch):
     monkeypatch.setattr(modes.subprocess, "run", lambda *args, **kwargs: pytest.fail("signoff sim started"))
     corner = modes.run_trim(modes.Corner("typ"), tmp_path, True)
     assert corner.reused and corner.error is None
+    corner.hold_folder = tmp_path / "typ" / "holds"
     assert modes.corner_lines(corner)[0].startswith("trim: kept from an earlier run of `signoff sim")

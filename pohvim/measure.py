@@ -108,6 +108,19 @@ def mean_gain_db(phasors):
     return sum(gains) / len(gains)
 
 
+def per_state_difference(model_phasors, transistor_phasors):
+    """RMS over the states of the model's phase and gain less the transistors', each less its common offset.
+
+    The phase offset is the circular mean of the per-state differences and the gain offset their mean in dB.
+    """
+    if len(model_phasors) != len(transistor_phasors) or not model_phasors:
+        raise MeasurementError("the model and the transistors give different numbers of states")
+    transistor_deg = [math.degrees(cmath.phase(finite_complex(value, "transistor phasor"))) for value in transistor_phasors]
+    gains = [db20(predicted) - db20(measured) for predicted, measured in zip(model_phasors, transistor_phasors)]
+    mean = sum(gains) / len(gains)
+    return phase_rms_deg(model_phasors, transistor_deg), rms(gain - mean for gain in gains)
+
+
 def worst(values, key=None):
     """(index, value) of the largest value, or of the largest key(value)."""
     values = list(values)

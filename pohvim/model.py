@@ -190,6 +190,73 @@ def score(macro, table, angles, freqs=None):
     return figures
 
 
+
+# Mode tables
+
+TAPER_HELD_DB = 9.0
+
+
+def subband_scores(macro, record):
+    """Phase and gain RMS of every sub-band table at its lower edge, centre and upper edge."""
+    rows = []
+    for band in range(1, len(trim.SUBBAND_CENTRES) + 1):
+        table, angles, _ = trim.mode_table(record, band=band)
+        centre = trim.subband_freq(band)
+        for freq in (centre - trim.SUBBAND_HALF_WIDTH, centre, centre + trim.SUBBAND_HALF_WIDTH):
+            phasors = [macro.s21(entry, freq) for entry in table]
+            rows.append({"band": band, "freq": freq, "phase_rms_deg": measure.phase_rms_deg(phasors, angles),
+                         "gain_rms_db": measure.gain_rms_db(phasors)})
+    return rows
+
+
+def taper_scores(macro, record, steps=None):
+    """Phase RMS, gain RMS, mean gain and step error of the 19 GHz table at each taper step.
+
+    The step error is the step's mean gain less the full table's, against the backoff, as a magnitude.
+    """
+    steps = trim.backoffs() if steps is None else list(steps)
+    if 0.0 not in steps:
+        raise ModelError("the taper's step errors are taken against the 0 dB step, which is not among the steps")
+    rows = []
+    for backoff in steps:
+        table, angles, _ = trim.mode_table(record, backoff_db=backoff)
+        phasors = [macro.s21(entry, trim.TRIM_FREQ) for entry in table]
+        rows.append({"backoff_db": backoff, "phase_rms_deg": measure.phase_rms_deg(phasors, angles),
+                     "gain_rms_db": measure.gain_rms_db(phasors), "gain_mean_db": measure.mean_gain_db(phasors)})
+    full = next(row["gain_mean_db"] for row in rows if row["backoff_db"] == 0.0)
+    for row in rows:
+        row["step_error_db"] = abs(row["gain_mean_db"] - full + row["backoff_db"])
+    return rows
+
+
+def subband_summary(rows):
+    """Worst phase and gain RMS over the sub-bands and their frequencies, and the band of the worst phase."""
+    if not rows:
+        raise ModelError("no sub-band figures")
+    worst_row = max(rows, key=lambda row: row["phase_rms_deg"])
+    return {"subband_phase_rms_deg": worst_row["phase_rms_deg"],
+            "subband_gain_rms_db": max(row["gain_rms_db"] for row in rows),
+            "subband_worst_band": worst_row["band"]}
+
+
+def taper_summary(rows, name, lowest_db, highest_db):
+    """Worst phase RMS, gain RMS and step error over the taper steps from lowest_db to highest_db."""
+    chosen = [row for row in rows if lowest_db - 1e-9 <= row["backoff_db"] <= highest_db + 1e-9]
+    if not chosen:
+        raise ModelError(f"no taper step from {lowest_db:g} to {highest_db:g} dB")
+    return {f"{name}_phase_rms_deg": max(row["phase_rms_deg"] for row in chosen),
+            f"{name}_gain_rms_db": max(row["gain_rms_db"] for row in chosen),
+            f"{name}_step_error_db": max(row["step_error_db"] for row in chosen)}
+
+
+def worst_taper_step(rows, highest_db=TAPER_HELD_DB):
+    """Backoff of the step with the largest phase RMS up to highest_db."""
+    chosen = [row for row in rows if row["backoff_db"] <= highest_db + 1e-9]
+    if not chosen:
+        raise ModelError(f"no taper step up to {highest_db:g} dB")
+    return max(chosen, key=lambda row: row["phase_rms_deg"])["backoff_db"]
+
+
 # Branch-vector files
 
 def write_branches(path, branches, title):

@@ -13,6 +13,7 @@ from pohvim.tester import SpiceTester, bench_inputs, header_value, trim_header
 # all 64 codes at typical and slow_hot. make model-records keeps the sweep on every code.
 BRANCH_CODES = tuple(range(0, codes.CODE_MAX, 4)) + (codes.CODE_MAX,)
 FINE_BAND = [17.8e9 + step * 0.1e9 for step in range(25)]
+DEEP_TAPER_DB = trim.BACKOFF_MAX_DB
 CHECK_BAND = [17.8e9 + step * 0.6e9 for step in range(5)]
 DIAGONAL_STATES = (8, 24, 40, 56)
 EDGES = {"17p8": 17.8e9, "19": 19e9, "20p2": 20.2e9}
@@ -63,11 +64,10 @@ def same_conditions(first, second):
     return all(header_value(first.header, name) == header_value(second.header, name) for name in ("temp", "vdd", "vddd"))
 
 
-def subset(branches, branch_codes, freq):
-    """The branch vectors at some of the codes and one frequency."""
-    column = branches.at(freq)
-    return model.Branches(freqs=[branches.freqs[column]], codes=list(branch_codes), temp_c=branches.temp_c,
-                          vectors={key: [[values[branches.codes.index(code)][column]] for code in branch_codes]
+def subset(branches, branch_codes):
+    """The branch vectors at some of the codes, at every frequency."""
+    return model.Branches(freqs=list(branches.freqs), codes=list(branch_codes), temp_c=branches.temp_c,
+                          vectors={key: [list(values[branches.codes.index(code)]) for code in branch_codes]
                                    for key, values in branches.vectors.items()})
 
 
@@ -88,6 +88,33 @@ def write_check(path, macro, table, angles, transistors, title):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_modes(path, subbands, taper, checks, title):
+    lines = [f"# {title}", "# sub-band tables", "# band  freq_ghz  phase_rms_deg  gain_rms_db"]
+    for row in subbands:
+        lines.append(f"{row['band']:4d}  {row['freq'] / 1e9:8.2f}  {row['phase_rms_deg']:8.3f}  {row['gain_rms_db']:8.3f}")
+    lines += ["# taper steps of the 19 GHz table at 19 GHz",
+              "# backoff_db  phase_rms_deg  gain_rms_db  gain_mean_db  step_error_db"]
+    for row in taper:
+        lines.append(f"{row['backoff_db']:6.1f}  {row['phase_rms_deg']:8.3f}  {row['gain_rms_db']:8.3f}"
+                     f"  {row['gain_mean_db']:8.3f}  {row['step_error_db']:8.3f}")
+    lines += ["# model against transistors, per state, common offsets removed",
+              "# table  freq_ghz  phase_diff_rms_deg  gain_diff_rms_db"]
+    for name, freq, phase, gain in checks:
+        lines.append(f"{name}  {freq / 1e9:8.2f}  {phase:8.3f}  {gain:8.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def check_mode(tester, macro, table, freqs, name):
+    """Run one mode table on the transistors and compare it with the model state by state at each frequency."""
+    log(f"{tester.name}: {name} table on the transistors at {len(freqs)} frequencies")
+    results = tester.measure(table, freqs)
+    if len(results) != len(table):
+        raise measure.MeasurementError(f"{tester.name}: {len(results)} results for the {len(table)} states of {name}")
+    return [(name, freq, *measure.per_state_difference([macro.s21(entry, freq) for entry in table],
+                                                       [result.s21[freq] for result in results]))
+            for freq in freqs]
+
+
 def main():
     argparse.ArgumentParser(description="Trim the model on the corner's branch vectors and hold it against the transistors.").parse_args()
 
@@ -103,9 +130,9 @@ def main():
         corner_branches = measure_branches(corner_tester, BRANCH_CODES, FINE_BAND, trim.TRIM_CODES)
         if same_conditions(trim_tester, corner_tester):
             log("the corner's conditions are the trim's, so its nine-code readings serve the trim")
-            trim_branches = subset(corner_branches, trim.TRIM_CODES, trim.TRIM_FREQ)
+            trim_branches = subset(corner_branches, trim.TRIM_CODES)
         else:
-            trim_branches = measure_branches(trim_tester, trim.TRIM_CODES, [trim.TRIM_FREQ])
+            trim_branches = measure_branches(trim_tester, trim.TRIM_CODES, FINE_BAND)
         model.write_branches(folder / "trim_branches.txt", trim_branches,
                              f"Branch vectors at the trim conditions of corner {corner}, written by pohvim.model_bench")
         model.write_branches(folder / "corner_branches.txt", corner_branches,
@@ -132,6 +159,29 @@ def main():
             handle.write("# state  model_nf_db  transistor_nf_db\n")
             for state, predicted, measured_nf in noise_check:
                 handle.write(f"{state:6d}  {predicted:8.3f}  {measured_nf:8.3f}\n")
+
+        # Search every mode's table from the die record and score it held at the corner
+        record = model.die_record(model.read_branches(folder / "trim_branches.txt"))
+        subbands = model.subband_scores(macro, record)
+        taper = model.taper_scores(macro, record)
+        mode_figures = model.subband_summary(subbands)
+        mode_figures.update(model.taper_summary(taper, "taper", 0.0, model.TAPER_HELD_DB))
+        mode_figures["taper_worst_step_db"] = model.worst_taper_step(taper)
+        mode_figures.update(model.taper_summary(taper, "taper_deep", model.TAPER_HELD_DB + trim.BACKOFF_STEP_DB,
+                                                DEEP_TAPER_DB))
+
+        # Run the worst sub-band table and the deepest taper step on the transistors
+        band = mode_figures["subband_worst_band"]
+        centre = trim.subband_freq(band)
+        edges = [centre - trim.SUBBAND_HALF_WIDTH, centre + trim.SUBBAND_HALF_WIDTH]
+        checks = check_mode(corner_tester, macro, trim.mode_table(record, band=band)[0], edges, f"band{band}")
+        checks += check_mode(corner_tester, macro, trim.mode_table(record, backoff_db=DEEP_TAPER_DB)[0],
+                             [trim.TRIM_FREQ], f"taper{DEEP_TAPER_DB:g}dB")
+        mode_figures["mode_model_phase_diff_deg"] = max(phase for _, _, phase, _ in checks)
+        mode_figures["mode_model_gain_diff_db"] = max(gain for _, _, _, gain in checks)
+        write_modes(folder / "modes.txt", subbands, taper, checks,
+                    f"Mode tables of corner {corner}, searched from the trim conditions' die record and held at the"
+                    f" corner, written by pohvim.model_bench")
     except (trim.TrimError, measure.MeasurementError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -149,6 +199,7 @@ def main():
               "model_nf_max_db": max(figures["nf_db"]),
               "model_nf_worst_state": max(range(codes.STATES), key=lambda state: figures["nf_db"][state]),
               "nf_check_error_db": max(abs(predicted - measured_nf) for _, predicted, measured_nf in noise_check)}
+    values.update(mode_figures)
     log(f"done in {time.monotonic() - start:.0f} s")
     measure.print_figures(values)
     return 0

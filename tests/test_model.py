@@ -214,3 +214,15 @@ def test_a_damaged_sweep_file_fails(tmp_path, damage):
         path.write_text(lines + "\n")
     with pytest.raises(measure.MeasurementError):
         load_records().read_sweep(path)
+
+
+def test_trim_subset_keeps_the_band():
+    q_law = lambda sign, code: 0.9j * logistic(sign, code)
+    corner = branches(logistic, q_law, code_list=list(model_bench.BRANCH_CODES), freqs=model_bench.FINE_BAND)
+    nine = model_bench.subset(corner, trim.TRIM_CODES)
+    record = model.die_record(nine)
+    print(f"subset: {len(nine.codes)} codes at {len(record.freqs)} frequencies")
+    assert record.freqs == corner.freqs
+    assert record.readings[("q", 1)].shape == (len(trim.TRIM_CODES), len(model_bench.FINE_BAND))
+    assert record.readings[("i", 0)][2, 24] == corner.vectors[("i", 0)][model_bench.BRANCH_CODES.index(16)][24]
+    assert model.trim_table(nine) == model.trim_table(branches(logistic, q_law, code_list=list(trim.TRIM_CODES), freqs=[19e9]))

@@ -107,7 +107,11 @@ def write_modes(path, subbands, taper, checks, title):
 def check_mode(tester, macro, table, freqs, name):
     """Run one mode table on the transistors and compare it with the model state by state at each frequency."""
     log(f"{tester.name}: {name} table on the transistors at {len(freqs)} frequencies")
-    results = tester.measure(table, freqs)
+
+    # Sweep three points for two edges
+    # ngspice's ac lin 2 returns one point, so the sweep also takes the midpoint, at no extra operating point.
+    swept = [freqs[0], (freqs[0] + freqs[1]) / 2, freqs[1]] if len(freqs) == 2 else freqs
+    results = tester.measure(table, swept)
     if len(results) != len(table):
         raise measure.MeasurementError(f"{tester.name}: {len(results)} results for the {len(table)} states of {name}")
     return [(name, freq, *measure.per_state_difference([macro.s21(entry, freq) for entry in table],

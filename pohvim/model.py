@@ -190,7 +190,6 @@ def score(macro, table, angles, freqs=None):
     return figures
 
 
-
 # Mode tables
 
 TAPER_HELD_DB = 9.0

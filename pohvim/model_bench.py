@@ -88,17 +88,8 @@ def write_check(path, macro, table, angles, transistors, title):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_modes(path, subbands, taper, checks, title):
-    lines = [f"# {title}", "# sub-band tables", "# band  freq_ghz  phase_rms_deg  gain_rms_db"]
-    for row in subbands:
-        lines.append(f"{row['band']:4d}  {row['freq'] / 1e9:8.2f}  {row['phase_rms_deg']:8.3f}  {row['gain_rms_db']:8.3f}")
-    lines += ["# taper steps of the 19 GHz table at 19 GHz",
-              "# backoff_db  phase_rms_deg  gain_rms_db  gain_mean_db  step_error_db"]
-    for row in taper:
-        lines.append(f"{row['backoff_db']:6.1f}  {row['phase_rms_deg']:8.3f}  {row['gain_rms_db']:8.3f}"
-                     f"  {row['gain_mean_db']:8.3f}  {row['step_error_db']:8.3f}")
-    lines += ["# model against transistors, per state, common offsets removed",
-              "# table  freq_ghz  phase_diff_rms_deg  gain_diff_rms_db"]
+def write_mode_checks(path, checks, title):
+    lines = [f"# {title}", "# table  freq_ghz  phase_diff_rms_deg  gain_diff_rms_db"]
     for name, freq, phase, gain in checks:
         lines.append(f"{name}  {freq / 1e9:8.2f}  {phase:8.3f}  {gain:8.3f}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -164,15 +155,9 @@ def main():
             for state, predicted, measured_nf in noise_check:
                 handle.write(f"{state:6d}  {predicted:8.3f}  {measured_nf:8.3f}\n")
 
-        # Search every mode's table from the die record and score it held at the corner
+        # Pick the worst sub-band table as the mode bench does
         record = model.die_record(model.read_branches(folder / "trim_branches.txt"))
-        subbands = model.subband_scores(macro, record)
-        taper = model.taper_scores(macro, record)
-        mode_figures = model.subband_summary(subbands)
-        mode_figures.update(model.taper_summary(taper, "taper", 0.0, model.TAPER_HELD_DB))
-        mode_figures["taper_worst_step_db"] = model.worst_taper_step(taper)
-        mode_figures.update(model.taper_summary(taper, "taper_deep", model.TAPER_HELD_DB + trim.BACKOFF_STEP_DB,
-                                                DEEP_TAPER_DB))
+        mode_figures = {"subband_worst_band": model.subband_summary(model.subband_scores(macro, record))["subband_worst_band"]}
 
         # Run the worst sub-band table and the deepest taper step on the transistors
         band = mode_figures["subband_worst_band"]
@@ -183,9 +168,9 @@ def main():
                              [trim.TRIM_FREQ], f"taper{DEEP_TAPER_DB:g}dB")
         mode_figures["mode_model_phase_diff_deg"] = max(phase for _, _, phase, _ in checks)
         mode_figures["mode_model_gain_diff_db"] = max(gain for _, _, _, gain in checks)
-        write_modes(folder / "modes.txt", subbands, taper, checks,
-                    f"Mode tables of corner {corner}, searched from the trim conditions' die record and held at the"
-                    f" corner, written by pohvim.model_bench")
+        write_mode_checks(folder / "mode_checks.txt", checks,
+                          f"Mode tables of corner {corner} on the model against the transistors, per state with common"
+                          f" offsets removed, written by pohvim.model_bench")
     except (trim.TrimError, measure.MeasurementError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -159,6 +159,8 @@ class SpiceTester:
         freqs = sorted(freqs)
         if len(freqs) > 2 and any(abs((freqs[i + 1] - freqs[i]) - (freqs[1] - freqs[0])) > 1e3 for i in range(len(freqs) - 1)):
             raise MeasurementError("frequencies must be evenly spaced")
+        if len(freqs) == 2:
+            raise MeasurementError("ngspice's ac lin 2 gives one point, so two frequencies need a sweep of three")
         self.runs += 1
         stem = self.folder / f"{self.name}_{self.runs}"
 

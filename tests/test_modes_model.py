@@ -189,3 +189,16 @@ def test_taper_without_its_full_step_fails():
     macro, record = ideal_macro_and_record()
     with pytest.raises(model.ModelError):
         model.taper_scores(macro, record, [3.0, 6.0])
+
+
+def test_mode_bench_gives_every_row_figure_from_a_record(tmp_path):
+    from pohvim import modes_bench
+    macro, record = ideal_macro_and_record()
+    trim.write_record(tmp_path / "die_record.txt", record)
+    figures, subbands, taper = modes_bench.mode_figures(macro, trim.read_record(tmp_path / "die_record.txt"))
+    print({name: round(value, 3) for name, value in figures.items()})
+    for name in ("subband_phase_rms_deg", "subband_gain_rms_db", "taper_phase_rms_deg", "taper_gain_rms_db",
+                 "taper_step_error_db", "taper_deep_phase_rms_deg", "taper_deep_gain_rms_db", "taper_deep_step_error_db"):
+        assert name in figures and figures[name] >= 0.0
+    assert len(subbands) == 12 and len(taper) == 32
+    assert figures["taper_step_error_db"] < 0.5

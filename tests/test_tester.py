@@ -16,6 +16,14 @@ meas 0 input_imag 0.0 0.0
 meas 0 noise 2e-9 1e-9 1e-9
 """
 
+ONE_POINT = """
+meas 0 output_real 0.25
+meas 0 output_imag -0.25
+meas 0 input_real 0.75
+meas 0 input_imag 0.0
+meas 0 noise 2e-9 1e-9 1e-9
+"""
+
 
 def make_tester(tmp_path):
     return SpiceTester(HEADER, tmp_path / "cells.spice", tmp_path, "test")
@@ -81,23 +89,30 @@ class ScriptedTester(SpiceTester):
 
 
 def test_a_clean_run_without_the_direct_start_is_kept(tmp_path):
-    tester = ScriptedTester(tmp_path, [LOG])
-    results = tester.measure([(0, 0, 1, 63)], [18e9, 19e9], noise=True)
+    tester = ScriptedTester(tmp_path, [ONE_POINT])
+    results = tester.measure([(0, 0, 1, 63)], [19e9], noise=True)
     assert tester.starts == [False]
     assert results[0].s21[19e9] == pytest.approx(0.5 - 0.5j)
 
 
 @pytest.mark.parametrize("failure", ["Error: no such vector v(rf_out_p)", "ac simulation(s) aborted", "missing"])
 def test_an_unsolved_state_runs_the_batch_again_with_the_direct_start(tmp_path, failure):
-    first = LOG.replace("meas 0 output_imag 0.0 -0.25\n", "") if failure == "missing" else failure + "\n" + LOG
-    tester = ScriptedTester(tmp_path, [first, LOG])
-    results = tester.measure([(0, 0, 1, 63)], [18e9, 19e9], noise=True)
+    first = ONE_POINT.replace("meas 0 output_imag -0.25\n", "") if failure == "missing" else failure + "\n" + ONE_POINT
+    tester = ScriptedTester(tmp_path, [first, ONE_POINT])
+    results = tester.measure([(0, 0, 1, 63)], [19e9], noise=True)
     assert tester.starts == [False, True]
-    assert results[0].s21[18e9] == pytest.approx(1.0)
+    assert results[0].s21[19e9] == pytest.approx(0.5 - 0.5j)
 
 
 def test_a_failure_with_the_direct_start_stops_the_measurement(tmp_path):
-    tester = ScriptedTester(tmp_path, ["Error: singular matrix\n" + LOG, "Error: singular matrix\n" + LOG])
+    tester = ScriptedTester(tmp_path, ["Error: singular matrix\n" + ONE_POINT, "Error: singular matrix\n" + ONE_POINT])
     with pytest.raises(MeasurementError):
-        tester.measure([(0, 0, 1, 63)], [18e9, 19e9], noise=True)
+        tester.measure([(0, 0, 1, 63)], [19e9], noise=True)
     assert tester.starts == [False, True]
+
+
+def test_two_frequencies_are_refused_before_any_run(tmp_path):
+    tester = ScriptedTester(tmp_path, [])
+    with pytest.raises(MeasurementError):
+        tester.measure([(0, 0, 1, 63)], [18e9, 19e9])
+    assert tester.starts == []

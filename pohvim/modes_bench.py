@@ -55,11 +55,14 @@ def main():
             trim_branches = subset(corner_branches, trim.TRIM_CODES)
         else:
             trim_branches = measure_branches(trim_tester, trim.TRIM_CODES, FINE_BAND)
-        record = model.die_record(trim_branches)
-        trim.write_record(folder / "die_record.txt", record, f"Die record of corner {corner} from the mode bench")
+        trim.write_record(folder / "die_record.txt", model.die_record(trim_branches),
+                          f"Die record of corner {corner} from the mode bench")
+        model.write_branches(folder / "corner_branches.txt", corner_branches,
+                             f"Branch vectors at corner {corner}, written by pohvim.modes_bench")
 
         # Score every mode's tables held at the corner
-        figures, subbands, taper = mode_figures(model.Macro(corner_branches), trim.read_record(folder / "die_record.txt"))
+        macro = model.Macro(model.read_branches(folder / "corner_branches.txt"))
+        figures, subbands, taper = mode_figures(macro, trim.read_record(folder / "die_record.txt"))
         write_modes(folder / "modes.txt", subbands, taper,
                     f"Mode tables of corner {corner}, searched from the die record at 27 C and 2.5 V and held at the"
                     f" corner on the model, written by pohvim.modes_bench")

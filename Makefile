@@ -20,7 +20,7 @@ JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
-.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends qaf-study
+.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends qaf-study low-codes
 
 all: build
 
@@ -94,6 +94,10 @@ qaf-study: build
 # Trim mismatch samples at slow_hot and fast_cold, hold the table there and keep what they gave, failures too
 mismatch-ends: build
 	$(PYTHON) tools/mismatch_ends.py $(JOBS) || echo "mismatch ends: a run failed; the record keeps it"
+
+# Simulate every code 0 to 24 at typical and slow_hot and compare the trim's two interpolations there
+low-codes: build
+	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/low_codes.py
 
 # Plot the datasheet's curves from a five-corner trim run and the model records
 DATASHEET_RUNS := build/datasheet_runs

@@ -81,7 +81,7 @@ def logistic(values):
 
 
 def fit_gain_law(knots, sizes):
-    """Scale, slope and centre of sizes = scale (g(c) - g(0)), g(c) = logistic(slope (c - centre)).
+    """Scale, slope and centre of sizes = scale (g(c) - g(0)), with the quad share g(c) = logistic(slope (c - centre)).
 
     A coarse grid over slope and centre, then six finer grids around the best, the scale solved in
     closed form at every point.
@@ -90,67 +90,39 @@ def fit_gain_law(knots, sizes):
 
     def scan(slopes, centres):
         slope, centre = np.meshgrid(slopes, centres, indexing="ij")
-        shape = (logistic(slope[..., None] * (knots - centre[..., None]))
-                 - logistic(-slope * centre)[..., None])
+        shape = logistic(slope[..., None] * (knots - centre[..., None])) - logistic(-slope * centre)[..., None]
         scale = (shape @ sizes) / np.maximum(np.einsum("...k,...k", shape, shape), 1e-300)
         residual = np.sum((sizes - scale[..., None] * shape) ** 2, axis=-1)
         best = np.unravel_index(np.argmin(residual), residual.shape)
         return scale[best], slope[best], centre[best]
 
     slope_step, centre_step = 0.1, 2.0
-    scale, slope, centre = scan(np.exp(np.arange(np.log(0.02), np.log(1.0), slope_step)),
-                                np.arange(-10.0, 74.0, centre_step))
+    scale, slope, centre = scan(np.exp(np.arange(np.log(0.02), np.log(1.0), slope_step)), np.arange(-10.0, 74.0, centre_step))
     for _ in range(6):
         slope_step, centre_step = slope_step / 4, centre_step / 4
         scale, slope, centre = scan(slope * np.exp(np.arange(-5, 6) * slope_step), centre + np.arange(-5, 6) * centre_step)
     return scale, slope, centre
 
 
-def logit_spline(samples, low="line", phase_low="hold"):
-    """Branch vector at every code from the logit of the branch's share and the phase of its swing."""
+def interpolate(samples):
+    """Complex branch vector at every code from the trim codes."""
     samples = np.asarray(samples, dtype=complex)
     if not np.isfinite(samples).all():
         raise TrimError("a branch reading is not finite")
-    every = np.arange(codes.CODE_MAX + 1, dtype=float)
-    knots = np.asarray(TRIM_CODES[1:], dtype=float)
-    swing = samples[1:] - samples[0]
-    scale, slope, centre = fit_gain_law(knots, np.abs(swing))
-    floor = logistic(-slope * centre)
-    share = np.abs(swing) / scale + floor
-    if not (scale > 0 and np.all(share > 0) and np.all(share < 1) and np.all(np.diff(share) > 0)):
-        return None
-    logit = np.log(share / (1 - share))
-    floor_logit = -slope * centre
-    if low == "line":
-        law = natural_spline(knots, logit, every)
-        first = knots[0]
-        law[every < first] = floor_logit + (logit[0] - floor_logit) * every[every < first] / first
-    else:
-        residual = logit - slope * (knots - centre)
-        law = slope * (every - centre) + natural_spline(np.concatenate([[0.0], knots]), np.concatenate([[0.0], residual]), every)
-    size = scale * (logistic(law) - floor)
-
-    turn = np.unwrap(np.angle(swing / swing[-1]))
-    phase = natural_spline(knots, turn, every)
-    if phase_low == "hold":
-        phase[every < knots[0]] = turn[0]
-    values = samples[0] + size * np.exp(1j * (phase + np.angle(swing[-1])))
-    values[list(TRIM_CODES)] = samples
-    return values
-
-
-def logit_interpolation(samples, top=24):
-    """The complex spline with the codes below `top` taken from the logit of the share."""
-    law = logit_spline(samples)
     values = complex_spline(samples)
-    if law is not None:
-        values[1:top] = law[1:top]
+
+    # Take the codes below the first knot from the gain law
+    # The share rises nearly exponentially there, which a spline through the all-off vector cannot
+    # follow. The law is fitted to the swings at codes 8, 16 and 24, so its logit is a line through the
+    # all-off vector and code 8, and the swing keeps code 8's phase.
+    first = TRIM_CODES[1]
+    swing = samples[1:4] - samples[0]
+    _, slope, centre = fit_gain_law(TRIM_CODES[1:4], np.abs(swing))
+    floor = logistic(-slope * centre)
+    below = np.arange(1, first)
+    rise = (logistic(slope * (below - centre)) - floor) / (logistic(slope * (first - centre)) - floor)
+    values[1:first] = samples[0] + swing[0] * rise
     return values
-
-
-def interpolate(samples):
-    """Complex branch vector at every code from the trim codes."""
-    return complex_spline(samples)
 
 
 def branch_plan(trim_codes=TRIM_CODES):

@@ -20,7 +20,7 @@ JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
-.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends qaf-study modes
+.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends qaf-study modes low-codes
 
 all: build
 
@@ -98,6 +98,10 @@ mismatch-ends: build
 # Hold the sub-band tables and taper steps at the five corners on transistors and keep the record, failures too
 modes: build
 	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/modes.py -j $(JOBS) || echo "modes: a run failed; the record keeps it"
+
+# Simulate every code 0 to 24 at typical and slow_hot and compare the trim's two interpolations there
+low-codes: build
+	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/low_codes.py
 
 # Plot the datasheet's curves from a five-corner trim run and the model records
 DATASHEET_RUNS := build/datasheet_runs

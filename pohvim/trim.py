@@ -69,11 +69,60 @@ def natural_spline(knots, values, points):
             + ((a**3 - a) * moments[segment] + (b**3 - b) * moments[segment + 1]) * width**2 / 6.0)
 
 
-def interpolate(samples):
-    """Complex branch vector at every code from the trim codes."""
+def complex_spline(samples):
+    """Branch vector at every code, with the real and imaginary parts splined apart."""
     samples = np.asarray(samples, dtype=complex)
     every = np.arange(codes.CODE_MAX + 1)
     return natural_spline(TRIM_CODES, samples.real, every) + 1j * natural_spline(TRIM_CODES, samples.imag, every)
+
+
+def logistic(values):
+    return 1.0 / (1.0 + np.exp(-values))
+
+
+def fit_gain_law(knots, sizes):
+    """Scale, slope and centre of sizes = scale (g(c) - g(0)), with the quad share g(c) = logistic(slope (c - centre)).
+
+    A coarse grid over slope and centre, then six finer grids around the best, the scale solved in
+    closed form at every point.
+    """
+    knots, sizes = np.asarray(knots, dtype=float), np.asarray(sizes, dtype=float)
+
+    def scan(slopes, centres):
+        slope, centre = np.meshgrid(slopes, centres, indexing="ij")
+        shape = logistic(slope[..., None] * (knots - centre[..., None])) - logistic(-slope * centre)[..., None]
+        scale = (shape @ sizes) / np.maximum(np.einsum("...k,...k", shape, shape), 1e-300)
+        residual = np.sum((sizes - scale[..., None] * shape) ** 2, axis=-1)
+        best = np.unravel_index(np.argmin(residual), residual.shape)
+        return scale[best], slope[best], centre[best]
+
+    slope_step, centre_step = 0.1, 2.0
+    scale, slope, centre = scan(np.exp(np.arange(np.log(0.02), np.log(1.0), slope_step)), np.arange(-10.0, 74.0, centre_step))
+    for _ in range(6):
+        slope_step, centre_step = slope_step / 4, centre_step / 4
+        scale, slope, centre = scan(slope * np.exp(np.arange(-5, 6) * slope_step), centre + np.arange(-5, 6) * centre_step)
+    return scale, slope, centre
+
+
+def interpolate(samples):
+    """Complex branch vector at every code from the trim codes."""
+    samples = np.asarray(samples, dtype=complex)
+    if not np.isfinite(samples).all():
+        raise TrimError("a branch reading is not finite")
+    values = complex_spline(samples)
+
+    # Take the codes below the first knot from the gain law
+    # The share rises nearly exponentially there, which a spline through the all-off vector cannot
+    # follow. The law is fitted to the swings at codes 8, 16 and 24, so its logit is a line through the
+    # all-off vector and code 8, and the swing keeps code 8's phase.
+    first = TRIM_CODES[1]
+    swing = samples[1:4] - samples[0]
+    _, slope, centre = fit_gain_law(TRIM_CODES[1:4], np.abs(swing))
+    floor = logistic(-slope * centre)
+    below = np.arange(1, first)
+    rise = (logistic(slope * (below - centre)) - floor) / (logistic(slope * (first - centre)) - floor)
+    values[1:first] = samples[0] + swing[0] * rise
+    return values
 
 
 def branch_plan(trim_codes=TRIM_CODES):

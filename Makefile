@@ -20,7 +20,7 @@ JOBS ?= $(shell nproc)
 
 include layout/Makefile.inc
 
-.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends qaf-study modes low-codes
+.PHONY: all build rtl tables trim trim-schematic test pytest signoff clean gain-law crossings model-records datasheet-plots flow mismatch-ends qaf-study modes low-codes mode-plots
 
 all: build
 
@@ -108,6 +108,10 @@ DATASHEET_RUNS := build/datasheet_runs
 datasheet-plots: build
 	signoff sim signoff/pohvim.toml trim --samples 0 -j 5 --out $(DATASHEET_RUNS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS)
+
+# Plot the sub-band and taper modes from the model records' runs and the mode record
+mode-plots: $(PYDEPS)
+	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/mode_plots.py $(MODEL_RUNS)
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

@@ -535,3 +535,31 @@ minutes of the clean CI run of commit d9394ca, the last 5 of them alone. Spread 
 the router took 793 CPU-seconds with the same cell area (45,502 um²) and slack at least 1.38 ns.
 Raising the Metal2 and Metal3 adjustments as well gave the same time, and 30 % or 40 % took longer
 (flow bench at FLOW_CORES=3, commit 3684e4e with the settings changed).
+
+Sub-band tables held at the slow corners
+----------------------------------------
+
+Each sub-band table is searched from the die record at its centre, at 27 C and 2.5 V, and held over
+supply and temperature. On the model of the mode bench (commit 4810cad, one run a corner) the worst
+sub-band phase RMS is 0.97 deg at typical, 1.45 at fast_cold and 1.34 at fast_hot, but 1.60 deg at
+slow_cold and 1.79 deg at slow_hot against the 1.5 deg of the sub-band row. Unheld, at 27 C, each
+table reads about 0.5 deg at its centre and 1.0 deg at both edges. Held at slow_hot the upper edges
+read 1.56 to 1.79 deg and the lower edges 0.81 to 0.97, and at slow_cold the lower edges read 1.55
+to 1.60 and the upper edges 0.80 to 1.05. The branch vectors of the slow_hot model run explain it:
+from 27 to 85 C the Q branch turns 0.9 deg against the I branch at 17.8 GHz and 0.4 deg at 20.2 GHz,
+and I falls 0.25 dB against Q at every code. That drift of the filter's I/Q angle and balance adds
+to the band slope at one edge and takes from it at the other, and its sign follows temperature.
+
+Three searches were tried on the same die records and corner vectors, worst sub-band phase RMS at
+slow_hot and slow_cold:
+
+1. At the centre, as the trim searches the 19 GHz table: 1.79 and 1.60 deg.
+2. Least squares over the sub-band's two edges and centre, each state's code pair chosen to
+   minimise the summed error against the three targets: 1.76 and 1.69 deg.
+3. Least squares over the seven record frequencies of the sub-band: 1.71 and 1.59 deg.
+
+The searches only move error from one edge to the other, because the drift is set after the table
+is written. A table held from 27 C cannot follow it, and the fix lies in the filter, whose I arm
+resonates with the pair's input (finding 41) and so turns with the pair's capacitance over
+temperature. The centre search stays, the row stays in ``signoff/pending`` with its figures, and
+the datasheet gives the sub-band figures at every corner.

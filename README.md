@@ -273,9 +273,12 @@ routed die is 221,890 um².
 The trim in `pohvim/trim.py` is written as a production tester runs it. It stops with an error and
 writes no table when a measurement fails or comes back garbled. You run it at 27 C and 2.5 V as follows.
 
-1. Measure S21 at 19 GHz of each branch and sign alone at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63,
-   with the other branch at code 0 (36 measurements).
-2. Interpolate each branch vector over code with a cubic spline, keeping each branch's code-0 leak.
+1. Measure S21 of each branch and sign alone at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63, with the
+   other branch at code 0, over 17.8 to 20.2 GHz in 0.1 GHz steps (36 sweeps), and keep them as the
+   die record.
+2. Interpolate each branch vector at 19 GHz over code, keeping each branch's code-0 leak. Codes 8 to
+   63 take a cubic spline through the readings. Codes 1 to 7 take the gain law fitted to the swings at
+   codes 8, 16 and 24, because the share rises nearly exponentially there.
 3. Pick the largest common radius that every one of the 64 target angles can reach.
 4. Search the sign and code pairs of each target and write the table.
 5. Load the table and measure all 64 states (64 measurements).
@@ -283,15 +286,26 @@ writes no table when a measurement fails or comes back garbled. You run it at 27
    measurements a state), and keep the candidate nearest its target with its own measurement.
 
 The table is written as 64 lines of four hex digits, state 0 first. On silicon you load it through
-the write port and read it back on rd_data. A die takes 100 S21 measurements at one frequency when
-no state needs refining, and at most 36 + 64 + 64·24 = 1636.
+the write port and read it back on rd_data. A die takes 36 sweeps and 64 S21 measurements at 19 GHz
+when no state needs refining, and at most 36 + 64 + 64·24 = 1636 measurements.
+
+The die record (`die_record.txt` beside the table) holds one reading a line, with its frequency,
+branch, sign, code and S21. Every table of the modes below is searched from it, so you keep it with
+the die's serial number. `make low-codes` compares the interpolation with every code from 0 to 24
+simulated on the extracted path at typical and slow_hot and writes `doc/records/low_codes.txt`.
+In its run on commit 9322f1f the gain law follows codes 1 to 7 within 0.007 and 0.010 % of full scale, where a spline
+through the all-off vector missed by 0.042 and 0.026 %. The largest error of either, 0.09 %, lies
+near code 20, between two knots. A logit of the share splined over every code was worse, 0.21 to
+0.28 %, and is not used.
 
 To trim the extracted RF path at typical and print the table with its verified figures, run
 
     make trim
 
 In simulation the trim bench drives the decoder's output nets from vddd-level sources into the macro's
-own vddd inverters, because ngspice can't run .ac or .noise through a clocked register file.
+own vddd inverters, because ngspice can't run .ac or .noise through a clocked register file. Each
+batch of states runs first without ngspice's direct Newton start (`noopiter`), which saves about a
+third of every operating point, and runs again with it when any state fails to solve.
 
 ## Model
 

@@ -13,6 +13,7 @@ BENCHES = {"dc": ("crossings/pohvim.toml", "pohvim_crossings"),
            "kick": ("crossings/pohvim.toml", "pohvim_crossings"),
            "trim": ("crossings/pohvim.toml", "pohvim_crossings"),
            "qaf": ("crossings/pvs_qaf.toml", "pvs_qaf_crossings"),
+           "core": ("crossings/pvs_core.toml", "pvs_core_crossings"),
            "match": ("crossings/pvs_match.toml", "pvs_match_crossings")}
 
 # Corner, --at settings, and what the crossing stands for

@@ -11,8 +11,7 @@ reviewed from its netlists, layout script, sign-off logs and short runs on copie
 kit's model cards and extraction files (findings 35 to 39). The drawn RF path was reviewed from
 its netlists, layout scripts and the logs of a clean CI run (findings 41 to 46), and the plan for
 the modes, the decoder's latch table and the filter study from the trim, model and decoder sources
-and the flow's platform files (findings 47 to 51, of which 47, 48 and 50 come with the modes and are
-not listed yet). Each finding below names
+and the flow's platform files (findings 47 to 51). Each finding below names
 its failing case, its severity, the fix that the design carries, and the run that covers it as the
 project stands now. Anything still unmet is listed in ``signoff/pending``.
 
@@ -331,9 +330,10 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - The model records (commit 98b1ee3) and ``doc/crossings.rst`` (earlier commits) were made on
        another circuit, and ``doc/records/mismatch_ends.txt`` was never written.
      - Moderate
-     - Not fixed yet. The records are made again on the final circuit once the modes are built,
-       and the README names the commits they were made on until then.
-     - ``make model-records``, ``make crossings``, ``make mismatch-ends``.
+     - Every record that the README quotes was made again on the circuit of the clean CI run,
+       failures too, and the README names the commit of each.
+     - ``make model-records``, ``make crossings``, ``make mismatch-ends``, ``make modes`` and
+       ``make low-codes``.
    * - 44
      - The bias clamp npn sat at 0.5598 V of VCE (fast, -40 C, 2.375 V), the macro's lowest, and
        the same drop left the input cascode xmcin 36 mV above its Vdsat at the ff-MOS,
@@ -364,6 +364,26 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
        the schematic trim, and says that it is not the datasheet's circuit.
      - ``make trim`` (4.5 minutes, the figures of the trim rows at typical), ``tests/test_trim.py``
        for the table printer.
+   * - 47
+     - A held table's deep taper steps drift with beta, because the quad and steal base currents add
+       2k(2g - 1) to the law's exponent, and k moves by 0.035 to 0.07 from 27 to 85 C at the slow
+       process.
+     - Moderate
+     - Every taper step is scored with its table held from 27 C at all five corners. The held step
+       error to 9 dB reads at most 0.38 dB (slow_hot) against the 0.5 dB row, so the base currents
+       are not cancelled. The deeper steps read up to 0.71 dB (slow_cold) and are printed only.
+     - ``taper_step_error`` on the mode bench at five corners, the planted fault
+       ``taper_backoff_as_power``, and the taper steps of ``doc/records/modes.txt`` on transistors.
+   * - 48
+     - Six-bit codes are coarse at the deep taper steps, where one code moves a branch by 11 to 16 %,
+       and the trim's spline through the all-off vector missed the low codes' exponential rise.
+     - Moderate
+     - The taper rows hold to 9 dB (at most 1.35 deg), and 9.5 to 15.5 dB are printed (up to
+       1.76 deg). Codes 1 to 7 take the gain law fitted to codes 8, 16 and 24, which follows the
+       simulated vectors 4 to 10 times closer than the spline. A logit of the share over every code
+       missed 2 to 5 times more and is not used. The seventh DAC bit is not built.
+     - ``taper_phase_rms`` on the mode bench, ``make low-codes`` and ``doc/records/low_codes.txt``,
+       ``tests/test_interpolation.py``.
    * - 49
      - A latch on the clock gate's output would close on the next write word, since wr_data changes
        1.0 to 1.05 ns after the write edge and the gate stays open for half a cycle. Gated
@@ -378,10 +398,18 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - ``logic_bench`` (writes, a whole-table reload under a held state, read-back, reset),
        ``logic_reset``, ``flow_hold_slow`` and ``flow_hold_fast``, ``function_typ`` with the
        co-simulated latch table.
+   * - 50
+     - A difference of RMS errors cannot vouch for the model's mode figures, since two unrelated error
+       sets of equal RMS read 0.
+     - Moderate
+     - For the two mode tables checked on transistors the model bench takes the RMS over the states
+       of the per-state difference, common offsets removed: at most 0.35 deg and 0.045 dB over the
+       five corners. The specification's model_agreement row keeps its own definition.
+     - ``mode_model_phase`` and ``mode_model_gain`` on the model bench, the shuffled-error test in
+       ``tests/test_modes_model.py``.
    * - 51
      - The plan ran the filter study and the mode records at some corners only, where the worst
        band edge, gain error and base-current drift are at slow_cold.
      - Moderate
-     - The filter study ran at all five corners. The mode records are run at all five corners
-       with the modes.
-     - ``doc/records/qaf_study.txt``.
+     - The filter study and the mode records ran at all five corners.
+     - ``doc/records/qaf_study.txt``, ``doc/records/modes.txt``.

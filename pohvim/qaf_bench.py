@@ -78,14 +78,14 @@ class PairBaseTester(SpiceTester):
 
     probes = None
 
-    def _deck(self, states, freqs, noise):
+    def _deck(self, states, freqs, noise, direct=True):
         if len(states) != 1 or noise:
             raise MeasurementError("the pair bases are read in one state without noise")
         lines = ["let i_diff = v(xtop.ip) - v(xtop.in)", "let q_diff = v(xtop.qp) - v(xtop.qn)",
                  "let i_real = real(i_diff)", "let i_imag = imag(i_diff)",
                  "let q_real = real(q_diff)", "let q_imag = imag(q_diff)"]
         lines += [f"echo probe {name} $&{name}" for name in PROBES]
-        return super()._deck(states, freqs, noise).replace("destroy all\n", "\n".join(lines) + "\ndestroy all\n")
+        return super()._deck(states, freqs, noise, direct).replace("destroy all\n", "\n".join(lines) + "\ndestroy all\n")
 
     def _parse(self, text, count, freqs, noise, log):
         results = super()._parse(text, count, freqs, noise, log)

@@ -96,6 +96,26 @@ def test_tester_reads_the_pair_bases(tmp_path):
         tester._deck([qaf_bench.STATE] * 2, FREQS, False)
 
 
+def test_pair_base_measurement_goes_through_both_starts(tmp_path, monkeypatch):
+    # Check the whole call chain: the deck of each start keeps the probes, and a run whose probes are
+    # missing runs again with the direct start
+    tester = qaf_bench.PairBaseTester(HEADER, tmp_path / "cells.spice", tmp_path, "test")
+    tester_lines = "".join(f"meas 0 {name} " + " ".join(["0.5"] * 25) + "\n"
+                           for name in ("output_real", "output_imag", "input_real", "input_imag"))
+    probes = output({"i_real": [1.0] * 25, "i_imag": [0.0] * 25, "q_real": [0.0] * 25, "q_imag": [1.0] * 25})
+    logs, decks = [tester_lines, tester_lines + probes], []
+
+    def run(stem, states, freqs, noise, direct):
+        decks.append(tester._deck(states, freqs, noise, direct))
+        return logs.pop(0), stem.with_suffix(".log")
+
+    monkeypatch.setattr(tester, "_run", run)
+    tester.measure([qaf_bench.STATE], FREQS)
+    assert len(decks) == 2 and all("echo probe q_imag $&q_imag" in deck for deck in decks)
+    assert "noopiter" in decks[0] and "noopiter" not in decks[1]
+    assert tester.probes[12] == (1.0, 1j)
+
+
 def test_unusable_figures_fail():
     with pytest.raises(MeasurementError):
         qaf_bench.figures(readings(ideal), readings(ideal)[:-1], FREQS)

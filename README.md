@@ -327,13 +327,15 @@ The model bench (`pohvim/model_bench.py`) makes its own runs at each corner. It 
 and sign alone at every fourth code and code 63 (17 codes) over 17.8 to 20.2 GHz in 0.1 GHz steps at
 the corner's supply and temperature, splines them over code with the trim's own spline (the noise at
 the nine trim codes, interpolated over code), and measures the nine trim codes at the corner's
-process, 27 C and 2.5 V. At typical the two conditions are the same, and the corner's own readings
-serve the trim. Against vectors simulated at every code, the spline moved the model's figures by at
+process, 27 C and 2.5 V over the same band, as the die record holds them. At typical the two
+conditions are the same, and the corner's own readings serve the trim. Against vectors simulated at every code, the spline moved the model's figures by at
 most 0.0003 deg and dB at typical and slow_hot. The model then trims on the nine-code vectors as the
 tester does (the spline and search of `pohvim/trim.py`, without the local search, which needs a
 measured state), holds the table, and scores it at the corner. The bench runs the same table on the
 transistors at five frequencies and the noise of states 8, 24, 40 and 56, and prints
 `agreement_deg`, the difference of the two RMS phase errors at 19 GHz, beside the model's own figures.
+It then runs two mode tables on the transistors, the worst sub-band table at its two edges and the
+15.5 dB taper table at 19 GHz (Modes), and compares them with the model state by state.
 
 | Corner | Model phase RMS 19 GHz | Transistors | Agreement | Model gain RMS | Model NF (state) | NF check | Bench time |
 |---|---|---|---|---|---|---|---|
@@ -352,17 +354,74 @@ points needs gmin stepping, about 320 Newton iterations.
 `make model-records` simulates every code itself and writes `doc/records/model_sweep.txt`, the
 model's phase and gain RMS at every 0.1 GHz with the 19 GHz table at each corner, with the model
 against the transistors at 17.8, 18.4, 19.0, 19.6 and 20.2 GHz, and `doc/records/model_mismatch.txt`,
-200 mismatch draws of the branch vectors at typical. The draws take their spread from eight of the kit's mismatch seeds simulated on
-every code, each fitted with a gain error of each branch and sign, an error of each DAC bit's weight
-and a code offset of each branch and sign. Over the 200 draws the RMS phase error at 19 GHz after
-trim has a mean of 0.43 deg, a standard deviation of 0.05 deg and a largest value of 0.63 deg, and the
-eight simulated seeds, trimmed and scored by the model on their own vectors, give 0.38 to 0.47 deg.
-The fit leaves 0.1 to 0.4 % of full scale unexplained. Most of the DAC's weight error is a scale
-common to all six bits (1.3 %), which the trim's nine codes see, and the part of each bit alone is
-0.2 to 0.45 %. The target also writes `tests/cases/logic_table.hex`, the model's typical table that
-the decoder's bench loads. The records in `doc/records/` that this paragraph quotes were written on
-commit 98b1ee3, before the match and filter were drawn and the core redrawn, and have not been made
-again on the present RF path.
+200 mismatch draws of the branch vectors at typical. The draws take their spread from eight of the
+kit's mismatch seeds simulated on every code, each fitted with a gain error of each branch and sign,
+an error of each DAC bit's weight and a code offset of each branch and sign. Both records were made
+on commit 5072228 (the design files as committed, the README edited), on the extracted RF path.
+Over the 200 draws the RMS phase error at 19 GHz after trim has a mean of 0.44 deg, a standard
+deviation of 0.05 deg and a largest value of 0.61 deg, and the eight simulated seeds, trimmed and
+scored by the model on their own vectors, give 0.40 to 0.58 deg. The fit leaves 0.15 to 0.53 % of
+full scale unexplained. Most of the DAC's weight error is a scale common to all six bits (0.96 %),
+which the trim's nine codes see, and the part of each bit alone is 0.18 to 0.45 %. The bench's own
+spline over code moves its sweep by at most 0.001 deg against every code. The target also writes
+`tests/cases/logic_table.hex`, the model's typical table that the decoder's bench loads.
+
+## Modes
+
+The register file holds one table at a time, and a terminal writes another for the part of the band
+that it receives or for its array's taper. Every table of every mode is searched from the die's
+record by the functions of `pohvim/trim.py`, on the tester or later on the terminal's host, so no
+mode adds a step to the trim. The mode tables get no local search, because that needs measured
+states. To write a table from a record, run for example
+
+    python3 -m pohvim.trim --record die_record.txt --band 2 --backoff 6 --write band2_6db.hex
+
+Without `--band` the table is the 19 GHz one, and without `--write` its 64 words go to standard
+output. A record that is garbled, holds a reading twice or lacks one stops the command with an error.
+
+| Mode | Tables | Each table is searched |
+|---|---|---|
+| sub-band | 4 of 600 MHz, centred at 18.1, 18.7, 19.3 and 19.9 GHz (`--band 1` to `4`) | at its centre, with its own common radius |
+| taper | 32 steps of 0 to 15.5 dB in 0.5 dB (`--backoff`) | at r0·10^(-b/20), where r0 is the common radius of the same frequency's full table |
+
+The host loads a table with 64 writes on the write port, 0.64 us at 100 MHz. Nothing moves until the
+next apply, because the output register loads only when a state is applied (Decoder), so you can
+reload under a held state and switch at the apply.
+
+Every table is searched at 27 C and 2.5 V and held over supply and temperature. The mode bench
+(`pohvim/modes_bench.py`) measures the model's branch vectors again at each corner (104 operating
+points, 68 at typical), searches every table of both modes from the corner's die record, scores it
+on the model at the corner, and carries the project's own rows. The model bench runs the worst
+sub-band table at its edges and the 15.5 dB taper table on the transistors and compares them with
+the model state by state, each with its common offset removed (`mode_model_phase` and
+`mode_model_gain`). A difference of two RMS errors cannot vouch for the per-state predictions, since
+two unrelated error sets of equal RMS read 0, so these rows take the RMS of the per-state difference.
+
+| Figure (model, tables held from 27 C) | typ | slow_cold | slow_hot | fast_cold | fast_hot | Row |
+|---|---|---|---|---|---|---|
+| sub-band phase RMS, worst band and edge (deg) | 0.97 | 1.60 | 1.79 | 1.45 | 1.34 | at most 1.5 |
+| sub-band gain RMS (dB) | 0.17 | 0.27 | 0.28 | 0.23 | 0.21 | at most 0.5 |
+| taper 0 to 9 dB, phase RMS, worst step (deg) | 1.05 | 1.34 | 1.35 | 1.21 | 1.13 | at most 1.5 |
+| taper 0 to 9 dB, gain RMS about the step's mean (dB) | 0.21 | 0.25 | 0.22 | 0.22 | 0.20 | at most 0.5 |
+| taper 0 to 9 dB, step error (dB) | 0.06 | 0.36 | 0.38 | 0.19 | 0.25 | at most 0.5 |
+| taper 9.5 to 15.5 dB, phase RMS (deg) | 1.37 | 1.51 | 1.76 | 1.46 | 1.31 | |
+| taper 9.5 to 15.5 dB, gain RMS / step error (dB) | 0.31 / 0.11 | 0.38 / 0.71 | 0.32 / 0.66 | 0.33 / 0.41 | 0.29 / 0.35 | |
+| model against transistors per state, phase / gain | 0.25 deg / 0.03 dB | 0.35 / 0.04 | 0.30 / 0.03 | 0.21 / 0.03 | 0.17 / 0.02 | at most 0.5 deg / 0.2 dB |
+
+MODES_RUNS
+
+The sub-band row is not met at the slow corners. Unheld, each sub-band table reads about 0.5 deg at
+its centre and 1.0 deg at its edges. From 27 to 85 C at the slow process the filter's Q arm turns
+0.4 to 0.9 deg against its I arm and I falls 0.25 dB against Q, which adds to the band slope at the
+upper edges when hot and at the lower edges when cold. Least-squares searches over the sub-band did
+no better (`doc/failures.rst`, Sub-band tables held at the slow corners), and the row stands in
+`signoff/pending`. The step error grows with the backoff as the quad and steal base currents' share
+of the law moves with beta, to 0.36 and 0.38 dB at 9 dB at the slow corners and about 0.7 dB at the
+deepest steps. The taper rows to 9 dB hold, so the base currents are not cancelled. The deep steps
+read up to 1.76 deg, because one code moves a branch by 11 to 16 % there. A seventh DAC bit of half
+an LSB would halve that and is the next circuit step if you need those steps at 1.5 deg.
+
+MODES_TRANSISTORS
 
 ## Decoder
 

@@ -72,7 +72,7 @@ gain-law: build
 	PYTHONPATH=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) tools/gain_law.py --process ss
 
 crossings: build
-	$(PYTHON) tools/crossings.py $(CROSSING_BENCHES)
+	$(PYTHON) tools/crossings.py -j $(JOBS) $(CROSSING_BENCHES)
 
 # Take the decoder through the stock OpenROAD flow and time it at the slow and fast corners
 flow: rtl

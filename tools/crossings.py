@@ -29,34 +29,33 @@ CROSSINGS = (
 )
 
 
-def table_rows(bench):
-    """Rows of the table that signoff sim left for the run just made."""
-    table = ROOT / "build" / "signoff" / f"{BENCHES[bench][1]}.sim.{bench}" / "spec" / "table.md"
+def table_rows(folder):
+    """Rows of the table that signoff sim left in a run's output folder."""
+    table = folder / "spec" / "table.md"
     if not table.exists():
         return None
     lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
     return [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
 
 
-def run_bench(bench):
-    """Run one bench at every crossing, one after another, since runs of a bench share a folder."""
-    results = []
-    for corner, at, what in CROSSINGS:
-        command = ["signoff", "sim", BENCHES[bench][0], bench, "--corner", corner, "--samples", "0"]
-        if at:
-            command += ["--at", at]
-        print(f"crossings: {bench} at {what}", flush=True)
-        start = time.monotonic()
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        seconds = time.monotonic() - start
-        figures = [line.strip() for line in done.stdout.splitlines() if line.startswith(f"{bench} ")]
-        rows = table_rows(bench)
-        failed = done.returncode != 0 or not figures or rows is None
-        if failed:
-            tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-            figures = figures or [f"run failed (exit {done.returncode}): " + " / ".join(tail)]
-        results.append((what, figures, rows or [], seconds, failed))
-    return bench, results
+def run_crossing(bench, index):
+    """Run one bench at one crossing, in an output folder of its own."""
+    corner, at, what = CROSSINGS[index]
+    out = ROOT / "build" / "crossings" / bench / str(index)
+    command = ["signoff", "sim", BENCHES[bench][0], bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    if at:
+        command += ["--at", at]
+    print(f"crossings: {bench} at {what}", flush=True)
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    figures = [line.strip() for line in done.stdout.splitlines() if line.startswith(f"{bench} ")]
+    rows = table_rows(out)
+    failed = done.returncode != 0 or not figures or rows is None
+    if failed:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        figures = figures or [f"run failed (exit {done.returncode}): " + " / ".join(tail)]
+    return what, figures, rows or [], seconds, failed
 
 
 def source_commit():
@@ -107,14 +106,21 @@ def write_report(results, kept):
 
 
 def main():
-    benches = sys.argv[1:] or list(BENCHES)
+    arguments = sys.argv[1:]
+    jobs = 4
+    if arguments[:1] == ["-j"] and len(arguments) > 1 and arguments[1].isdigit():
+        jobs, arguments = int(arguments[1]), arguments[2:]
+    benches = arguments or list(BENCHES)
     unknown = [bench for bench in benches if bench not in BENCHES]
     if unknown:
         print(f"crossings: no bench {', '.join(unknown)}; choose from {', '.join(BENCHES)}")
         return 1
     kept = kept_sections(benches)
-    with ThreadPoolExecutor(max_workers=len(benches)) as pool:
-        results = list(pool.map(run_bench, benches))
+    # Run every bench at every crossing, each run in a folder of its own
+    pairs = [(bench, index) for bench in benches for index in range(len(CROSSINGS))]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda pair: run_crossing(*pair), pairs))
+    results = [(bench, [run for (owner, _), run in zip(pairs, runs) if owner == bench]) for bench in benches]
     write_report(results, kept)
     failed = sum(failed for _, runs in results for *_, failed in runs)
     print(f"crossings: wrote {OUTPUT.relative_to(ROOT)}, {failed} runs failed", flush=True)

@@ -412,17 +412,21 @@ Trim
 ----
 
 The trim is in ``pohvim/trim.py`` and is written as the production tester runs it. It runs at 27 C
-and 2.5 V and measures S21 at 19 GHz only. It stops with an error and writes no table when a
-measurement fails or comes back garbled. The steps are as follows.
+and 2.5 V. It stops with an error and writes no table when a measurement fails or comes back
+garbled. The steps are as follows.
 
 1. Measure each branch and sign alone at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63 with the other
-   branch at code 0 (36 measurements).
-2. Interpolate each branch vector over code with a cubic spline, keeping each branch's code-0 leak.
+   branch at code 0, over 17.8 to 20.2 GHz in 0.1 GHz steps (36 sweeps). These readings are the
+   die record, which the trim writes beside the table.
+2. Interpolate each branch vector at 19 GHz over code, keeping each branch's code-0 leak: a cubic
+   spline from code 8 up, and below code 8 the gain law fitted to codes 8, 16 and 24.
 3. Take the largest common radius that all 64 target angles can reach, less 2 %.
 4. Pick the sign and code pair nearest each target and write the table.
-5. Load the table and measure all 64 states.
+5. Load the table and measure all 64 states at 19 GHz.
 6. Search the codes within two steps either way of every state that is more than 1 degree off
-   (up to 24 measurements a state). If any state then changes, measure all 64 states again.
+   (up to 24 measurements a state), and keep each state's best candidate with its own measurement.
+
+Keep the die record with the die. Every table of the modes below is searched from it.
 
 To measure an arbitrary word, write it into the entry of the state in use. It reaches the analog one
 edge later. Settling within 0.1 degree was not seen within the 7.5 ns that the function bench
@@ -432,9 +436,9 @@ the table through the write port and read it back on rd_data.
 Test time
 ~~~~~~~~~
 
-A die takes 100 measurements when no state needs the local search and at most
-36 + 64 + 64 x 24 + 64 = 1700. The test time is this count times the tester's time for one S21
-reading. The counts below are taken from the trim bench logs of run A, where each state measured
+A die takes 36 sweeps and 64 measurements at 19 GHz when no state needs the local search, and at
+most 36 + 64 + 64 x 24 = 1636 measurements. The test time is this count times the tester's time for
+one S21 reading or sweep. The counts below are taken from the trim bench logs of run A, where each state measured
 writes one line of output (``grep -c '^meas .* output_real'`` over each ``trim_*.log``). The slow
 corners share one trim, since the trim runs at 27 C and 2.5 V, and so do the fast corners.
 
@@ -446,19 +450,131 @@ corners share one trim, since the trim runs at 27 C and 2.5 V, and so do the fas
      - Measurements
    * - typ (tt)
      - 3
-     - 236
+     - 172
    * - slow_cold and slow_hot (ss)
-     - 3
-     - 236
+     - 1
+     - 124
    * - fast_cold and fast_hot (ff)
      - 1
      - 124
    * - 8 mismatch samples at typical
-     - 0 to 4
-     - 100 to 260
+     - 0 to 8
+     - 100 to 292
 
-At the fast corners the search found no better code for its one state, so the table was not
-measured a second time.
+Modes
+-----
+
+The register file holds one table at a time. Besides the 19 GHz table you can write a table for one
+of four sub-bands or a taper step, each searched from the die record by ``pohvim/trim.py`` as the
+tester searches the 19 GHz table but without the local search:
+
+.. code-block:: text
+
+   python3 -m pohvim.trim --record die_record.txt --band 2 --backoff 6 --write band2_6db.hex
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Mode
+     - Tables
+     - Search
+   * - Sub-band
+     - 4 of 600 MHz centred at 18.1, 18.7, 19.3 and 19.9 GHz (``--band 1`` to ``4``)
+     - at the centre, with the sub-band's own common radius
+   * - Taper
+     - 32 steps of 0 to 15.5 dB in 0.5 dB (``--backoff``)
+     - at r0 x 10^(-b/20), with r0 the common radius of the full table at the same frequency
+
+Write a table with 64 writes (0.64 us at 100 MHz) and apply a state to bring it to the analog. The
+tables are searched at 27 C and 2.5 V and held over supply and temperature. The figures below are
+from the mode bench of run A on the model of each corner's branch vectors, except the last two rows,
+which compare the model bench's transistor runs with the model state by state. Run D holds the same
+tables on the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 14 9 14 6 11
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typical
+     - Max
+     - Unit
+     - Source
+   * - Sub-band tables, RMS phase error at the edges and centre, worst sub-band
+     - at most 1.5 (not met)
+     - 0.97 (typ)
+     - 0.97
+     - 1.79 (slow_hot)
+     - deg
+     - A, mode bench
+   * - Sub-band tables, RMS gain error, worst sub-band
+     - at most 0.5
+     - 0.17 (typ)
+     - 0.17
+     - 0.28 (slow_hot)
+     - dB
+     - A, mode bench
+   * - Taper 0 to 9 dB, RMS phase error at 19 GHz, worst step
+     - at most 1.5
+     - 1.05 (typ)
+     - 1.05
+     - 1.35 (slow_hot)
+     - deg
+     - A, mode bench
+   * - Taper 0 to 9 dB, RMS gain error about the step's mean, worst step
+     - at most 0.5
+     - 0.20 (fast_hot)
+     - 0.21
+     - 0.25 (slow_cold)
+     - dB
+     - A, mode bench
+   * - Taper 0 to 9 dB, step error (mean gain against the 0 dB table less the backoff)
+     - at most 0.5
+     - 0.06 (typ)
+     - 0.06
+     - 0.38 (slow_hot)
+     - dB
+     - A, mode bench
+   * - Taper 9.5 to 15.5 dB, RMS phase error, worst step
+     -
+     - 1.31 (fast_hot)
+     - 1.37
+     - 1.76 (slow_hot)
+     - deg
+     - A, mode bench
+   * - Taper 9.5 to 15.5 dB, step error, worst step
+     -
+     - 0.11 (typ)
+     - 0.11
+     - 0.71 (slow_cold)
+     - dB
+     - A, mode bench
+   * - Model against transistors per state, phase, common offset removed
+     - at most 0.5
+     - 0.17 (fast_hot)
+     - 0.25
+     - 0.35 (slow_cold)
+     - deg
+     - A, model bench
+   * - Model against transistors per state, gain, mean removed
+     - at most 0.2
+     - 0.02 (fast_hot)
+     - 0.03
+     - 0.04 (slow_cold)
+     - dB
+     - A, model bench
+
+The sub-band tables miss 1.5 deg at the slow corners. There the filter's I and Q arms turn against
+each other by 0.4 to 0.9 deg and change balance by 0.25 dB between 27 and 85 C, which adds to the
+band slope at the upper edges when hot and at the lower edges when cold, while a table held from
+27 C cannot follow. At typical a sub-band table reads about 0.5 deg at its centre. The deep taper
+steps are coarse because one code moves a branch by 11 to 16 % there, and their step error grows with
+the base currents' drift with beta.
+
+MODES_TRANSISTORS
 
 Decoder timing and area
 -----------------------
@@ -574,6 +690,20 @@ offset removed against the ideal angles k x 5.625 deg.
 
    Worst S11 over the 64 trimmed states at each frequency, at the five corners. The cold and hot
    corners of each process lie almost on top of each other. Run C, extracted RF path.
+
+.. figure:: datasheet/subband_phase.png
+   :width: 90%
+
+   RMS phase error over the band at typical and slow_hot with the 19 GHz table (dashed) and with
+   each sub-band table over its own 600 MHz (solid), on the model of run B, with the sub-band tables
+   held on the transistors at their edges and centres (dots, run D). All tables are held from 27 C.
+
+.. figure:: datasheet/taper_steps.png
+   :width: 100%
+
+   The taper at 19 GHz at the five corners: achieved less requested backoff (left) and the RMS phase
+   error of each step (right), on the model of run B (lines) and on the transistors at 0, 6, 9, 12
+   and 15.5 dB (dots, run D). The rows hold to 9 dB.
 
 .. figure:: datasheet/model_check.png
    :width: 100%

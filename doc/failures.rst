@@ -459,6 +459,21 @@ With the latch table the decoder's flow became the tail of the run, and two more
    and 189 minutes of spec runs against 199, but the flow started 27 minutes in and the run took
    about 53 minutes, so eight jobs stay.
 
+The modes then added 128 operating points a corner to the model bench, a mode bench and a planted
+fault in the mode search, and three more attempts followed.
+
+8. The tester runs each batch first without the direct Newton start and again with it only when a
+   state fails or a line comes back unread, so the slow_cold state of the entry "Skipping the direct
+   Newton start left a slow_cold state unsolved" still solves. Every figure of the trim, model and
+   mode benches came out the same to the printed digits.
+9. The trim bench's mismatch samples skip the noise and the ideal-code table, which no sample row
+   judges. ``make mismatch-ends`` still asks its samples for every figure.
+10. The taper and sub-band rows sit on a mode bench of their own (104 operating points a corner)
+    and not on the model bench (304), so the fault planted in the mode search runs five short
+    runs, 12 minutes summed on the one core that the fault phase gives it.
+
+CLEAN_RUN_FIGURES
+
 First-order quadrature filter lost the filter study
 ---------------------------------------------------
 

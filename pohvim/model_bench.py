@@ -64,6 +64,17 @@ def same_conditions(first, second):
     return all(header_value(first.header, name) == header_value(second.header, name) for name in ("temp", "vdd", "vddd"))
 
 
+def corner_and_trim_branches(header, netlist, folder, noise_codes=()):
+    """The corner's tester and branch vectors over the band, and the nine-code vectors at the trim conditions."""
+    trim_tester = SpiceTester(trim_header(header), netlist, folder, "trim")
+    corner_tester = SpiceTester(header, netlist, folder, "corner")
+    corner_branches = measure_branches(corner_tester, BRANCH_CODES, FINE_BAND, noise_codes)
+    if same_conditions(trim_tester, corner_tester):
+        log("the corner's conditions are the trim's, so its nine-code readings serve the trim")
+        return corner_tester, corner_branches, subset(corner_branches, trim.TRIM_CODES)
+    return corner_tester, corner_branches, measure_branches(trim_tester, trim.TRIM_CODES, FINE_BAND)
+
+
 def subset(branches, branch_codes):
     """The branch vectors at some of the codes, at every frequency."""
     return model.Branches(freqs=list(branches.freqs), codes=list(branch_codes), temp_c=branches.temp_c,
@@ -120,14 +131,7 @@ def main():
 
     try:
         # Simulate the branch vectors at the trim conditions and at the corner
-        trim_tester = SpiceTester(trim_header(header), netlist, folder, "trim")
-        corner_tester = SpiceTester(header, netlist, folder, "corner")
-        corner_branches = measure_branches(corner_tester, BRANCH_CODES, FINE_BAND, trim.TRIM_CODES)
-        if same_conditions(trim_tester, corner_tester):
-            log("the corner's conditions are the trim's, so its nine-code readings serve the trim")
-            trim_branches = subset(corner_branches, trim.TRIM_CODES)
-        else:
-            trim_branches = measure_branches(trim_tester, trim.TRIM_CODES, FINE_BAND)
+        corner_tester, corner_branches, trim_branches = corner_and_trim_branches(header, netlist, folder, trim.TRIM_CODES)
         model.write_branches(folder / "trim_branches.txt", trim_branches,
                              f"Branch vectors at the trim conditions of corner {corner}, written by pohvim.model_bench")
         model.write_branches(folder / "corner_branches.txt", corner_branches,

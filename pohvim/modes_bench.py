@@ -6,8 +6,8 @@ import time
 from pathlib import Path
 
 from pohvim import measure, model, trim
-from pohvim.model_bench import BRANCH_CODES, DEEP_TAPER_DB, FINE_BAND, measure_branches, same_conditions, subset
-from pohvim.tester import SpiceTester, bench_inputs, trim_header
+from pohvim.model_bench import DEEP_TAPER_DB, corner_and_trim_branches
+from pohvim.tester import bench_inputs
 
 
 def log(text):
@@ -47,14 +47,7 @@ def main():
 
     try:
         # Simulate the branch vectors at the corner and at the trim conditions
-        trim_tester = SpiceTester(trim_header(header), netlist, folder, "trim")
-        corner_tester = SpiceTester(header, netlist, folder, "corner")
-        corner_branches = measure_branches(corner_tester, BRANCH_CODES, FINE_BAND)
-        if same_conditions(trim_tester, corner_tester):
-            log("the corner's conditions are the trim's, so its nine-code readings serve as the die record")
-            trim_branches = subset(corner_branches, trim.TRIM_CODES)
-        else:
-            trim_branches = measure_branches(trim_tester, trim.TRIM_CODES, FINE_BAND)
+        _, corner_branches, trim_branches = corner_and_trim_branches(header, netlist, folder)
         trim.write_record(folder / "die_record.txt", model.die_record(trim_branches),
                           f"Die record of corner {corner} from the mode bench")
         model.write_branches(folder / "corner_branches.txt", corner_branches,

@@ -50,6 +50,8 @@ supply and temperature.
 | model against transistors, phase RMS at 19 GHz (deg) | 0.11 | 0.16 | 0.07 | 0.13 | 0.00 | at most 1 | model |
 | I/Q drift at the pair bases, worst of the four ends | 0.035 | 0.040 | 0.040 | 0.032 | 0.032 | at most 0.05 | qaf |
 | S11 of the drawn match at codes 0 and 63 (dB) | -13.8 | -13.5 | -13.5 | -14.2 | -14.1 | at most -8 | match |
+| sub-band tables, phase RMS at the edges and centre, worst (deg) | 0.97 | 1.60 | 1.79 | 1.45 | 1.34 | project's row, at most 1.5 (open) | modes |
+| taper 0 to 9 dB, worst phase RMS (deg) / step error (dB) | 1.05 / 0.06 | 1.34 / 0.36 | 1.35 / 0.38 | 1.21 / 0.19 | 1.13 / 0.25 | project's rows, at most 1.5 / 0.5 | modes |
 
 Over the eight mismatch samples at typical the RMS phase error at 19 GHz after trim lies between
 0.43 and 0.58 deg and the RMS gain error between 0.52 and 0.58 dB. The dc bench puts every HBT's
@@ -504,9 +506,9 @@ It builds the decoder and the drawn blocks, runs the unit tests of the measureme
 layout and bench code, and then runs `signoff run` on every configuration in `signoff/`. The three
 drawn blocks' configurations (`pvs_core`, `pvs_qaf`, `pvs_match`) run DRC, LVS and extraction and
 their own bench at the five corners, beside the macro's. `signoff/pohvim.toml` runs the macro
-benches in `benches/` and the trim and model benches on the extracted RF path at the five corners
-and eight mismatch samples, the decoder's logic bench and flow once, and the planted faults in
-`tests/faults/`. A last line of SIGNOFF OPEN
+benches in `benches/`, the trim bench on the extracted RF path at the five corners and eight
+mismatch samples, the model and mode benches at the five corners, the decoder's logic bench and
+flow once, and the planted faults in `tests/faults/`. A last line of SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which `make test` prints at the
 end. `.ci/run` installs what is missing and runs `make test` with an empty home.
 
@@ -518,11 +520,15 @@ end. `.ci/run` installs what is missing and runs `make test` with an empty home.
 | `tests/faults/qaf_rppd_w_l_swapped.patch` | `lvs` of the filter | exchanges the filter resistors' width and length in the layout |
 | `tests/faults/q_dac_bit3_from_i.patch` | `function_typ` | feeds bit 3 of the Q DAC from the I code, which moves the model's phase RMS at typical from 0.54 to 5.50 deg |
 | `tests/faults/decoder_reads_state.patch` | `logic_bench` | makes the output register read the table at the state input in place of the taken state |
+| `tests/faults/taper_backoff_as_power.patch` | `taper_step_error` | applies the taper's backoff as power, 10^(-b/10), in the trim's mode search, which puts a 9 dB step about 9 dB too low |
 
 `make crossings` runs the dc, kick and trim benches once at the crossings of the specification's
-ranges outside the five corners, from `crossings/pohvim.toml`, which CI does not run, and writes
-`doc/crossings.rst`, and the match and filter benches at the same crossings from
-`crossings/pvs_match.toml` and `crossings/pvs_qaf.toml`. `make mismatch-ends` trims four mismatch
+ranges outside the five corners, from `crossings/pohvim.toml`, which CI does not run, and the
+match, filter and core benches at the same crossings from `crossings/pvs_match.toml`,
+`crossings/pvs_qaf.toml` and `crossings/pvs_core.toml`, and writes `doc/crossings.rst`.
+`make modes` holds every sub-band table and five taper steps on the transistors at the five corners
+and writes `doc/records/modes.txt` (Modes), and `make mode-plots` draws the datasheet's two mode
+plots from it and the model records. `make mismatch-ends` trims four mismatch
 samples at slow_hot and fast_cold, holds the table there and writes `doc/records/mismatch_ends.txt`.
 `make gain-law` prints the gain law's slope, the held-table drift and the
 full-scale Q-I angle of the slow process over temperature. `make model-records` writes the model's

@@ -187,26 +187,31 @@ The runs are the following.
      - Netlist
    * - A
      - ``bash .ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/pohvim.toml``,
-       ``pvs_core.toml``, ``pvs_qaf.toml`` and ``pvs_match.toml`` (45.6 minutes on 8 cores with
-       nothing else running, SIGNOFF PASS on all four)
-     - 3525468
+       ``pvs_core.toml``, ``pvs_qaf.toml`` and ``pvs_match.toml`` (41.7 minutes on 8 cores with
+       nothing else running, SIGNOFF PASS on the three drawn blocks and SIGNOFF OPEN on the macro,
+       whose one open row is the sub-band row of Modes)
+     - 43d2e60
      - extracted RF path, and for the flow and power rows the decoder's routed and synthesised
        netlists
    * - B
      - ``make model-records``
-     - 98b1ee3 with local changes, as the records' title lines say
-     - model, and the model's table on the earlier circuit (core fed from one end of each row,
-       match and filter as schematics)
+     - 5072228, as the records' title lines say (the design files as committed)
+     - model, and the model's table on the extracted RF path
    * - C
      - ``make datasheet-plots``, which runs ``signoff sim signoff/pohvim.toml trim --samples 0 -j 5``
        at the five corners
-     - 5c44337, whose circuits and benches are those of run A
+     - 5c44337, whose circuits are those of run A
+     - extracted RF path
+   * - D
+     - ``make modes``, which trims each corner through ``signoff sim`` and holds every mode table on
+       the transistors
+     - 43d2e60
      - extracted RF path
 
-Runs A and C simulate the same circuits, and run C repeats run A's trim bench and writes every state.
-Run B simulated an earlier circuit and has not been made again. The trim is done at 27 C and 2.5 V at
-each corner's process, and the table is then held and verified at the corner's own supply and
-temperature.
+Run C simulates the circuits of run A, and its trim bench gives the same figures to the printed
+digits, since the trim's new interpolation below code 8 left every corner's table as it was. The
+trim is done at 27 C and 2.5 V at each corner's process, and the table is then held and verified at
+the corner's own supply and temperature.
 
 Typical is the tt corner at 2.5 V and 27 C. Min and max are taken over the five corners, and the
 corner that gives each extreme is named beside it.
@@ -358,8 +363,8 @@ corner that gives each extreme is named beside it.
 
 Beyond the eight mismatch samples, run B fits each sample's branch vectors with errors of branch
 gain, DAC scale, DAC bit weight and code offset, and draws 200 sets of them from the samples' spread.
-Trimmed by the model on nine codes, the draws give an RMS phase error at 19 GHz of 0.43 deg on
-average, 0.52 deg at the 95th percentile and 0.63 deg at most, and an RMS gain error at 19 GHz of
+Trimmed by the model on nine codes, the draws give an RMS phase error at 19 GHz of 0.44 deg on
+average, 0.53 deg at the 95th percentile and 0.61 deg at most, and an RMS gain error at 19 GHz of
 0.10 dB at most. These figures come from the model only.
 
 At typical the macro draws 11.0 mA from vdd and its vddd drivers about 30 nA between state
@@ -404,9 +409,9 @@ passives and HBTs with the MOS corner of the same name.
 
 The dc and core benches also run each corner at both supplies and both temperatures. The eight
 mismatch samples are drawn at typical. The crossings of the specification's ranges outside these
-corners are recorded in the Crossings document, where every row holds. Those runs are older than
-run A. The trim and kick crossings ran on commit fac354e, before the bias clamp was widened, and the
-dc crossings on commit c515e6b.
+corners are recorded in the Crossings document (``make crossings`` on commit 43d2e60, the circuits of
+run A), where every row holds: at worst 1.15 deg at 19 GHz, 4.31 deg at 17.8 GHz, 0.74 dB of gain
+error, an NF of 11.76 dB and a lowest VCE of 0.653 V.
 
 Trim
 ----
@@ -574,7 +579,14 @@ band slope at the upper edges when hot and at the lower edges when cold, while a
 steps are coarse because one code moves a branch by 11 to 16 % there, and their step error grows with
 the base currents' drift with beta.
 
-MODES_TRANSISTORS
+Run D holds every sub-band table at its edges and centre and the taper steps 0, 6, 9, 12 and
+15.5 dB at 19 GHz on the transistors (``doc/records/modes.txt``). There the worst sub-band phase RMS
+is 1.10 deg at typical and 1.87 deg at slow_cold, and 1.59 deg at slow_hot and at fast_cold, and the
+taper steps to 9 dB read at most 1.38 deg, 0.23 dB of gain error and 0.38 dB of step error. The NF
+of the worst state rises with the backoff, from 10.6 dB at 0 dB to 12.5, 13.2, 13.8 and 14.7 dB at
+6, 9, 12 and 15.5 dB at typical, and to 15.8 dB at 15.5 dB at slow_hot. S11 stays at -13.4 dB or
+below in every mode, because the input current does not change.
+
 
 Decoder timing and area
 -----------------------
@@ -676,8 +688,8 @@ offset removed against the ideal angles k x 5.625 deg.
    :width: 100%
 
    RMS phase and gain error over the band at the five corners with the table trimmed at 19 GHz
-   (run C, extracted RF path). The dashed line is the model's fine sweep at typical (run B, model
-   of the earlier circuit), which scores the model's own table of that circuit.
+   (run C, extracted RF path). The dashed line is the model's fine sweep at typical (run B, model),
+   which scores the model's own table.
 
 .. figure:: datasheet/nf_states.png
    :width: 80%
@@ -708,9 +720,8 @@ offset removed against the ideal angles k x 5.625 deg.
 .. figure:: datasheet/model_check.png
    :width: 100%
 
-   The model against the transistors at every corner (run B, the earlier circuit). The lines are the
-   model of the corner's own branch vectors, and the dots are the same table simulated on that
-   circuit's extracted core.
+   The model against the transistors at every corner (run B). The lines are the model of the
+   corner's own branch vectors, and the dots are the same table simulated on the extracted RF path.
    On the right, the NF of states 8, 24, 40 and 56 from the model and from the extracted core.
 
 Limitations
@@ -734,8 +745,13 @@ The following is not covered by the figures above.
 - In run A the decoder's self-checking bench gave 0 mismatches over 645 clock cycles and its reset
   test 0 unknown outputs over 360 samples after reset.
 - The model's agreement row compares two RMS figures, so a fault that raises both alike passes it (Design failures, section
-  "Model fault hidden by the difference of two RMS errors").
-- Mismatch was simulated at typical only, with eight samples.
-- Run A ended in SIGNOFF PASS on all four configurations, with every row met at the five corners
-  and every planted fault caught. It took 45.6 minutes, over the 45 minutes that the project aims
-  at.
+  "Model fault hidden by the difference of two RMS errors"). The mode tables' model check takes
+  the RMS of the per-state difference instead.
+- Mismatch was simulated in CI at typical only, with eight samples. ``make mismatch-ends`` adds
+  four samples at slow_hot and at fast_cold (Electrical characteristics).
+- The sub-band tables are scored on the model of each corner's branch vectors in CI, and run D
+  holds every sub-band table and five taper steps on the transistors.
+- Run A ended in SIGNOFF PASS on the three drawn blocks' configurations and in SIGNOFF OPEN on the
+  macro's, whose one open row is the project's own sub-band row. Every row of the specification
+  was met at the five corners and every planted fault was caught. It took 41.7 minutes on 8 cores,
+  inside the 45 minutes that the project allows, with 221 minutes of runs summed, over its 200.

@@ -313,18 +313,20 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - A first-order filter was set on the extracted path and compared at all five corners. It moved
        e by 0.04 to 0.05 but kept about 8 degrees of phase swing, since the pair's 100 fF makes the
        RL arm second order at any R of 100 ohm or more, and its NF reached 15.2 to 17.4 dB. By the
-       plan's rule today's filter stays. The band edges are left to sub-band tables, which come with
-       the modes.
+       plan's rule today's filter stays. Sub-band tables take the band edges, at 0.97 deg at typical
+       but 1.60 and 1.79 deg at the slow corners, where the filter's I/Q drift with temperature adds
+       to the band slope (row open in ``signoff/pending``).
      - ``make qaf-study``, ``doc/records/qaf_study.txt``, the failure entry "First-order quadrature
-       filter lost the filter study"; ``phase_rms_17p8``, ``phase_rms_20p2`` and ``gain_rms`` rows.
+       filter lost the filter study"; ``phase_rms_17p8``, ``phase_rms_20p2`` and ``gain_rms`` rows;
+       ``subband_phase_rms`` on the mode bench.
    * - 42
      - The open CI budget row read a busy machine: 58 minutes with 277 summed, where a clean clone
        alone ran in 25 minutes with 124 CPU-minutes.
      - Minor
      - CI is timed on a clean clone with nothing else running, and the README says so beside the
        figure. The budget row leaves ``signoff/pending`` when that run is under 45 minutes with the
-       run times summed under 200. Not met yet: the clean run of commit 3525468 took 45.6 minutes
-       with 241 minutes summed.
+       run times summed under 200. The clean run of commit 43d2e60 took 41.7 minutes with 221
+       minutes summed, so the sum is not met yet.
      - The clean CI run quoted in the README (Bench costs), ``ci_budget`` in ``signoff/pending``.
    * - 43
      - The model records (commit 98b1ee3) and ``doc/crossings.rst`` (earlier commits) were made on

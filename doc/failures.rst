@@ -472,7 +472,13 @@ fault in the mode search, and three more attempts followed.
     and not on the model bench (304), so the fault planted in the mode search runs five short
     runs, 12 minutes summed on the one core that the fault phase gives it.
 
-CLEAN_RUN_FIGURES
+The clean run of commit 43d2e60 took 41.7 minutes, inside the 45, with 221 minutes of runs summed:
+trim 62, function 35, model 26, dc 19, flow 16, kick 7, modes 7, faults 36 and the drawn blocks'
+configurations 13. The trim's 13 runs took 2.7 to 6.7 minutes in place of 4.8 to 8.9. The clean run
+of commit 55e5458 stopped on the filter's configuration, whose tester had not taken the new Newton
+start argument, but ran the whole macro with the same figures, and its spec runs summed 136 minutes
+against 173, each about 30 % shorter. The summed time is still over its 200 minutes in the complete
+run.
 
 First-order quadrature filter lost the filter study
 ---------------------------------------------------
@@ -573,6 +579,8 @@ slow_hot and slow_cold:
    minimise the summed error against the three targets: 1.76 and 1.69 deg.
 3. Least squares over the seven record frequencies of the sub-band: 1.71 and 1.59 deg.
 
+On the transistors (``make modes`` on the circuits of commit 43d2e60) the sub-band tables read
+1.87 deg at slow_cold, 1.59 deg at slow_hot and 1.59 deg at fast_cold, where the model read 1.45.
 The searches only move error from one edge to the other, because the drift is set after the table
 is written. A table held from 27 C cannot follow it, and the fix lies in the filter, whose I arm
 resonates with the pair's input (finding 41) and so turns with the pair's capacitance over

@@ -27,13 +27,15 @@ iref (PTAT) --> bias --> tails, DACs, base nets, pair base bias
 ## Results
 
 Every figure below comes from ngspice on transistors, from `bash .ci/run` on a clean clone of
-commit 3525468 with nothing else running on the 8-core machine (45.6 minutes), which ran `make test`: 187 unit tests passed, and `signoff run` ended in SIGNOFF PASS on all
-four configurations. The figures are extracted: every macro bench simulates the match, the filter
-and the core from their extracted netlists (capacitance only), with the wiring resistance,
-inductance and capacitance estimated from the layout scripts and the floorplan (Layout), the lumped
-spirals, and every other block as its schematic with estimated wire loads. The trim is done at 27 C
-and 2.5 V at each corner's process, and the table is then held and verified at the corner's own
-supply and temperature.
+commit 43d2e60 with nothing else running on the 8-core machine (41.7 minutes), which ran
+`make test`: 254 unit tests passed, `signoff run` ended in SIGNOFF PASS on the three drawn blocks'
+configurations and in SIGNOFF OPEN on the macro's, whose one open row is the project's own
+sub-band row (Modes). Every row of the specification is met. The figures are extracted: every macro
+bench simulates the match, the filter and the core from their extracted netlists (capacitance
+only), with the wiring resistance, inductance and capacitance estimated from the layout scripts and
+the floorplan (Layout), the lumped spirals, and every other block as its schematic with estimated
+wire loads. The trim is done at 27 C and 2.5 V at each corner's process, and the table is then held
+and verified at the corner's own supply and temperature.
 
 | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot | Specification | Bench |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +91,10 @@ carried capacitance only, the worst NF at slow_hot fell from 12.20 to 11.61 dB a
 gain rose from 1.26 to 2.47 dB, because the filter was set again on the whole extracted path with
 smaller arm spirals. The band-edge phase error rose from 3.07 to 4.11 deg at worst and the gain error
 from 0.51 to 0.71 dB, since the larger caps and longer leads widen the filter's change of e over the
-band. The crossings of `doc/crossings.rst` were run on earlier commits and not on this path.
+band. `make crossings` ran every macro and block bench at the eight crossings of the
+specification's ranges outside the five corners on commit 43d2e60 (`doc/crossings.rst`), and every
+row held there: at worst 1.15 deg at 19 GHz, 4.31 deg at 17.8 GHz, 0.74 dB of gain error, an NF of
+11.76 dB and a lowest VCE of 0.653 V.
 
 The filter's quadrature is series-resonant. Its Q arm's 1.2 pF is a coupling capacitor, and the I
 arm's spiral resonates with the pair's input near 19 GHz, which gives the I arm 2 to 3 dB of voltage
@@ -111,7 +116,7 @@ To trim the macro at typical and print the table with its verified figures, run
 
 It runs the trim bench through `signoff sim` on the extracted match, filter and core with the
 wiring estimates, the circuit of Results, and prints the table from `build/trim`. It takes about
-5 minutes on one core. `make trim-schematic` trims the schematics of those three blocks instead,
+4 minutes on one core. `make trim-schematic` trims the schematics of those three blocks instead,
 which is not the circuit that this README describes.
 
 To build everything and run the whole sign-off, as CI does, run
@@ -341,17 +346,18 @@ It then runs two mode tables on the transistors, the worst sub-band table at its
 
 | Corner | Model phase RMS 19 GHz | Transistors | Agreement | Model gain RMS | Model NF (state) | NF check | Bench time |
 |---|---|---|---|---|---|---|---|
-| typ | 0.43 deg | 0.54 deg | 0.11 deg | 0.54 dB | 10.62 dB (58) | 0.04 dB | 4.3 min |
-| slow_cold | 0.86 deg | 1.02 deg | 0.16 deg | 0.67 dB | 9.88 dB (26) | 0.05 dB | 6.9 min |
-| slow_hot | 0.97 deg | 0.90 deg | 0.07 deg | 0.69 dB | 11.65 dB (26) | 0.03 dB | 6.0 min |
-| fast_cold | 0.78 deg | 0.92 deg | 0.13 deg | 0.58 dB | 9.18 dB (26) | 0.04 dB | 3.6 min |
-| fast_hot | 0.68 deg | 0.67 deg | 0.00 deg | 0.55 dB | 11.09 dB (60) | 0.03 dB | 4.2 min |
+| typ | 0.43 deg | 0.54 deg | 0.11 deg | 0.54 dB | 10.62 dB (58) | 0.04 dB | 4.6 min |
+| slow_cold | 0.86 deg | 1.02 deg | 0.16 deg | 0.67 dB | 9.88 dB (26) | 0.05 dB | 6.5 min |
+| slow_hot | 0.97 deg | 0.90 deg | 0.07 deg | 0.69 dB | 11.65 dB (26) | 0.03 dB | 6.6 min |
+| fast_cold | 0.78 deg | 0.92 deg | 0.13 deg | 0.58 dB | 9.18 dB (26) | 0.04 dB | 3.7 min |
+| fast_hot | 0.68 deg | 0.67 deg | 0.00 deg | 0.55 dB | 11.09 dB (60) | 0.03 dB | 4.9 min |
 
 These figures and times come from the CI run of Results, with the 8 cores full.
 The NF check is the largest difference between the model's NF and the transistors' at states 8, 24,
 40 and 56. There the same-sign diagonals (8 and 40) read about 0.3 dB above the opposite-sign ones,
-which a sum of branch noise powers would miss. Each of the bench's 184 (typical) to 220 operating
-points needs gmin stepping, about 320 Newton iterations.
+which a sum of branch noise powers would miss. The bench takes 268 operating points at typical and
+304 at the other corners, with 44 more for the noise, and each needs gmin stepping, about 220
+Newton iterations without the direct start.
 
 `make model-records` simulates every code itself and writes `doc/records/model_sweep.txt`, the
 model's phase and gain RMS at every 0.1 GHz with the 19 GHz table at each corner, with the model
@@ -410,7 +416,10 @@ two unrelated error sets of equal RMS read 0, so these rows take the RMS of the 
 | taper 9.5 to 15.5 dB, gain RMS / step error (dB) | 0.31 / 0.11 | 0.38 / 0.71 | 0.32 / 0.66 | 0.33 / 0.41 | 0.29 / 0.35 | |
 | model against transistors per state, phase / gain | 0.25 deg / 0.03 dB | 0.35 / 0.04 | 0.30 / 0.03 | 0.21 / 0.03 | 0.17 / 0.02 | at most 0.5 deg / 0.2 dB |
 
-MODES_RUNS
+The model figures come from the mode bench and the last row from the model bench, both in the CI
+run of Results (commit 43d2e60), on the extracted RF path. In that run the mode bench took 0.8 to
+1.5 minutes a corner, and the planted fault `taper_backoff_as_power` read a step error of 8.2 to
+9.7 dB at the five corners.
 
 The sub-band row is not met at the slow corners. Unheld, each sub-band table reads about 0.5 deg at
 its centre and 1.0 deg at its edges. From 27 to 85 C at the slow process the filter's Q arm turns
@@ -418,12 +427,35 @@ its centre and 1.0 deg at its edges. From 27 to 85 C at the slow process the fil
 upper edges when hot and at the lower edges when cold. Least-squares searches over the sub-band did
 no better (`doc/failures.rst`, Sub-band tables held at the slow corners), and the row stands in
 `signoff/pending`. The step error grows with the backoff as the quad and steal base currents' share
-of the law moves with beta, to 0.36 and 0.38 dB at 9 dB at the slow corners and about 0.7 dB at the
-deepest steps. The taper rows to 9 dB hold, so the base currents are not cancelled. The deep steps
+of the law moves with beta, to at most 0.36 and 0.38 dB over the steps to 9 dB at the slow corners
+and 0.66 to 0.71 dB over the deeper steps there. The taper rows to 9 dB hold, so the base currents are not cancelled. The deep steps
 read up to 1.76 deg, because one code moves a branch by 11 to 16 % there. A seventh DAC bit of half
 an LSB would halve that and is the next circuit step if you need those steps at 1.5 deg.
 
-MODES_TRANSISTORS
+`make modes` trims each corner through `signoff sim`, searches the four sub-band tables and the
+taper steps 0, 6, 9, 12 and 15.5 dB from the trim's die record, and holds each on the transistors
+at the corner, the sub-band tables at their edges and centre and the taper steps at 19 GHz with
+noise. It wrote `doc/records/modes.txt` in 25.6 minutes at four jobs, on the circuits of commit
+43d2e60 (the record names commit ebc7ee6, which changed documents only, with `signoff/pending`
+edited).
+
+| Figure (transistors, `make modes`) | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| sub-band phase RMS, worst band and edge (deg) | 1.10 | 1.87 | 1.59 | 1.59 | 1.25 |
+| sub-band gain RMS (dB) | 0.19 | 0.30 | 0.26 | 0.25 | 0.19 |
+| taper 0, 6 and 9 dB, phase RMS, worst (deg) | 0.92 | 1.38 | 1.24 | 1.29 | 0.88 |
+| taper 0, 6 and 9 dB, step error, worst (dB) | 0.03 | 0.36 | 0.38 | 0.19 | 0.21 |
+| taper 12 and 15.5 dB, phase RMS / step error | 1.38 deg / 0.11 dB | 1.50 / 0.71 | 1.72 / 0.65 | 1.36 / 0.41 | 1.27 / 0.30 |
+| NF at 0, 6, 9, 12 and 15.5 dB, worst state (dB) | 10.6, 12.5, 13.2, 13.8, 14.7 | 9.9, 11.8, 12.4, 13.1, 14.0 | 11.6, 13.6, 14.3, 14.9, 15.8 | 9.2, 11.1, 11.7, 12.4, 13.3 | 11.1, 12.9, 13.6, 14.3, 15.1 |
+| S11, worst over every mode table (dB) | -13.7 | -13.4 | -13.5 | -14.2 | -14.1 |
+
+On the transistors the sub-band tables miss 1.5 deg at fast_cold as well, at the lower edges
+(1.53 to 1.59 deg), where the model read 1.45 deg. The model's per-state difference from the
+transistors (0.17 to 0.35 deg) is of that size, so the sub-band figures on the model are good to
+about 0.3 deg. Every taper step to 9 dB holds its rows on the transistors. The NF rises by 4 to
+5 dB over the 15.5 dB of backoff, less than the 1/g that the plan expected, so the output noise
+falls with the backoff too. Its sources were not broken down. S11 does not move with the mode, because the input current does not change.
+
 
 ## Decoder
 
@@ -483,7 +515,7 @@ changes, and OpenSTA gives a borrowing latch a slack of exactly 0. The flow benc
 (`python3 -m pohvim.flow_bench`) therefore takes the setup slack over every endpoint with each
 borrowing latch counted at its closing edge (its slack plus the largest borrow it may take less the
 borrow it takes), so a latch over its allowance still gives a negative figure, and it prints the
-largest borrow beside it. In the CI run of Results the flow bench took 18.6 minutes on the one
+largest borrow beside it. In the CI run of Results the flow bench took 16.3 minutes on the one
 core that signoff gives it: no detailed-route violation, setup slack 1.38 ns at the slow corner and
 2.71 ns at the fast corner with the largest borrows 1.83 and 0.76 ns, hold slack 0.09 and 0.18 ns,
 and 2711 cells with 45,502 um² of cell area on a 132,995 um² die, under half the 96,738 um² of the
@@ -537,48 +569,51 @@ bench at the five corners and draws the plots of `doc/datasheet.rst`, the macro'
 
 ## Bench costs
 
-| Bench | Runs | Time of one run in the clean CI run of commit 3525468 (eight at once) | Sum |
+| Bench | Runs | Time of one run in the clean CI run of commit 43d2e60 (eight at once) | Sum |
 |---|---|---|---|
-| trim | 5 corners and 8 mismatch samples | 4.8 to 8.9 min | 92.7 min |
-| function | 5 | 7.5 to 8.9 min | 39.6 min |
-| model | 5 | 3.6 to 6.9 min | 25.0 min |
-| flow | once, on one core | 18.6 min | 18.6 min |
-| dc | 20 (both supplies and temperatures) | 0.6 to 0.9 min | 15.8 min |
-| kick | 5 | 1.2 to 1.5 min | 6.8 min |
+| trim | 5 corners and 8 mismatch samples | 2.7 to 6.7 min | 62.3 min |
+| function | 5 | 6.5 to 8.1 min | 35.1 min |
+| model | 5 | 3.7 to 6.6 min | 26.4 min |
+| dc | 20 (both supplies and temperatures) | 0.8 to 1.0 min | 18.8 min |
+| flow | once, on one core | 16.3 min | 16.3 min |
+| kick | 5 | 1.3 to 1.5 min | 6.8 min |
+| modes | 5 | 0.8 to 1.5 min | 6.5 min |
 | power (deck and post script) | 1 | 0.4 min | 0.4 min |
 | logic | once | under 0.1 min | 0.0 min |
-| faults of `signoff/pohvim.toml` | 2 function runs, 5 kick runs, logic, with their builds | 5.0 min for the phase | 29.8 min |
-| `signoff/pvs_core.toml` | DRC, LVS, pex, 20 core runs, LVS fault | | 6.2 min |
-| `signoff/pvs_qaf.toml`, `signoff/pvs_match.toml` | DRC, LVS, pex, 20 and 5 runs, LVS fault | | 6.4 min |
+| faults of `signoff/pohvim.toml` | 2 function runs, 5 kick runs, 5 mode runs, logic | 7.2 min for the phase | 35.9 min |
+| `signoff/pvs_core.toml` | DRC, LVS, pex, 20 core runs, LVS fault | | 6.0 min |
+| `signoff/pvs_qaf.toml`, `signoff/pvs_match.toml` | DRC, LVS, pex, 20 and 5 runs, LVS fault | | 6.8 min |
 
-That run took 45.6 minutes on 8 cores with nothing else running: 2 of build and unit tests, 40 of
-the macro's benches with the three small configurations beside them, and 5 of its faults, with 241
-minutes of runs summed. The benches start in the order of the locked rows, so the decoder's flow
-starts about 22 minutes in and runs alone for its last 12 minutes. `make qaf-study` (about 70
-minutes of runs) and `make trim` (4.5 minutes) are not part of CI.
+That run took 41.7 minutes on 8 cores with nothing else running: 1 of build and unit tests, 33.5 of
+the macro's benches with the three small configurations beside them, and 7.2 of its faults, with
+221 minutes of runs summed, over the 200 that the project allows (`signoff/pending`). The benches
+start in the order of the locked rows, so the decoder's flow starts about 17 minutes in and the
+mode bench last. The first clean run, of commit 55e5458, stopped on the
+filter's configuration (a tester signature, fixed in b095cb1) but ran the whole macro with the same
+figures, and there its spec runs summed 136 minutes against 173 here, each run about 30 % shorter.
+The summed time moves by that much from one clean run to the next on this machine. `make qaf-study` (about 70 minutes of runs), `make trim` (about 4
+minutes) and the record targets are not part of CI.
 
 ## Open items
 
-`signoff/pending` holds one row, the CI budget. The clean run of commit 3525468, alone on an
-8-core machine, took 45.6 minutes with 241 minutes of bench, fault and block runs summed, against
-45 and 200 minutes. Each ngspice run in it took about 1.5 times as long as alone (a typical trim
-4.5 minutes alone, 4.8 to 8.9 minutes there), the decoder's flow starts last and runs 18.6
-minutes on the one core that signoff gives it, and six jobs at once in place of eight lengthened
-the run to about 53 minutes with 10 minutes fewer of spec runs summed. The attempts are in
-`doc/failures.rst` (CI over its budget).Every row of the specification is met at the five corners, and every planted fault is
+`signoff/pending` holds two rows. The first is the project's own sub-band row, the held sub-band
+tables' phase RMS at the slow corners (1.60 deg at slow_cold and 1.79 deg at slow_hot against
+1.5 deg on the model, Modes). It is recorded with its three searches as out of reach for today's
+filter, so `signoff run` on `signoff/pohvim.toml` ends in SIGNOFF OPEN, while the three drawn
+blocks' configurations end in SIGNOFF PASS. The second is the CI budget: the clean run of commit
+43d2e60 took 41.7 minutes, inside the 45, but its runs summed 221 minutes against 200 (Bench
+costs). Every row of the specification is met at the five corners, and every planted fault is
 caught. The following are left, and none of them is a row.
 
+- The sub-band row needs a filter whose I/Q angle and balance drift less with temperature, since
+  its I arm resonates with the pair's input (Modes and `doc/failures.rst`).
+- The deep taper steps (9.5 to 15.5 dB) read up to 1.76 deg and 0.71 dB of step error. A seventh
+  DAC bit of half an LSB would halve the first, and cancelling the quad and steal base currents
+  with a beta-tracking current would take most of the second. Neither is built.
 - The phase does not settle within 0.1 degree in the 7.5 ns that the function bench sees (Results).
 - The base networks' sign sinks keep 61 mV above their Vdsat at the slow corner, 85 C and vddd
   1.08 V, short of the 0.1 V that every other current source keeps. Their drain sits one steering
   VGS below the vddd gate drive, and a wider steering device gains only about 25 mV a doubling
   while it loads the quad base nets (`analog/pvs_base.spice`).
-- The filter's I arm sits near resonance with the pair input, so the filter's error changes by 0.17
-  to 0.20 over the band. A first-order filter lost the filter study (Results), and sub-band tables
-  are planned with the modes.
-- The model records (`doc/records/model_sweep.txt` and `model_mismatch.txt`, commit 98b1ee3) and
-  `doc/crossings.rst` (earlier commits) were made before the RF path was drawn, and
-  `doc/records/mismatch_ends.txt` has not been written. They are to be made again on the final
-  circuit with the modes.
 - The tail, base networks, DACs and bias are not drawn, and the blocks are not assembled with the
   decoder's routed layout into one macro layout. Their wiring carries length estimates only.

@@ -676,7 +676,9 @@ Plots
 The plots below are written by ``tools/datasheet_plots.py``, which you run from the project root as
 ``PYTHONPATH=. python3 tools/datasheet_plots.py build/datasheet_runs``. It reads the state files
 of run C and the model sweep record that run B writes. The phase errors are taken with the common
-offset removed against the ideal angles k x 5.625 deg.
+offset removed against the ideal angles k x 5.625 deg. The two mode plots are written by
+``tools/mode_plots.py`` (``make mode-plots``) from the model runs that run B leaves in
+``build/model_records`` and the record of run D.
 
 .. figure:: datasheet/states_polar.png
    :width: 60%

@@ -19,7 +19,8 @@ FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 def read_run(folder):
     """The trim bench's figures from one run's log, or None where the run printed none."""
-    log = folder / "run.log"
+    # Read the command bench's own log, which signoff names command.log
+    log = folder / "command.log"
     if not log.is_file():
         return None
     values = {}
@@ -64,7 +65,7 @@ def write_record(results):
         for name, values in result["runs"]:
             if values is None:
                 failed += 1
-                lines.append(f"{name}  no figures: the run failed, see its run.log")
+                lines.append(f"{name}  no figures: the run failed, see its command.log")
             else:
                 lines.append(f"{name}  " + "  ".join(values[figure] for figure in FIGURES))
         if not result["runs"]:

@@ -195,7 +195,7 @@ The runs are the following.
        netlists
    * - B
      - ``make model-records``
-     - 5072228, as the records' title lines say (the design files as committed)
+     - c25cc53, as the records' title lines say, whose design files are those of run A
      - model, and the model's table on the extracted RF path
    * - C
      - ``make datasheet-plots``, which runs ``signoff sim signoff/pohvim.toml trim --samples 0 -j 5``
@@ -750,7 +750,8 @@ The following is not covered by the figures above.
   "Model fault hidden by the difference of two RMS errors"). The mode tables' model check takes
   the RMS of the per-state difference instead.
 - Mismatch was simulated in CI at typical only, with eight samples. ``make mismatch-ends`` adds
-  four samples at slow_hot and at fast_cold (Electrical characteristics).
+  four samples at slow_hot and at fast_cold, where the RMS phase error at 19 GHz after trim reads
+  0.81 to 0.93 deg and the NF at most 11.98 dB (``doc/records/mismatch_ends.txt``, commit c10674f).
 - The sub-band tables are scored on the model of each corner's branch vectors in CI, and run D
   holds every sub-band table and five taper steps on the transistors.
 - Run A ended in SIGNOFF PASS on the three drawn blocks' configurations and in SIGNOFF OPEN on the

@@ -586,3 +586,15 @@ is written. A table held from 27 C cannot follow it, and the fix lies in the fil
 resonates with the pair's input (finding 41) and so turns with the pair's capacitance over
 temperature. The centre search stays, the row stays in ``signoff/pending`` with its figures, and
 the datasheet gives the sub-band figures at every corner.
+
+The filter's bench stopped on the tester's new argument
+-------------------------------------------------------
+
+The tester's deck took a new argument for the Newton start, and the filter bench's pair-base tester,
+which overrides the deck, did not take it, so all 20 of its runs stopped with a TypeError in the
+clean CI run of commit 55e5458 and ``signoff/pvs_qaf.toml`` failed. The unit tests had built that
+tester's deck directly and never through a measurement. The override now passes the argument on,
+and ``tests/test_qaf_bench.py`` drives a measurement through both starts. The first run of ``make
+mismatch-ends`` then found no figures in any of its runs, because it read run.log, the name of a
+deck bench's log, where signoff names a command bench's log command.log. It reads command.log now,
+and the record comes from its second run.

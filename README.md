@@ -300,7 +300,7 @@ The die record (`die_record.txt` beside the table) holds one reading a line, wit
 branch, sign, code and S21. Every table of the modes below is searched from it, so you keep it with
 the die's serial number. `make low-codes` compares the interpolation with every code from 0 to 24
 simulated on the extracted path at typical and slow_hot and writes `doc/records/low_codes.txt`.
-In its run on commit 9322f1f the gain law follows codes 1 to 7 within 0.007 and 0.010 % of full scale, where a spline
+In its run on commit 6e0c06c the gain law follows codes 1 to 7 within 0.007 and 0.010 % of full scale, where a spline
 through the all-off vector missed by 0.042 and 0.026 %. The largest error of either, 0.09 %, lies
 near code 20, between two knots. A logit of the share splined over every code was worse, 0.21 to
 0.28 %, and is not used.
@@ -365,7 +365,7 @@ against the transistors at 17.8, 18.4, 19.0, 19.6 and 20.2 GHz, and `doc/records
 200 mismatch draws of the branch vectors at typical. The draws take their spread from eight of the
 kit's mismatch seeds simulated on every code, each fitted with a gain error of each branch and sign,
 an error of each DAC bit's weight and a code offset of each branch and sign. Both records were made
-on commit 5072228 (the design files as committed, the README edited), on the extracted RF path.
+on commit c25cc53, whose design files and benches are those of the CI run, on the extracted RF path.
 Over the 200 draws the RMS phase error at 19 GHz after trim has a mean of 0.44 deg, a standard
 deviation of 0.05 deg and a largest value of 0.61 deg, and the eight simulated seeds, trimmed and
 scored by the model on their own vectors, give 0.40 to 0.58 deg. The fit leaves 0.15 to 0.53 % of
@@ -561,7 +561,10 @@ match, filter and core benches at the same crossings from `crossings/pvs_match.t
 `make modes` holds every sub-band table and five taper steps on the transistors at the five corners
 and writes `doc/records/modes.txt` (Modes), and `make mode-plots` draws the datasheet's two mode
 plots from it and the model records. `make mismatch-ends` trims four mismatch
-samples at slow_hot and fast_cold, holds the table there and writes `doc/records/mismatch_ends.txt`.
+samples at slow_hot and fast_cold, holds the table there and writes `doc/records/mismatch_ends.txt`. Its run on commit c10674f (the
+design files of the CI run) gave the four samples 0.81 to 0.91 deg at 19 GHz, at most 4.15 deg at
+the band edges, 0.69 dB of gain error and an NF of at most 11.98 dB at slow_hot, and 0.86 to
+0.93 deg, 3.91 deg, 0.61 dB and 9.70 dB at fast_cold.
 `make gain-law` prints the gain law's slope, the held-table drift and the
 full-scale Q-I angle of the slow process over temperature. `make model-records` writes the model's
 records (Model), `make flow` runs the decoder's flow alone, and `make datasheet-plots` runs the trim

@@ -62,8 +62,8 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
        drift of a held table (about 1.5 degrees at slow_cold).
      - Serious
      - The model trims on nine-code vectors at 27 C and 2.5 V and scores at the corner.
-     - ``model_agreement`` row of the model bench at all five corners (0.02 to 0.14 degrees in
-       ``make model-records`` on commit 98b1ee3).
+     - ``model_agreement`` row of the model bench at all five corners (0.002 to 0.16 degrees in
+       the clean CI run of commit 43d2e60).
    * - 6
      - A configuration of kind models runs no DRC, LVS or extraction, so a layout fault in the
        core could not be caught.
@@ -259,8 +259,9 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - The filter's I arm sits near resonance with the pair input, the main source of the
        band-edge error.
      - Minor
-     - Not fixed here. Sub-band tables come with the modes.
-     - Band-edge phase rows of the trim bench.
+     - Sub-band tables take the band edges (finding 41), and their held figures at the slow corners
+       are open.
+     - Band-edge phase rows of the trim bench, ``subband_phase_rms`` on the mode bench.
    * - 35
      - The wiring between the drawn blocks would have vanished from the estimates (about 85 um
        a filter output, some 7 degrees on the RL arm).

@@ -327,7 +327,8 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - CI is timed on a clean clone with nothing else running, and the README says so beside the
        figure. The budget row leaves ``signoff/pending`` when that run is under 45 minutes with the
        run times summed under 200. The clean run of commit 43d2e60 took 41.7 minutes with 221
-       minutes summed, so the sum is not met yet.
+       minutes summed and a second clean run of the same code 49.5 minutes with 256, so the
+       budget is not met yet.
      - The clean CI run quoted in the README (Bench costs), ``ci_budget`` in ``signoff/pending``.
    * - 43
      - The model records (commit 98b1ee3) and ``doc/crossings.rst`` (earlier commits) were made on

@@ -477,8 +477,10 @@ trim 62, function 35, model 26, dc 19, flow 16, kick 7, modes 7, faults 36 and t
 configurations 13. The trim's 13 runs took 2.7 to 6.7 minutes in place of 4.8 to 8.9. The clean run
 of commit 55e5458 stopped on the filter's configuration, whose tester had not taken the new Newton
 start argument, but ran the whole macro with the same figures, and its spec runs summed 136 minutes
-against 173, each about 30 % shorter. The summed time is still over its 200 minutes in the complete
-run.
+against 173, each about 30 % shorter. A third clean run, of commit ea3ed24 with the same code, gave
+the same figures in 49.5 minutes with 256 minutes summed, the flow taking 20.6 minutes in place of
+16.3. The wall time and the sum both move by a third between clean runs of the same code on this
+machine, and the sum stays over its 200 minutes.
 
 First-order quadrature filter lost the filter study
 ---------------------------------------------------

@@ -594,7 +594,11 @@ start in the order of the locked rows, so the decoder's flow starts about 17 min
 mode bench last. The first clean run, of commit 55e5458, stopped on the
 filter's configuration (a tester signature, fixed in b095cb1) but ran the whole macro with the same
 figures, and there its spec runs summed 136 minutes against 173 here, each run about 30 % shorter.
-The summed time moves by that much from one clean run to the next on this machine. `make qaf-study` (about 70 minutes of runs), `make trim` (about 4
+A third clean run, of
+commit ea3ed24 (documents and records changed only), gave the same figures in 49.5 minutes with
+256 minutes summed (flow 20.6, model 32.9, function 41.3), so both the time and the sum move by
+a third or more from one clean run to the next on this machine, and neither budget is held with
+a margin. `make qaf-study` (about 70 minutes of runs), `make trim` (about 4
 minutes) and the record targets are not part of CI.
 
 ## Open items
@@ -604,8 +608,8 @@ tables' phase RMS at the slow corners (1.60 deg at slow_cold and 1.79 deg at slo
 1.5 deg on the model, Modes). It is recorded with its three searches as out of reach for today's
 filter, so `signoff run` on `signoff/pohvim.toml` ends in SIGNOFF OPEN, while the three drawn
 blocks' configurations end in SIGNOFF PASS. The second is the CI budget: the clean run of commit
-43d2e60 took 41.7 minutes, inside the 45, but its runs summed 221 minutes against 200 (Bench
-costs). Every row of the specification is met at the five corners, and every planted fault is
+43d2e60 took 41.7 minutes, inside the 45, but its runs summed 221 minutes against 200, and a later
+clean run of the same code took 49.5 minutes with 256 summed (Bench costs). Every row of the specification is met at the five corners, and every planted fault is
 caught. The following are left, and none of them is a row.
 
 - The sub-band row needs a filter whose I/Q angle and balance drift less with temperature, since

@@ -757,4 +757,5 @@ The following is not covered by the figures above.
 - Run A ended in SIGNOFF PASS on the three drawn blocks' configurations and in SIGNOFF OPEN on the
   macro's, whose one open row is the project's own sub-band row. Every row of the specification
   was met at the five corners and every planted fault was caught. It took 41.7 minutes on 8 cores,
-  inside the 45 minutes that the project allows, with 221 minutes of runs summed, over its 200.
+  inside the 45 minutes that the project allows, with 221 minutes of runs summed, over its 200. A
+  second clean run of the same code took 49.5 minutes with 256 minutes summed.

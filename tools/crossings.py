@@ -1,4 +1,5 @@
 """Crossing runs of the specification's ranges"""
+import argparse
 import subprocess
 import sys
 import time
@@ -8,13 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "crossings.rst"
 
-# Each bench's configuration and the name that signoff gives its runs
-BENCHES = {"dc": ("crossings/pohvim.toml", "pohvim_crossings"),
-           "kick": ("crossings/pohvim.toml", "pohvim_crossings"),
-           "trim": ("crossings/pohvim.toml", "pohvim_crossings"),
-           "qaf": ("crossings/pvs_qaf.toml", "pvs_qaf_crossings"),
-           "core": ("crossings/pvs_core.toml", "pvs_core_crossings"),
-           "match": ("crossings/pvs_match.toml", "pvs_match_crossings")}
+# Each bench's configuration
+BENCHES = {"dc": "crossings/pohvim.toml",
+           "kick": "crossings/pohvim.toml",
+           "trim": "crossings/pohvim.toml",
+           "qaf": "crossings/pvs_qaf.toml",
+           "core": "crossings/pvs_core.toml",
+           "match": "crossings/pvs_match.toml"}
 
 # Corner, --at settings, and what the crossing stands for
 CROSSINGS = (
@@ -42,7 +43,7 @@ def run_crossing(bench, index):
     """Run one bench at one crossing, in an output folder of its own."""
     corner, at, what = CROSSINGS[index]
     out = ROOT / "build" / "crossings" / bench / str(index)
-    command = ["signoff", "sim", BENCHES[bench][0], bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    command = ["signoff", "sim", BENCHES[bench], bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     if at:
         command += ["--at", at]
     print(f"crossings: {bench} at {what}", flush=True)
@@ -106,11 +107,11 @@ def write_report(results, kept):
 
 
 def main():
-    arguments = sys.argv[1:]
-    jobs = 4
-    if arguments[:1] == ["-j"] and len(arguments) > 1 and arguments[1].isdigit():
-        jobs, arguments = int(arguments[1]), arguments[2:]
-    benches = arguments or list(BENCHES)
+    parser = argparse.ArgumentParser(description="Run the benches at the crossings of the specification's ranges")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="signoff sim runs at once")
+    parser.add_argument("benches", nargs="*", help=f"benches to run, of {', '.join(BENCHES)}; all without any")
+    options = parser.parse_args()
+    benches = options.benches or list(BENCHES)
     unknown = [bench for bench in benches if bench not in BENCHES]
     if unknown:
         print(f"crossings: no bench {', '.join(unknown)}; choose from {', '.join(BENCHES)}")
@@ -118,7 +119,7 @@ def main():
     kept = kept_sections(benches)
     # Run every bench at every crossing, each run in a folder of its own
     pairs = [(bench, index) for bench in benches for index in range(len(CROSSINGS))]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         runs = list(pool.map(lambda pair: run_crossing(*pair), pairs))
     results = [(bench, [run for (owner, _), run in zip(pairs, runs) if owner == bench]) for bench in benches]
     write_report(results, kept)

@@ -120,8 +120,10 @@ Operating conditions
      - 100
      - MHz
 
-The iref current must be proportional to absolute temperature (50 uA times T / 300.15 K in every
-testbench), because the gain law depends on the currents staying in step with the thermal voltage.
+The iref current must be proportional to absolute temperature, because the gain law depends on
+the currents staying in step with the thermal voltage. Every testbench feeds iref from a 50 uA
+times T / 300.15 K source with 1 Mohm from vdd beside it, so the bias current in the runs of this
+datasheet is slightly above 50 uA.
 
 Operation
 ---------
@@ -255,7 +257,10 @@ corner that gives each extreme is named beside it.
      - 0.71 (slow_cold)
      - dB
      - A, trim bench
-   * - Mean S21 over the 64 states, lowest of 17.8, 19 and 20.2 GHz
+   * - Mean S21 over the 64 states, lowest of 17.8, 19 and 20.2 GHz; the trim's common radius can
+       step by about 1 dB when the branch vectors move by a few tenths of a percent (2.47 dB at
+       typical in the run of commit 053d606 against 3.82 dB, README, Results), so a trimmed die's
+       mean gain can lie about that much below these figures
      - at least -4
      - 3.07 (slow_hot)
      - 3.82

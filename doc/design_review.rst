@@ -417,3 +417,9 @@ project stands now. Anything still unmet is listed in ``signoff/pending``.
      - Moderate
      - The filter study and the mode records ran at all five corners.
      - ``doc/records/qaf_study.txt``, ``doc/records/modes.txt``.
+   * - 52
+     - The datasheet gave the benches' iref as 50 uA PTAT without the fixture's 1 Mohm from vdd, and
+       the mean gain without the trim radius's 1 dB step.
+     - Minor
+     - The datasheet states both.
+     - Datasheet, Operating conditions, mean S21 row.

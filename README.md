@@ -42,7 +42,7 @@ and verified at the corner's own supply and temperature.
 | RMS phase error at 19 GHz after trim (deg) | 0.49 | 1.00 | 0.90 | 0.89 | 0.66 | at most 3.5 | trim |
 | RMS phase error at 17.8 / 20.2 GHz (deg) | 3.50 / 3.08 | 4.12 / 2.92 | 3.08 / 3.97 | 3.75 / 2.35 | 2.82 / 3.29 | at most 5 | trim |
 | RMS gain error, worst of 17.8, 19 and 20.2 GHz (dB) | 0.55 | 0.71 | 0.67 | 0.60 | 0.53 | at most 0.8 | trim |
-| mean gain, lowest of the three (dB) | 3.82 | 3.42 | 3.07 | 5.13 | 4.74 | at least -4 | trim |
+| mean gain, lowest of the three (dB); a trimmed die can read about 1 dB less, as the common radius steps (below) | 3.82 | 3.42 | 3.07 | 5.13 | 4.74 | at least -4 | trim |
 | S11, every state over the band (dB) | -13.8 | -13.4 | -13.4 | -14.2 | -14.1 | at most -8 | trim |
 | NF at 19 GHz, worst state (dB) | 10.60 (58) | 9.88 (57) | 11.62 (26) | 9.17 (26) | 11.06 (60) | at most 13 | trim |
 | RMS phase error with the reset table, no trim (deg) | 1.22 | 1.91 | 2.29 | 1.67 | 1.69 | at most 8 (stretch) | trim |
